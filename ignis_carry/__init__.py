@@ -1,0 +1,1 @@
+"""Hardened arithmetic standard cells for IHP SG13G2."""

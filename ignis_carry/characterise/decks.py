@@ -1,0 +1,463 @@
+"""ngspice decks for characterisation"""
+import argparse
+import os
+import re
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import cells
+from . import DONE_LINE, LOADS_PF, SLEW_HIGH, SLEW_LOW, SLEWS_NS, STEP_MAX_S, STEP_SHARE, CharacteriseError
+
+ROOT = Path(__file__).resolve().parents[2]
+LIMITS = ROOT / "signoff" / "ignis.limits.toml"
+KIT = "ihp-sg13g2"
+GROUND_NAMES = ("VSS", "VGND", "GND")
+
+# Transient windows
+EDGE_START_S = 100e-12
+WINDOW_MARGIN_S = 100e-12
+BOOTSTRAP_REACH_S = 200e-12
+INTRINSIC_LOAD_F = 5e-15
+
+# Neighbour's slew scaled by load, as if the cell drove this much more
+SLEW_LOAD_F = 15e-15
+
+# Reruns of a point: settled means within this share of the supply from the rail
+SETTLED = 0.02
+RUNS_MAX = 4
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+@dataclass(frozen=True)
+class Arc:
+    """One input edge pair under one side state, and the outputs it moves."""
+    pin: str
+    side: tuple      # ((pin, value), ...) in the cell's input order
+    outputs: tuple   # ((output, "positive" or "negative"), ...)
+
+    @property
+    def name(self):
+        state = "".join(f"{pin}{value}" for pin, value in self.side)
+        return f"{self.pin}_{state}" if state else self.pin
+
+
+def load_corners(path=LIMITS):
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"no limits file {path}")
+    with open(path, "rb") as handle:
+        data = tomllib.load(handle)
+    corners = []
+    for entry in data.get("corner", []):
+        try:
+            corners.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"])))
+        except KeyError as missing:
+            raise CharacteriseError(f"{path}: corner {entry.get('name', '?')} lacks {missing}") from None
+    if not corners:
+        raise CharacteriseError(f"{path}: no [[corner]]")
+    return corners
+
+
+def find_corner(name, path=LIMITS):
+    for corner in load_corners(path):
+        if corner.name == name:
+            return corner
+    raise CharacteriseError(f"corner {name} is not in {path}")
+
+
+def models(corner):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise CharacteriseError("PDK_ROOT is not set")
+    library = Path(root) / KIT / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+    if not library.is_file():
+        raise CharacteriseError(f"no corner library {library}")
+    return library, f"mos_{corner.process}"
+
+
+def spiceinit():
+    path = Path(os.environ.get("PDK_ROOT", "")) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    if not path.is_file():
+        raise CharacteriseError(f"no kit .spiceinit at {path}")
+    return path
+
+
+# Arcs and conditions
+
+def arcs(cell):
+    """Arcs of a combinational cell from its truth table."""
+    inputs = cell["inputs"]
+    table = {tuple(values[pin] for pin in inputs): outputs for values, outputs in cells.truth_table(cell)}
+    found = []
+    for pin in inputs:
+        others = [name for name in inputs if name != pin]
+        for index in range(2 ** len(others)):
+            side = tuple((name, (index >> (len(others) - 1 - bit)) & 1) for bit, name in enumerate(others))
+            state = dict(side)
+            low = table[tuple(0 if name == pin else state[name] for name in inputs)]
+            high = table[tuple(1 if name == pin else state[name] for name in inputs)]
+            moved = tuple((output, "positive" if high[output] else "negative")
+                          for output in cell["outputs"] if low[output] != high[output])
+            if moved:
+                found.append(Arc(pin, side, moved))
+    if not found:
+        raise CharacteriseError(f"{cell['name']}: no input moves any output")
+    return found
+
+
+def when(side):
+    """Liberty condition of a side state, as the kit writes it."""
+    terms = [name if value else f"!{name}" for name, value in side]
+    if not terms:
+        return None
+    if len(terms) == 1:
+        return terms[0]
+    return "(" + " * ".join(terms) + ")"
+
+
+def sdf_cond(side):
+    """SDF and specify condition of a side state, as the kit writes it."""
+    terms = [f"{name} == 1'b{value}" for name, value in side]
+    if not terms:
+        return None
+    return "(" + " && ".join(terms) + ")"
+
+
+def state_when(inputs, values):
+    """Liberty condition of a whole input state, for leakage."""
+    return "&".join(name if values[name] else f"!{name}" for name in inputs)
+
+
+# Netlists
+
+def subckt_ports(path, name):
+    """Port order of a subcircuit in a SPICE or CDL file."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"no netlist {path}")
+    text = re.sub(r"\n\+", " ", path.read_text())
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == name:
+            return [field for field in fields[2:] if "=" not in field]
+    raise CharacteriseError(f"{path}: no .subckt {name}")
+
+
+def supply_levels(cell, corner):
+    supplies = cell.get("supplies")
+    if not supplies:
+        raise CharacteriseError(f"{cell['name']}: no supplies listed")
+    levels = {name: 0.0 if name.upper() in GROUND_NAMES else corner.vdd for name in supplies}
+    if 0.0 not in levels.values() or corner.vdd not in levels.values():
+        raise CharacteriseError(f"{cell['name']}: supplies {supplies} need one power and one ground")
+    return levels
+
+
+def _node(name):
+    return name.lower()
+
+
+def _header(title, cell, corner, netlist):
+    library, section = models(corner)
+    return [
+        f"* {title}",
+        f".lib {library} {section}",
+        f".include {Path(netlist).resolve()}",
+        f".temp {corner.temp:g}",
+        "",
+    ]
+
+
+def _instance(cell, ports, corner):
+    known = set(cell["inputs"]) | set(cell["outputs"]) | set(cell["supplies"])
+    unknown = [port for port in ports if port not in known]
+    if unknown:
+        raise CharacteriseError(f"{cell['name']}: netlist ports {unknown} are not in the cell description")
+    missing = known - set(ports)
+    if missing:
+        raise CharacteriseError(f"{cell['name']}: netlist lacks ports {sorted(missing)}")
+    levels = supply_levels(cell, corner)
+    nodes = ["0" if levels.get(port) == 0.0 else _node(port) for port in ports]
+    return f"xdut {' '.join(nodes)} {cell['name']}"
+
+
+def _supplies(cell, corner):
+    # Ground ports go straight to node 0: a 0 V source there let the
+    # trapezoidal rule ring on its branch current and stop a run with
+    # "timestep too small" at the end of an input ramp.
+    levels = supply_levels(cell, corner)
+    return [f"v_{_node(name)} {_node(name)} 0 {level:g}" for name, level in levels.items() if level > 0]
+
+
+def power_columns(cell, corner):
+    """Supply current columns whose source delivers power, with their level."""
+    levels = supply_levels(cell, corner)
+    return [(f"i(v_{_node(name)})", level) for name, level in levels.items() if level > 0]
+
+
+def wave_columns(cell, corner, arc):
+    names = [f"v({_node(arc.pin)})"]
+    names += [f"v({_node(output)})" for output, _ in arc.outputs]
+    names += [column for column, _ in power_columns(cell, corner)]
+    names.append(f"i(vin_{_node(arc.pin)})")
+    return names
+
+
+def _settling(arc, vdd):
+    """Control lines that set m_settled to 0 unless every moved output ends each window near its rail."""
+    lines = ["let m_settled = 1"]
+    for index, (output, sense) in enumerate(arc.outputs):
+        node = _node(output)
+        for edge, end in ((1, "m_end1"), (2, "m_end2")):
+            rising = (sense == "positive") == (edge == 1)
+            name = f"m_v{index}e{edge}"
+            lines.append(f"meas tran {name} find v({node}) at=$&{end}")
+            if rising:
+                lines += [f"if {name} < {(1 - SETTLED) * vdd:g}", "let m_settled = 0", "end"]
+            else:
+                lines += [f"if {name} > {SETTLED * vdd:g}", "let m_settled = 0", "end"]
+    return lines
+
+
+def _measurements(arc, vdd):
+    """Control lines that measure each moved output's slew and settling time per edge."""
+    low, high = SLEW_LOW * vdd, SLEW_HIGH * vdd
+    lines, slews, reaches = [], [], []
+    for index, (output, sense) in enumerate(arc.outputs):
+        node = _node(output)
+        for edge in (1, 2):
+            rising = (sense == "positive") == (edge == 1)
+            slew, reach = f"m_s{index}e{edge}", f"m_q{index}e{edge}"
+            if rising:
+                lines.append(f"meas tran {slew} trig v({node}) val={low:g} rise=1 targ v({node}) val={high:g} rise=1")
+                lines.append(f"meas tran {reach} when v({node})={high:g} rise=1")
+            else:
+                lines.append(f"meas tran {slew} trig v({node}) val={high:g} fall=1 targ v({node}) val={low:g} fall=1")
+                lines.append(f"meas tran {reach} when v({node})={low:g} fall=1")
+            start = "m_td + m_r / 2" if edge == 1 else "m_td + m_w + m_r / 2"
+            lines.append(f"let {reach} = {reach} - ({start})")
+            slews.append(slew)
+            reaches.append(reach)
+    lines.append(f"let m_slewnow = {slews[0]}")
+    for other in slews[1:]:
+        lines += [f"if {other} < m_slewnow", f"let m_slewnow = {other}", "end"]
+    lines.append(f"let m_reachnow = {reaches[0]}")
+    for other in reaches[1:]:
+        lines += [f"if {other} > m_reachnow", f"let m_reachnow = {other}", "end"]
+    return lines
+
+
+STATE = ("m_r", "m_c", "m_slew", "m_reach", "m_step", "m_limit", "m_w", "m_pw", "m_per", "m_tstop",
+         "m_end1", "m_end2", "m_settled", "m_slewnow", "m_reachnow", "m_lastslew", "m_lastreach",
+         "m_rowslew", "m_rowreach", "m_runs", "m_again")
+
+
+def arc_deck(cell, arc, corner, netlist, slews=SLEWS_NS, loads=LOADS_PF):
+    """Deck that runs every grid point of one arc, both input edges each.
+
+    Each point's time step is an eighth of the smallest output slew at the
+    neighbouring point already run (the previous load, scaled by the load
+    ratio, or at the first load the previous slew), capped at STEP_MAX_S,
+    and its window after each edge is sized from how long the neighbour took
+    to settle. A point runs again with four times the window when an output
+    has not settled, or with its own slew when that needs a finer step, up
+    to RUNS_MAX runs in all.
+    """
+    name = cell["name"]
+    vdd = corner.vdd
+    ports = subckt_ports(netlist, name)
+    lines = _header(f"{name} arc {arc.name}, corner {corner.name}", cell, corner, netlist)
+    lines += _supplies(cell, corner)
+    pin = _node(arc.pin)
+    lines.append(f"vin_{pin} {pin} 0 pulse(0 {vdd:g} {EDGE_START_S:g} 10p 10p 1n 100n)")
+    for side, value in arc.side:
+        lines.append(f"vside_{_node(side)} {_node(side)} 0 {vdd * value:g}")
+    lines.append(_instance(cell, ports, corner))
+    for output in cell["outputs"]:
+        lines.append(f"cload_{_node(output)} {_node(output)} 0 {loads[0]}p")
+
+    # Keep the loop's state in the constant plot, which outlives each run's plot
+    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames"]
+    lines.append("compose m_slews values " + " ".join(f"{value * 1e-9:.6g}" for value in slews))
+    lines.append("compose m_loads values " + " ".join(f"{value * 1e-12:.6g}" for value in loads))
+    lines.append(f"let m_td = {EDGE_START_S:g}")
+    lines += [f"let {vector} = 0" for vector in STATE]
+    lines += [
+        "let m_i = 0",
+        f"while m_i < {len(slews)}",
+        "let m_j = 0",
+        f"while m_j < {len(loads)}",
+        f"let m_r = m_slews[m_i] / {SLEW_HIGH - SLEW_LOW:g}",
+        "let m_c = m_loads[m_j]",
+        "* take the expected slew and settling time from the neighbouring point",
+        "if m_j > 0",
+        f"let m_slew = m_lastslew * (m_c + {SLEW_LOAD_F:g}) / (m_loads[m_j - 1] + {SLEW_LOAD_F:g})",
+        f"let m_reach = m_lastreach * (m_c + {INTRINSIC_LOAD_F:g}) / (m_loads[m_j - 1] + {INTRINSIC_LOAD_F:g})",
+        "else",
+        "if m_i > 0",
+        "let m_slew = m_rowslew",
+        "let m_reach = m_rowreach",
+        "else",
+        f"let m_slew = {slews[0] * 1e-9:g}",
+        f"let m_reach = {BOOTSTRAP_REACH_S:g}",
+        "end",
+        "end",
+    ]
+    lines += [f"alter cload_{_node(output)} $&m_c" for output in cell["outputs"]]
+    lines += [
+        "let m_runs = 0",
+        "let m_again = 1",
+        "while m_again > 0",
+        f"let m_step = m_slew / {STEP_SHARE}",
+        f"if m_step > {STEP_MAX_S:g}",
+        f"let m_step = {STEP_MAX_S:g}",
+        "end",
+        f"let m_w = m_r + 2 * m_reach + {WINDOW_MARGIN_S:g}",
+        "let m_pw = m_w - m_r",
+        "let m_per = 4 * m_w",
+        "let m_end1 = m_td + m_w",
+        "let m_tstop = m_td + 2 * m_w",
+        "let m_end2 = m_tstop - m_step / 2",
+        f"alter @vin_{pin}[pulse] = [ 0 {vdd:g} $&m_td $&m_r $&m_r $&m_pw $&m_per ]",
+        "tran $&m_step $&m_tstop 0 $&m_step",
+        "let m_runs = m_runs + 1",
+        "let m_again = 0",
+    ]
+    lines += _settling(arc, vdd)
+    lines += [
+        "* run the point again with a longer window when an output has not settled",
+        "if m_settled = 0",
+        f"if m_runs < {RUNS_MAX}",
+        "let m_reach = 4 * m_reach",
+        "let m_again = 1",
+        "end",
+        "end",
+        "if m_again = 0",
+    ]
+    lines += _measurements(arc, vdd)
+    lines += [
+        f"let m_limit = m_slewnow / {STEP_SHARE}",
+        f"if m_limit > {STEP_MAX_S:g}",
+        f"let m_limit = {STEP_MAX_S:g}",
+        "end",
+        "* run the point again when its own slew needs a finer step",
+        "if m_step > 1.05 * m_limit",
+        f"if m_runs < {RUNS_MAX}",
+        "let m_slew = m_slewnow",
+        "let m_again = 1",
+        "end",
+        "end",
+        "end",
+        "if m_again > 0",
+        "destroy all",
+        "end",
+        "end",
+        "if m_reachnow < 10e-12",
+        "let m_reachnow = 10e-12",
+        "end",
+        "let m_lastslew = m_slewnow",
+        "let m_lastreach = m_reachnow",
+        "if m_j = 0",
+        "let m_rowslew = m_slewnow",
+        "let m_rowreach = m_reachnow",
+        "end",
+        'set m_si = "$&m_i"',
+        'set m_sj = "$&m_j"',
+        "wrdata wave_{$m_si}_{$m_sj}.txt " + " ".join(wave_columns(cell, corner, arc)),
+        'echo "point $&m_i $&m_j $&m_step $&m_td $&m_w $&m_tstop $&m_runs"',
+        "destroy all",
+        "let m_j = m_j + 1",
+        "end",
+        "let m_i = m_i + 1",
+        "end",
+        f'echo "{DONE_LINE}"',
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def input_states(cell):
+    inputs = cell["inputs"]
+    return [{pin: (index >> (len(inputs) - 1 - bit)) & 1 for bit, pin in enumerate(inputs)}
+            for index in range(2 ** len(inputs))]
+
+
+def leakage_deck(cell, corner, netlist):
+    """Deck that prints the supply power in every input state."""
+    name = cell["name"]
+    ports = subckt_ports(netlist, name)
+    lines = _header(f"{name} leakage, corner {corner.name}", cell, corner, netlist)
+    lines += _supplies(cell, corner)
+    for pin in cell["inputs"]:
+        lines.append(f"vin_{_node(pin)} {_node(pin)} 0 0")
+    lines.append(_instance(cell, ports, corner))
+    lines += ["", ".control"]
+    power = " + ".join(f"{level:g} * -{column}" for column, level in power_columns(cell, corner))
+    for index, state in enumerate(input_states(cell)):
+        for pin, value in state.items():
+            lines.append(f"alter vin_{_node(pin)} dc = {corner.vdd * value:g}")
+        lines += [
+            "op",
+            f"let m_power = {power}",
+            f'echo "leakage {index} $&m_power"',
+            "destroy all",
+        ]
+    lines += [f'echo "{DONE_LINE}"', "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def schematic_netlist(cdl_path):
+    """SPICE netlist of a CDL schematic, for runs before the layout exists.
+
+    The kit's devices are subcircuits in ngspice, so each M card becomes an
+    X card with the same nodes and parameters.
+    """
+    path = Path(cdl_path)
+    if not path.is_file():
+        raise CharacteriseError(f"no schematic {path}")
+    lines, inside = [f"* {path.stem}, from its schematic"], False
+    for raw in path.read_text().splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        upper = line.upper()
+        if upper.startswith(".SUBCKT"):
+            inside = True
+        if inside:
+            lines.append("X" + line[1:] if upper.startswith("M") else line)
+        if upper.startswith(".ENDS"):
+            break
+    if not inside:
+        raise CharacteriseError(f"{path}: no .SUBCKT")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python -m ignis_carry.characterise.decks",
+        description="Write SPICE netlists of the cells' schematics for characterisation runs before layout.")
+    parser.add_argument("--out-dir", required=True, type=Path)
+    parser.add_argument("--cells-dir", type=Path, default=cells.CELLS_DIR)
+    parser.add_argument("cells", nargs="+")
+    args = parser.parse_args(argv)
+    args.out_dir.mkdir(parents=True, exist_ok=True)
+    for name in args.cells:
+        target = args.out_dir / f"{name}.spice"
+        target.write_text(schematic_netlist(args.cells_dir / name / f"{name}.cdl"))
+        print(f"wrote {target}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
