@@ -99,3 +99,16 @@ def spice_number(text):
     if not match:
         raise CellError(f"bad number {text!r}")
     return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def inputs_on_gates_only(netlist, inputs):
+    """Raise when an input port touches a source, drain or bulk."""
+    for device in netlist["devices"]:
+        for terminal in ("drain", "source", "bulk"):
+            if device[terminal] in inputs:
+                raise CellError(f"{netlist['name']}: input {device[terminal]} is the "
+                                f"{terminal} of {device['name']}; inputs may drive gates only")
+    gates = {device["gate"] for device in netlist["devices"]}
+    for pin in inputs:
+        if pin not in gates:
+            raise CellError(f"{netlist['name']}: input {pin} drives no gate")

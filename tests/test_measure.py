@@ -128,8 +128,10 @@ def test_internal_energy_takes_the_load_only_where_the_supply_charges_it():
 # ngspice output
 
 def test_log_records():
-    records = measure.read_log((CASES / "char_log_ok.log").read_text(), "leakage", 2)
-    assert records == [(0.0, 1.73571e-10), (1.0, 1.38258e-10)]
+    records = measure.read_log((CASES / "char_log_ok.log").read_text(), "leakage", 3)
+    assert records == [(0.0, 1.73571e-10, 0.0), (1.0, 1.38258e-10, 3.49431e-11)]
+    with pytest.raises(MeasureError, match="garbled"):
+        measure.read_log((CASES / "char_log_ok.log").read_text(), "leakage", 2)
 
 
 @pytest.mark.parametrize("case, message", [
@@ -203,7 +205,8 @@ def ramp_response_time(level, ramp_time, tau):
 
 def test_rc_inverter_against_hand_values(tmp_path):
     """char_rcinv_1 is an inverter with a closed-form response: pull-up 10 kohm,
-    pull-down 5 kohm, an inner 3 fF node, 5 fF on the input and 1.2 Gohm of leakage."""
+    pull-down 5 kohm, an inner 3 fF node, 5 fF on the input, 1.2 Gohm across the supply
+    and 12 Gohm from the input to ground."""
     corner = decks.find_corner("typ_1p20V_25C")
     assert corner.vdd == VDD
     print("characterising char_rcinv_1 at typ_1p20V_25C")
@@ -231,7 +234,8 @@ def test_rc_inverter_against_hand_values(tmp_path):
     assert np.all(np.abs(power["fall_power"]) < 0.02 * inner)
     assert pins["A"]["rise_capacitance"] == pytest.approx(0.005, rel=0.005)
     assert pins["A"]["fall_capacitance"] == pytest.approx(0.005, rel=0.005)
-    assert [value for _, value in cell["leakage"]] == pytest.approx([1200.0, 1200.0], rel=0.005)
+    assert cell["leakage"][0] == ("!A", pytest.approx(1200.0, rel=0.005))
+    assert cell["leakage"][1] == ("A", pytest.approx(1320.0, rel=0.005))
 
 
 def test_area_from_the_lef_size(tmp_path):

@@ -394,7 +394,7 @@ def input_states(cell):
 
 
 def leakage_deck(cell, corner, netlist):
-    """Deck that prints the supply power in every input state."""
+    """Deck that prints, in every input state, the power from the supplies and from the inputs."""
     name = cell["name"]
     ports = subckt_ports(netlist, name)
     lines = _header(f"{name} leakage, corner {corner.name}", cell, corner, netlist)
@@ -403,14 +403,17 @@ def leakage_deck(cell, corner, netlist):
         lines.append(f"vin_{_node(pin)} {_node(pin)} 0 0")
     lines.append(_instance(cell, ports, corner))
     lines += ["", ".control"]
-    power = " + ".join(f"{level:g} * -{column}" for column, level in power_columns(cell, corner))
+    supplies = " + ".join(f"{level:g} * -{column}" for column, level in power_columns(cell, corner))
+    # An input held high feeds gate leakage into the cell, which counts as the cell's leakage
+    inputs = " + ".join(f"v({_node(pin)}) * -i(vin_{_node(pin)})" for pin in cell["inputs"])
     for index, state in enumerate(input_states(cell)):
         for pin, value in state.items():
             lines.append(f"alter vin_{_node(pin)} dc = {corner.vdd * value:g}")
         lines += [
             "op",
-            f"let m_power = {power}",
-            f'echo "leakage {index} $&m_power"',
+            f"let m_supplies = {supplies}",
+            f"let m_inputs = {inputs}",
+            f'echo "leakage {index} $&m_supplies $&m_inputs"',
             "destroy all",
         ]
     lines += [f'echo "{DONE_LINE}"', "quit", ".endc", ".end"]

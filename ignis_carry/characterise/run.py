@@ -136,15 +136,18 @@ def _log_text(job):
 
 
 def read_leakage(job):
-    records = measure.read_log(_log_text(job), "leakage", 2)
+    """Power in every input state: from the supplies alone, and from the supplies and inputs."""
+    records = measure.read_log(_log_text(job), "leakage", 3)
     states = decks.input_states(job.cell)
-    if [int(index) for index, _ in records] != list(range(len(states))):
-        raise MeasureError(f"leakage records {[index for index, _ in records]} do not cover the {len(states)} states")
-    powers = [power for _, power in records]
-    for state, power in zip(states, powers):
+    if [int(record[0]) for record in records] != list(range(len(states))):
+        raise MeasureError(f"leakage records {[record[0] for record in records]} "
+                           f"do not cover the {len(states)} states")
+    supplies = [record[1] for record in records]
+    total = [record[1] + record[2] for record in records]
+    for state, power in zip(states, supplies):
         if not power > 0:
-            raise MeasureError(f"leakage {power:.4g} W in state {state} is not positive")
-    return {"leakage": powers}
+            raise MeasureError(f"supply power {power:.4g} W in state {state} is not positive")
+    return {"supplies": supplies, "leakage": total}
 
 
 def read_arc(job):
@@ -242,6 +245,7 @@ def cell_data(cell, ports, area, leakage_job, arc_jobs, vdd):
     """Liberty data of one cell, in library units (ns, pF, pW, pJ)."""
     name = cell["name"]
     leakage = leakage_job.result["leakage"]
+    supplies = leakage_job.result["supplies"]
     states = decks.input_states(cell)
     data = {
         "name": name,
@@ -259,8 +263,9 @@ def cell_data(cell, ports, area, leakage_job, arc_jobs, vdd):
         arc, points = job.arc, job.result["points"]
         worst_ratio = max(worst_ratio, max(point["step_ratio"] for point in points.values()))
         state = dict(arc.side)
-        before = leakage[_state_index(cell, {**state, arc.pin: 0})]
-        after = leakage[_state_index(cell, {**state, arc.pin: 1})]
+        # The transient's energy is taken from the supplies alone, and so is its leakage
+        before = supplies[_state_index(cell, {**state, arc.pin: 0})]
+        after = supplies[_state_index(cell, {**state, arc.pin: 1})]
         mean_leakage = (before + after) / 2
 
         for output, sense in arc.outputs:

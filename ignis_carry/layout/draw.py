@@ -757,6 +757,9 @@ def main(argv=None):
           f"Metal2 on {record['metal2_nets']}")
     if args.record:
         Path(args.record).write_text(json.dumps(record, indent=2) + "\n")
+        route = {"cell": args.cell, "route": "klayout.db", "sites": record["sites"],
+                 "metal2_nets": record["metal2_nets"]}
+        Path(args.record).with_name(f"{args.cell}.route.json").write_text(json.dumps(route, indent=2) + "\n")
     return 0
 
 

@@ -201,10 +201,9 @@ def lclayout_command(name, netlist, placement, output_dir, log):
     # Run with address randomisation off. lclayout keeps routing nodes and
     # transistors in sets of tuples that hold None, and under Python 3.11
     # hash(None) is the object's address, so the routing changed from run to run.
-    setarch = shutil.which("setarch")
-    if setarch is None:
+    if shutil.which("setarch") is None:
         raise RouteError("setarch is needed to run lclayout repeatably")
-    return [setarch, platform.machine(), "-R",
+    return ["setarch", platform.machine(), "-R",
             sys.executable, "-m", "ignis_carry.layout.lclayout_run", "--as-lclayout",
             "--cell", name, "--netlist", str(netlist), "--tech", str(TECH),
             "--output-dir", str(output_dir), "--placement-file", str(placement),
@@ -216,7 +215,7 @@ def lclayout_command(name, netlist, placement, output_dir, log):
 
 def _relative(path):
     try:
-        return str(Path(path).resolve().relative_to(ROOT))
+        return str(Path(os.path.abspath(path)).relative_to(ROOT))
     except ValueError:
         return str(path)
 
@@ -229,9 +228,10 @@ def _shell(command, environment=None):
 
 def _failure(log, output):
     text = Path(log).read_text(errors="replace") if Path(log).is_file() else ""
-    lines = [line.split(":", 3)[-1].strip() for line in text.splitlines() if " ERROR: " in line]
-    if lines:
-        return lines[-1]
+    messages = [line.split(": ", 1)[-1].strip() for line in text.splitlines()
+                if " ERROR: " in line or "Failed to route:" in line]
+    if messages:
+        return "; ".join(dict.fromkeys(messages[-3:]))
     tail = [line for line in output.splitlines() if line.strip()]
     return tail[-1] if tail else "lclayout stopped without a message"
 
@@ -308,10 +308,16 @@ def series_nets(placed, ports):
     for item in placed:
         left, gate, right = item["nets"]
         gates.add(gate)
-        for net in (left, right):
-            sides[net] = sides.get(net, 0) + 1
-    return {net for net, count in sides.items()
-            if count == 2 and net not in gates and net not in ports}
+        sides.setdefault(left, []).append((item["y"], item["x"], "left"))
+        sides.setdefault(right, []).append((item["y"], item["x"], "right"))
+    series = set()
+    for net, places in sides.items():
+        if net in gates or net in ports or len(places) != 2:
+            continue
+        (row, column, side), (other_row, other_column, other_side) = sorted(places)
+        if row == other_row and other_column == column + 1 and (side, other_side) == ("right", "left"):
+            series.add(net)
+    return series
 
 
 def count_contacts(gds, name, placed=(), gate_pitch=None, ports=()):
@@ -402,7 +408,7 @@ def metal2_nets(gds, name):
 
 # One cell
 
-def run_variant(name, variant, folder, netlist, placement, placed, ports):
+def run_variant(name, variant, folder, netlist, placement, placed, ports, net_names):
     key, metal2, layers = variant
     folder.mkdir(parents=True, exist_ok=True)
     log, gds = folder / f"{name}.log", folder / f"{name}.gds"
@@ -431,6 +437,8 @@ def run_variant(name, variant, folder, netlist, placement, placed, ports):
     print(f"{name}: running the kit's DRC deck")
     run["drc"] = run_drc(gds, name, folder / "drc")
     regions = count_contacts(gds, name, placed, gate_pitch_nm(), ports)
+    for item in regions:
+        item["net"] = net_names.get(item["net"], item["net"])
     run["contacts"] = {
         "placed": sum(item["placed"] for item in regions),
         "required": sum(item["required"] for item in regions),
@@ -439,7 +447,7 @@ def run_variant(name, variant, folder, netlist, placement, placed, ports):
         "regions_short": sum(1 for item in regions if item["shortfall"]),
         "short": [item for item in regions if item["shortfall"]],
     }
-    run["metal2_nets"] = metal2_nets(gds, name)
+    run["metal2_nets"] = sorted(net_names.get(net, net) for net in metal2_nets(gds, name))
     drc, contacts = run["drc"], run["contacts"]
     print(f"{name}: {sum(drc['lclayout_rules'].values())} DRC violations in {len(drc['lclayout_rules'])} "
           f"device and wiring rules, {sum(drc['finishing_rules'].values())} left to the finishing pass, "
@@ -475,8 +483,11 @@ def run_cell(name, output_dir=BUILD):
     columns = 1 + max(item["x"] for item in placed)
     print(f"{name}: {len(fingers)} fingers in {columns} columns")
 
+    # Report nets by their schematic names, not lclayout's upper-case ones
+    net_names = {net.upper(): net for device in schematic["devices"]
+                 for net in (device["drain"], device["gate"], device["source"])}
     runs = [run_variant(name, variant, output_dir / "runs" / name / variant[0], netlist, placement,
-                        placed, schematic["ports"])
+                        placed, schematic["ports"], net_names)
             for variant in RUNS]
 
     # Keep the first run that finished, GatPoly and Metal1 alone before Metal2

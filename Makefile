@@ -1,0 +1,93 @@
+# ignis-carry build
+
+PYTHON ?= .venv/bin/python
+CELLS := $(shell $(PYTHON) -c 'from ignis_carry.cells import DRAWN; print(*DRAWN)')
+CORNERS := typ_1p20V_25C slow_1p08V_125C
+export OMP_NUM_THREADS = 1
+export OMP_THREAD_LIMIT = 1
+
+GDS := $(patsubst %,build/gds/%.gds,$(CELLS))
+LEFS := $(patsubst %,build/views/lef/%.lef,$(CELLS))
+NETLISTS := $(patsubst %,build/extracted/%.spice,$(CELLS))
+LIBS := $(patsubst %,build/views/lib/ignis_carry_%.lib,$(CORNERS))
+MODELS := $(patsubst %,build/views/verilog/%.v,$(CELLS))
+STAGE = $(PYTHON) -m ignis_carry.stage
+
+.PHONY: all layout lef extract lib verilog views mac spec routes views-commit test pytest signoff clean
+
+all: views mac
+
+include block/mac/Makefile.inc
+
+# Layout by the klayout.db route, then the finishing pass
+layout: $(GDS)
+build/gds/%.gds: cells/%/%.cdl cells/%/%.toml ignis_carry/layout/draw.py ignis_carry/layout/finish.py
+	@mkdir -p build/gds build/layout
+	$(PYTHON) -m ignis_carry.layout.draw $* --out $@ --record build/layout/$*.json
+
+# LEF abstracts from the finished layout
+lef: $(LEFS)
+build/views/lef/%.lef: build/gds/%.gds ignis_carry/lef.py
+	@mkdir -p build/views/lef
+	$(PYTHON) -m ignis_carry.lef --gds $< --cell $* --out $@ --report
+
+# Extracted netlists from the sign-off command
+extract: $(NETLISTS)
+build/extracted/%.spice: build/gds/%.gds cells/%/%.cdl
+	signoff extract signoff/ignis.toml $*
+
+# Liberty, one library a corner
+lib: $(LIBS)
+build/views/lib/ignis_carry_%.lib: $(NETLISTS) $(LEFS) ignis_carry/characterise/*.py ignis_carry/liberty.py
+	@mkdir -p build/views/lib
+	$(PYTHON) -m ignis_carry.characterise --corner $* --netlist-dir build/extracted \
+		--lef-dir build/views/lef --out $@ $(CELLS)
+
+# Verilog models with specify delays from the typical Liberty
+verilog: $(MODELS)
+$(MODELS) &: $(LIBS) ignis_carry/verilog.py
+	@mkdir -p build/views/verilog
+	$(PYTHON) -m ignis_carry.verilog --lib-dir build/views/lib --typical typ_1p20V_25C \
+		--out-dir build/views/verilog $(CELLS)
+
+views: lef lib verilog
+
+# The routed block and its gate-level run
+mac: views mac-sim-rtl build/mac/6_final.odb mac-sim-gate
+build/mac/6_final.odb build/mac/6_final.gds build/mac/6_final.v &: block/mac/mac12.v block/mac/config.mk block/mac/constraint.sdc $(LEFS) $(GDS) $(LIBS)
+	$(MAKE) mac-pnr
+
+# Kit facts into doc/spec.rst
+spec:
+	$(PYTHON) -m ignis_carry.spec
+
+# Which route made each cell
+routes: doc/reports/layout_routes.md
+doc/reports/layout_routes.md: $(GDS)
+	$(PYTHON) -m ignis_carry.layout.routes --output $@ $(CELLS)
+
+# Copy the built views over the committed ones
+views-commit: views
+	mkdir -p lef lib verilog
+	cp build/views/lef/*.lef lef/
+	cp build/views/lib/*.lib lib/
+	cp build/views/verilog/*.v verilog/
+
+pytest:
+	$(PYTHON) -m pytest -q
+
+signoff:
+	signoff run signoff/ignis.toml
+
+test:
+	$(STAGE) layout -- $(MAKE) --no-print-directory layout
+	$(STAGE) views -- $(MAKE) --no-print-directory views
+	$(STAGE) block -- $(MAKE) --no-print-directory mac
+	$(STAGE) pytest -- $(PYTHON) -m pytest -q
+	$(STAGE) signoff -- signoff run signoff/ignis.toml
+	$(PYTHON) -m ignis_carry.stage --report build/ci_budget.md --run "make test"
+	@echo "--- signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,172 @@
+ignis-carry design review
+=========================
+
+The plan of ignis-carry was reviewed before any cell was drawn, and each
+finding changed the plan. This table keeps every finding in the project's own
+terms, with the test or run that covers it now. A finding whose part is not
+built yet names the part that will cover it, and signoff/pending holds that
+part as a row.
+
+Severity is *serious* where the finding would have stopped the flow or let a
+wrong figure through, and *minor* otherwise.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The block's flow was given the library through ADDITIONAL_LIBS, which
+       the ihp-sg13g2 platform ignores, so synthesis found no ig\_ cell.
+     - serious
+     - The flow takes ADDITIONAL_TYP_LIBS (block/mac/config.mk).
+     - The routed block: signoff's routed check finds every drawn cell in
+       build/mac/6_final.odb.
+   * - 2
+     - The tree generator wrote undrawn cells into the block, so the central
+       cells could never be routed first.
+     - serious
+     - The generator takes the list of drawn cells and builds the rest from
+       kit gates.
+     - tests/test_mac_tree.py, test_drawn_cells_used_and_undrawn_absent and
+       test_cell_counts.
+   * - 3
+     - The writers wrote straight into the committed views, so the rebuilt
+       check compared each file with itself.
+     - serious
+     - Every writer writes under build/views, and ``make views-commit`` copies
+       the views over lef/, lib/ and verilog/.
+     - signoff's rebuilt check, whose three entries compare build/views with
+       the committed copies.
+   * - 4
+     - A 20 ps upset step integrated 2.1% too much charge at the slow corner,
+       so the 1% charge check failed a correct bench.
+     - serious
+     - The upset step is at most 5 ps through the pulse.
+     - Not built yet: the upset bench and its hand case on sg13g2_inv_1
+       (plan:bench:upset).
+   * - 5
+     - A specify delay taken at a small load fell below the slow corner's
+       smallest table entry.
+     - serious
+     - Each specify delay is the typical delay at the grid's middle point, and
+       the Verilog writer checks it against every corner.
+     - tests/test_verilog.py (a value just below a corner's minimum fails),
+       and signoff's liberty check.
+   * - 6
+     - A failed upset check made the bench exit non-zero, so planted bench
+       faults showed as crashes.
+     - serious
+     - The bench exits non-zero only when ngspice fails, and prints its
+       checks as figures.
+     - Not built yet: the upset bench and its two faults
+       (plan:fault:upset_half_charge, plan:fault:upset_supply_strike).
+   * - 7
+     - Cutting ig_fa_1's inner carry node only in the schematic fails lvs,
+       not logic.
+     - serious
+     - The fault's build remakes the layout from the patched schematic.
+     - Not built yet: ig_fa_1 and its fault (plan:fault:fa_inner_carry_cut).
+   * - 8
+     - Striking every node toward the rail opposite its level pushes a
+       PMOS-only node toward ground and gives a false upset.
+     - serious
+     - The strike direction follows the diffusions on the node.
+     - Not built yet: the upset bench (plan:bench:upset).
+   * - 9
+     - One timing group for every side state of a compressor was about 92
+       minutes of characterisation on 2 cores.
+     - serious
+     - Cells of more than three inputs get one group per input, output and
+       sense, holding the slowest screened side state.
+     - Not built yet: ig_cmp42_1. The two-input and three-input cells keep one
+       group per side state, and doc/reports/ci_budget.md records the time.
+   * - 10
+     - A fixed 20 ps step put 10 of 196 table entries of sg13g2_xor2_1 outside
+       5% or 2 ps, all at 1 fF.
+     - serious
+     - The step is at most an eighth of the expected output slew and at most
+       20 ps.
+     - tests/test_measure.py (the step limit tests) and signoff's arcs check
+       at the smallest load.
+   * - 11
+     - The compressor's upset bench needed about 71 minutes on 2 cores.
+     - serious
+     - Each vector of a node is screened once at the node's lowest charge so
+       far.
+     - Not built yet: the upset bench (plan:bench:upset).
+   * - 12
+     - The 1.5 and 2.5 critical-charge targets cost about 1.65 and 3 times the
+       kit's widths, so most devices become two or three fingers.
+     - serious
+     - The sizing study reports fingers and widths next to each critical
+       charge.
+     - The first sizing in doc/spec.rst. The study itself waits for the upset
+       bench (plan:study:sizing).
+   * - 13
+     - With full-height drain straps, internal Metal2 can cover the tracks
+       that the router needs to reach a Metal1 pin.
+     - serious
+     - Every pin offers two access points on the router's grid with no OBS
+       above them, and the LEF writer refuses a pin without them.
+     - tests/test_lef.py, test_pin_under_obs_fails and
+       test_two_points_pass_one_fails, and the routed block.
+   * - 14
+     - lclayout's gate pitch puts pins off the track grid, and its fixed
+       contact count leaves wide drains short of contacts.
+     - minor
+     - Pins are judged by access points, and a cell that lclayout cannot make
+       clean goes to the klayout.db route.
+     - doc/reports/layout_routes.md. The drain_contacts rows wait for the
+       spacing bench (plan:bench:spacing).
+   * - 15
+     - Removing one of several contacts of a drain leaves it connected, so lvs
+       cannot see it.
+     - minor
+     - The fault names the spec row drain_contacts_ig_maj3_1.
+     - Not built yet: the spacing bench and the fault
+       (plan:fault:maj3_drain_contact).
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - A compressor's Liberty that holds only the slowest side state makes
+       hold analysis optimistic: a flop, ig_cmp42_1, flop path can capture the
+       wrong value in the fastest state while the timing tool reports positive
+       hold slack.
+     - serious
+     - Cells of more than three inputs also get a timing group with the
+       fastest side state at each point, screened the same way, so hold uses
+       that table. Cells of up to three inputs already have one group for
+       every side state, so both the fastest and the slowest delay are in
+       their Liberty.
+     - Not built yet: ig_cmp42_1 and ig_pg_1 (plan:cell:ig_cmp42_1,
+       plan:cell:ig_pg_1).
+   * - 17
+     - An input that feeds a pass gate is restored by an ideal source in the
+       upset bench, so the bench overstates the critical charge of a node
+       behind the pass gate.
+     - serious
+     - Every input port of an ig\_ cell connects to transistor gates only, and
+       the upset bench fails a netlist in which an input port touches a source
+       or drain.
+     - The rule is in the schematics section of doc/spec.rst. ig_xor2_1 and
+       ig_maj3_1 are static CMOS, and every input reaches gates only. The
+       bench's check waits for the upset bench (plan:bench:upset).

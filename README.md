@@ -1,0 +1,75 @@
+# ignis-carry
+
+ignis-carry is a library of arithmetic standard cells for IHP SG13G2. The ig\_ cells sit in the kit's 3.78 um rows on the 0.48 um CoreSite, carry their rails and pins on Metal1 and tie their wells under the rails as the sg13g2_stdcell cells do, so you can place them beside kit cells in the same rows. Each cell is hardened against single-event transients by wider devices and straight gates, and it comes with LEF, Liberty and Verilog views that are rebuilt from its schematic and the kit. The library is proved in a routed 12x12 signed multiply-accumulate block.
+
+## Cells
+
+| Cell | Function | Width | State |
+| --- | --- | --- | --- |
+| ig_xor2_1 | X = A ^ B | 19 sites | drawn, characterised, routed in the block |
+| ig_maj3_1 | X = maj(A, B, C) | 20 sites | drawn, characterised, routed in the block |
+
+The other cells of the plan (ig_fa_1, ig_cmp42_1 and the first release) are not drawn yet. signoff/pending lists each of them.
+
+## Quick start
+
+You need a machine with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, OpenROAD-flow-scripts under `$FLOW_HOME`, and these tools on the PATH: `signoff`, ngspice, KLayout, Magic, Netgen, Yosys, OpenROAD, Icarus Verilog and GNU make. Then set up the Python environment once:
+
+    python3 -m venv .venv
+    .venv/bin/pip install -e '.[test]'
+
+Two commands do the rest:
+
+    make          # builds every view under build/ and routes the block
+    make test     # builds what is missing, runs pytest, runs signoff whole and prints signoff/pending
+
+`signoff` is the project's sign-off command, and the project needs it. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending with its reason. `make test` also writes build/ci_budget.md with the time of each stage.
+
+## Using the views
+
+The build writes everything under build/. The committed copies in lef/, lib/ and verilog/ are what a user of the library takes.
+
+| View | Built to | Committed copy |
+| --- | --- | --- |
+| Layout | build/gds/CELL.gds | none |
+| LEF abstract | build/views/lef/CELL.lef | lef/CELL.lef |
+| Liberty, one file a corner | build/views/lib/ignis_carry_CORNER.lib | lib/ |
+| Verilog model with specify | build/views/verilog/CELL.v | verilog/ |
+
+In an ORFS design on the ihp-sg13g2 platform, add the views through ADDITIONAL_LEFS, ADDITIONAL_GDS and ADDITIONAL_TYP_LIBS (and ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS once CORNERS is set). The platform builds its Liberty list from these and ignores ADDITIONAL_LIBS. Use tracks of 0.48 um in x and 0.42 um in y on Metal1 to Metal5, as block/mac/make_tracks.tcl sets them, because every pin offers its access points on that grid.
+
+The Liberty files are characterised at typ_1p20V_25C and slow_1p08V_125C on the netlist that `signoff extract` writes from the layout. They use a straight input ramp, 10/90 slew thresholds and 50/50 delay thresholds. Note that the kit's own Liberty uses 20/80 slew thresholds, so compare slews with kit cells only through the same characteriser.
+
+After a change to a cell, run `make views-commit` to copy the built views over the committed ones. signoff's rebuilt check fails while a committed view differs from the one just built.
+
+## Make targets
+
+| Target | Does |
+| --- | --- |
+| `make layout` | draws each cell (build/gds) |
+| `make lef` | LEF abstracts from the finished layouts |
+| `make extract` | extracted netlists by `signoff extract` |
+| `make lib` | Liberty of every corner |
+| `make verilog` | Verilog models with specify delays |
+| `make mac` | block RTL, its Icarus run, place and route, and the gate-level run |
+| `make spec` | kit facts into doc/spec.rst |
+| `make lclayout routes` | the lclayout attempt on each cell, and doc/reports/layout_routes.md |
+| `make views-commit` | copies build/views over lef/, lib/ and verilog/ |
+| `make pytest` | the unit tests alone |
+
+## Repository
+
+| Folder | Holds |
+| --- | --- |
+| cells/CELL/ | the hand-written schematic (CDL) and the cell description (TOML) |
+| tech/ | the lclayout technology file |
+| ignis_carry/ | kit facts, layout, LEF writer, characteriser, Liberty and Verilog writers, block generator |
+| block/mac/ | the block's flow configuration, constraints, generated RTL and testbench |
+| lef/, lib/, verilog/ | committed views |
+| doc/ | specification, design review, reports |
+| signoff/ | sign-off configuration, locked limits, pending list |
+| tests/ | unit tests, test cases and fixtures |
+
+## Python packages
+
+The project imports klayout, numpy and lclayout, pinned in pyproject.toml, and pytest for its tests. All of them are served by PyPI.
