@@ -69,7 +69,7 @@ def kit_paths(name="ihp-sg13g2", pdk_root=None):
     )
 
 
-# Layer map
+# Read the layer map
 
 def read_layer_map(path):
     path = Path(path)
@@ -103,7 +103,7 @@ def layer_numbers(kit="ihp-sg13g2"):
     return {short: full[kit_name] for short, kit_name in LAYER_NAMES.items()}
 
 
-# DRC rule table
+# Read the DRC rule table
 
 def rule_table(kit="ihp-sg13g2"):
     path = kit_paths(kit).rule_table
@@ -119,7 +119,7 @@ def rule_table(kit="ihp-sg13g2"):
     return rules
 
 
-# LEF reading
+# Read LEF
 
 @dataclass
 class Macro:
@@ -191,10 +191,9 @@ def read_lef(path):
                     continue
                 raise KitError(f"{path}:{line}: END without a block")
             opened, name = stack.pop()
-            expected = name if name else None
-            if expected is not None and tokens[1:] != [expected]:
+            if name is not None and tokens[1:] != [name]:
                 raise KitError(f"{path}:{line}: END {' '.join(tokens[1:])} closes {opened} {name}")
-            if expected is None and len(tokens) > 1 and opened not in ("PROPERTYDEFINITIONS",):
+            if name is None and len(tokens) > 1:
                 raise KitError(f"{path}:{line}: END {' '.join(tokens[1:])} closes {opened}")
             if opened == "MACRO":
                 macros[macro.name] = macro
@@ -282,7 +281,7 @@ def routing_pitches(kit="ihp-sg13g2"):
     return pitches
 
 
-# GDS reading
+# Read GDS
 
 def read_gds(path):
     path = Path(path)
@@ -323,11 +322,8 @@ class CellShapes:
     def boxes(self, layer):
         return [polygon.bbox() for polygon in self.regions[layer].each()]
 
-    def um(self, value):
-        return round(value * self.dbu, 4)
 
-
-# Row facts
+# Measure the row facts
 
 @dataclass
 class Fact:
@@ -383,6 +379,7 @@ def reference_facts(shapes, macro, site_name, site_size):
     if facts["row_height"] != shapes.height:
         raise KitError(f"{macro.name}: LEF height {macro.size[1]} differs from GDS boundary {_um(shapes.height, dbu)}")
 
+    # Take the rails from the LEF pins
     rails = _rails_from_lef(macro)
     if rails is None:
         raise KitError(f"{macro.name}: no single full-width Metal1 rail in VSS and VDD")
@@ -392,6 +389,7 @@ def reference_facts(shapes, macro, site_name, site_size):
     facts["rail_width"] = vss[3] - vss[1]
     facts["rail_centres"] = ((vss[1] + vss[3]) // 2, (vdd[1] + vdd[3]) // 2)
 
+    # Read the well and implant edges
     nwell = shapes.boxes("NWell")
     if len(nwell) != 1:
         raise KitError(f"{macro.name}: expected one NWell shape, found {len(nwell)}")
@@ -403,6 +401,7 @@ def reference_facts(shapes, macro, site_name, site_size):
     facts["psd_tap"] = _side_box(psd[0], shapes.width)
     facts["psd_pmos"] = _side_box(psd[1], shapes.width)
 
+    # Find the tap strips under the rails
     strips = []
     for centre in facts["rail_centres"]:
         found = [box for box in shapes.boxes("Activ") if box.contains(kdb.Point(shapes.width // 2, centre))]
@@ -411,6 +410,7 @@ def reference_facts(shapes, macro, site_name, site_size):
         strips.append(found[0])
     facts["tap_strips"] = tuple((box.left, box.bottom, box.right - shapes.width, box.top) for box in strips)
 
+    # Read the contact pitch along each strip
     contact_rows = []
     for strip in strips:
         centres, sizes = _strip_contacts(shapes, strip)
@@ -440,6 +440,7 @@ def _differences(shapes, macro, reference, site_name):
     if shapes.height != reference["row_height"] or round(macro.size[1] * scale) != reference["row_height"]:
         found["row_height"] = f"height {um(shapes.height)}"
 
+    # Compare the rails in LEF and GDS
     rails = _rails_from_lef(macro)
     if rails is None:
         found["rails"] = "no single full-width Metal1 rail in VSS and VDD"
@@ -460,15 +461,18 @@ def _differences(shapes, macro, reference, site_name):
     def compare_box(key, layer, box_list):
         got = [_side_box(box, shapes.width) for box in box_list]
         if got != [reference[key]]:
-            text = "; ".join(f"{um(b)} to {um(t)}, overhang {um(l)}/{um(r)}" for l, b, r, t in got) or "none"
+            text = "; ".join(f"{um(bottom)} to {um(top)}, overhang {um(left)}/{um(right)}"
+                             for left, bottom, right, top in got) or "none"
             found[key] = f"{layer} {text}"
 
+    # Compare the well and implant edges
     compare_box("nwell", "NWell", shapes.boxes("NWell"))
     psd = sorted(shapes.boxes("pSD"), key=lambda box: box.bottom)
     vss_centre = reference["rail_centres"][0]
     compare_box("psd_tap", "pSD", [box for box in psd if box.bottom <= vss_centre <= box.top])
     compare_box("psd_pmos", "pSD", [box for box in psd if not box.bottom <= vss_centre <= box.top])
 
+    # Compare the tap strips and their contacts
     strips = []
     for centre, expected in zip(reference["rail_centres"], reference["tap_strips"]):
         left, bottom, right, top = expected
@@ -516,15 +520,6 @@ class KitFacts:
     cell_count: int
     layers: dict
     boundary: list
-
-    def um(self, key):
-        value = self.values[key]
-        if isinstance(value, tuple):
-            return tuple(_um(item, self.dbu) if not isinstance(item, tuple) else tuple(_um(part, self.dbu) for part in item)
-                         for item in value)
-        if isinstance(value, str):
-            return value
-        return _um(value, self.dbu)
 
 
 def _describe(values, dbu):

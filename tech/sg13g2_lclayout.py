@@ -12,7 +12,7 @@ LAYERS = kit.layer_numbers(KIT)
 ROW = kit.row_geometry(KIT)
 PITCHES = kit.routing_pitches(KIT)
 
-# Database unit in metres; every length below is in nm
+# Lengths are in nm, the database unit in metres
 db_unit = 1e-9
 
 
@@ -47,7 +47,7 @@ def on_grid(value):
     return value
 
 
-# Gates and cell frame
+# Size the gates and the cell frame
 gate_length = rule("Gat_a")
 gate_length_nmos = rule("Gat_a1")
 gate_length_pmos = rule("Gat_a2")
@@ -67,7 +67,7 @@ minimum_gate_width_nfet = rule("Act_a")
 minimum_gate_width_pfet = rule("Act_a")
 transistor_channel_width_sizing = 1
 
-# Routing grid
+# Set the routing grid
 routing_grid_pitch_x = on_grid(unit_cell_width // 2)
 routing_grid_pitch_y = nm(PITCHES["Metal1"][1])
 grid_offset_x = routing_grid_pitch_x
@@ -99,7 +99,7 @@ if METAL2 not in ("yes", "no"):
 if METAL2 == "no":
     del routing_layers[l_metal2]
 
-# Metal2 costs more than GatPoly and Metal1, so it is only taken where they cannot close
+# Weight Metal2 above GatPoly and Metal1
 orientation_change_penalty = 100
 weights_horizontal = {l_poly: 20, l_metal1: 10, l_metal2: 40}
 weights_vertical = {l_poly: 20, l_metal1: 10, l_metal2: 40}
@@ -116,7 +116,7 @@ multi_via = {
     (l_metal1, l_metal2): 1,
 }
 
-# Cut sizes
+# Size the cuts
 via_size = {
     l_ndiff_contact: rule("Cnt_a"),
     l_pdiff_contact: rule("Cnt_a"),
@@ -124,7 +124,7 @@ via_size = {
     l_via1: rule("V1_a"),
 }
 
-# Spacing
+# Space the layers
 min_spacing = {
     (l_ndiffusion, l_ndiffusion): rule("Act_b"),
     (l_pdiffusion, l_pdiffusion): rule("Act_b"),
@@ -168,8 +168,8 @@ wire_width = {
 }
 wire_width_horizontal = dict(wire_width)
 
-# Enclosure. lclayout draws the same margin on every side of a cut, so the
-# Metal1 and Metal2 endcap values are used all round.
+# Enclose the cuts. lclayout draws the same margin on every side of a cut,
+# so the Metal1 and Metal2 endcap values are used all round.
 minimum_enclosure = {
     (l_ndiffusion, l_ndiff_contact): rule("Cnt_c"),
     (l_pdiffusion, l_pdiff_contact): rule("Cnt_c"),
@@ -206,10 +206,11 @@ min_area = {
 # Gaps under the spacing rule are filled on GatPoly as well as on NWell,
 # because the router stacks gate contacts of one net on neighbouring grid rows
 # and their pads broke Gat.b. lclayout's own LVS check refuses any short this
-# makes. Metal1 and Metal2 stay out: filling there joined different nets.
+# makes. Metal1 and Metal2 stay out, because filling there joined different nets.
 connectable_layers = {l_nwell, l_poly}
 
-# Output layers
+# Map the output layers. PMOS Activ gets no pSD here, because the finishing
+# pass draws pSD over the PMOS row as the kit cells have it.
 output_map = {
     l_ndiffusion: LAYERS["Activ"],
     l_pdiffusion: LAYERS["Activ"],

@@ -150,3 +150,14 @@ def test_failure_message_from_the_log(tmp_path):
     assert route._failure(log, "") == ("Failed to route: reached maximum iterations (200); "
                                        "failed to create layout: Failed to create layout")
     assert route._failure(tmp_path / "none.log", "Traceback\nKeyError: 'x'\n") == "KeyError: 'x'"
+
+
+def test_polygon_addition_after_the_fix():
+    merged = kdb.Region(kdb.Box(0, 0, 100, 100)) + kdb.Region(kdb.Box(200, 0, 300, 100))
+    shape = next(iter(merged.each()))
+    route.allow_polygon_addition()
+    route.allow_polygon_addition()
+    region = kdb.Region()
+    region += shape
+    region += kdb.Region(kdb.Box(400, 0, 500, 100))
+    assert region.count() == 2

@@ -1,7 +1,6 @@
 """klayout.db route for ig_ cells"""
 import argparse
 import heapq
-import itertools
 import json
 import math
 import sys
@@ -33,7 +32,7 @@ FIRST_SLOT_X = 0.48 + 0.34
 N_ACTIV_BOTTOM = 0.48
 P_ACTIV_TOP = 3.30
 TRACK_Y = {1: 1.18, 2: 1.68, 3: 2.10}
-N_ROW, T1, T2, T3, P_ROW, T5 = 0, 1, 2, 3, 4, 5
+N_ROW, T1, T2, T3, P_ROW = 0, 1, 2, 3, 4
 CONTACT_ROWS = (T2, T3)
 PIN_ROWS = (T2, T3)
 WIDE_ROWS = (T1, T2, T3)
@@ -503,7 +502,7 @@ def route(gates, slots, last, cell, width, iterations=300):
     router = Router(grid, nets, pins, width)
     count = router.run(iterations)
     grid.contacts = contacts_of(grid, router.routes)
-    return grid, router.routes, count, True
+    return grid, router.routes, count
 
 
 # Geometry
@@ -528,7 +527,7 @@ def draw(cell_name, cells_dir=None):
     rows = build_columns(cell, netlist)
     gates, slots, last = positions(rows)
     width = math.ceil((x_of(last + 1) + WIRE / 2 + 0.1 - 1e-9) / SITE_WIDTH) * SITE_WIDTH
-    grid, routes, attempts, jumpers = route(gates, slots, last, cell, width)
+    grid, routes, iterations = route(gates, slots, last, cell, width)
 
     layout = db.Layout()
     layout.dbu = 0.001
@@ -620,12 +619,6 @@ def draw(cell_name, cells_dir=None):
         low, high = strap[(position, row)]
         return high if toward > (low + high) / 2 else low
 
-    def metal1_y(node, other_y):
-        position, row, _ = node
-        if row in TRACK_Y:
-            return TRACK_Y[row]
-        return strap_end(position, row, other_y)
-
     def via_y(position, row):
         return M2_Y[row]
 
@@ -653,7 +646,6 @@ def draw(cell_name, cells_dir=None):
                 for step in (-1, 1):
                     for layer_index, region, half in ((1, metal1, WIRE / 2), (2, metal2, M2_WIDTH / 2)):
                         if (first[0] + step, first[1], layer_index) in nodes:
-                            y_row = TRACK_Y.get(first[1], y) if layer_index == 1 else y
                             region.insert(box(x, y - half, x_of(first[0] + step), y + half))
             elif first[2] == 2:
                 y1, y2 = M2_Y[first[1]], M2_Y[second[1]]
@@ -735,7 +727,7 @@ def draw(cell_name, cells_dir=None):
 
     record = {
         "cell": cell_name, "width_um": round(width, 3), "sites": int(round(width / SITE_WIDTH)),
-        "positions": last + 1, "attempts": attempts, "metal2_nets": metal2_nets,
+        "positions": last + 1, "iterations": iterations, "metal2_nets": metal2_nets,
         "contacts": {f"{net}/{index}": list(node) for (net, index), node in sorted(grid.contacts.items())},
     }
     return layout, top, layer, width, pin_shapes, record
@@ -753,7 +745,7 @@ def main(argv=None):
     finish.finish(layout, top, layer, width, pin_shapes, cells.load(args.cell))
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     layout.write(args.out)
-    print(f"{args.cell}: {record['sites']} sites, {record['attempts']} routing attempts, "
+    print(f"{args.cell}: {record['sites']} sites, routed in {record['iterations']} iterations, "
           f"Metal2 on {record['metal2_nets']}")
     if args.record:
         Path(args.record).write_text(json.dumps(record, indent=2) + "\n")

@@ -21,12 +21,12 @@ BUILD = ROOT / "build" / "lclayout"
 TECH = ROOT / "tech" / "sg13g2_lclayout.py"
 KIT = "ihp-sg13g2"
 
-# Router and placer limits, counts only
+# Limit the router and placer by counts
 ROUTE_MAX_ITERATIONS = 200
 PLACE_MAX_CANDIDATES = 1
 HASH_SEED = "0"
 
-# Runs in order of preference: GatPoly and Metal1 alone, then with Metal2
+# Try GatPoly and Metal1 alone before Metal2
 RUNS = (
     ("metal1", "no", "GatPoly and Metal1"),
     ("metal2", "yes", "GatPoly, Metal1 and Metal2"),
@@ -42,7 +42,7 @@ class RouteError(Exception):
     pass
 
 
-# Netlist
+# Write the lclayout netlist
 
 def split_fingers(schematic):
     """One record per finger, named DEVICE for ng=1 and DEVICE.N for ng>1."""
@@ -76,7 +76,7 @@ def write_netlist(name, schematic, fingers, path):
     Path(path).write_text("\n".join(lines))
 
 
-# Placement
+# Place the fingers
 
 def read_columns(name, cells_dir=None):
     base = Path(cells_dir) if cells_dir else cells.CELLS_DIR
@@ -173,18 +173,18 @@ def write_placement(name, placed, path):
     Path(path).write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
 
 
-# lclayout
+# Run lclayout
 
-def run_lclayout(arguments):
-    """lclayout's own command line, with one fix for KLayout 0.30.
+def allow_polygon_addition():
+    """Let Region += polygon work again under KLayout 0.30.
 
     lclayout 0.0.18 fills notches one polygon at a time with Region += polygon,
     which KLayout 0.30 refuses because the polygons now carry properties. The
     addition is routed to Region.insert, which does the same.
     """
-    from lclayout import standalone
-
     add = kdb.Region.__iadd__
+    if getattr(add, "ignis_polygon_addition", False):
+        return
 
     def add_shape(region, other):
         if isinstance(other, (kdb.Polygon, kdb.PolygonWithProperties)):
@@ -192,7 +192,15 @@ def run_lclayout(arguments):
             return region
         return add(region, other)
 
+    add_shape.ignis_polygon_addition = True
     kdb.Region.__iadd__ = add_shape
+
+
+def run_lclayout(arguments):
+    """lclayout's own command line, with the KLayout 0.30 fix."""
+    from lclayout import standalone
+
+    allow_polygon_addition()
     sys.argv = ["lclayout"] + list(arguments)
     standalone.main()
 
@@ -236,7 +244,7 @@ def _failure(log, output):
     return tail[-1] if tail else "lclayout stopped without a message"
 
 
-# DRC
+# Run the kit's DRC deck
 
 def drc_command(gds, name, run_dir):
     paths = kit.kit_paths(KIT)
@@ -285,7 +293,7 @@ def run_drc(gds, name, run_dir):
     }
 
 
-# Contacts on drains and sources
+# Count drain and source contacts
 
 def contact_capacity(width_nm, rules):
     """Contacts that fit in one column along a diffusion of the given width (Cnt.a, Cnt.b, Cnt.c)."""
@@ -406,7 +414,7 @@ def metal2_nets(gds, name):
     return sorted({shape.text_string for shape in cell.shapes(index).each() if shape.is_text()})
 
 
-# One cell
+# Route one cell
 
 def run_variant(name, variant, folder, netlist, placement, placed, ports, net_names):
     key, metal2, layers = variant

@@ -168,7 +168,10 @@ def render(names, lclayout_records, route_records):
             lines += _table(["Net", "Next to", "Width (um)", "Placed", "Required"], rows)
         route = route_records.get(name)
         if route is not None:
-            lines += [f"Route record: {route['route']}, {route['reason']}.", ""]
+            lines += [f"The route record says {route['route']}: {route['reason']}.", ""]
+            if "metal2_nets" in route:
+                nets = ", ".join(route["metal2_nets"]) or "none"
+                lines += [f"Nets on Metal2 in the {route['route']} layout: {nets}.", ""]
     return "\n".join(lines)
 
 

@@ -21,28 +21,28 @@ lclayout placed 20 fingers in 11 gate columns from the cell's placement. Each ru
 
 | Run | Layers | Finished | Device and wiring rules failed | Left to the finishing pass | Contacts placed of required | Nets on Metal2 |
 | --- | --- | --- | --- | --- | --- | --- |
-| `metal1` | GatPoly and Metal1 | no: LVS check failed! |  |  |  |  |
-| `metal2` | GatPoly, Metal1 and Metal2 | yes | M1.b (3), M1.d (1) | LU.b (2) | 20 of 30 | B, NET1, VDD, X |
+| `metal1` | GatPoly and Metal1 | no: UNSAT: Constraints not satisfiable.; Minimum area fixing failed!; LVS check failed! |  |  |  |  |
+| `metal2` | GatPoly, Metal1 and Metal2 | yes | M1.b (3), M1.d (1) | LU.b (2) | 20 of 30 | B, VDD, X, net1 |
 
 The runs were made with these commands:
 
-- `metal1`: `IGNIS_LCLAYOUT_METAL2=no PYTHONHASHSEED=0 /usr/bin/setarch x86_64 -R /work/main/.venv/bin/python -m ignis_carry.layout.lclayout_run --as-lclayout --cell ig_xor2_1 --netlist build/lclayout/ig_xor2_1.sp --tech tech/sg13g2_lclayout.py --output-dir build/lclayout/runs/ig_xor2_1/metal1 --placement-file build/lclayout/ig_xor2_1.placement.json --placer flat --signal-router dijkstra --route-max-iter 200 --place-max-candidates 1 --log build/lclayout/runs/ig_xor2_1/metal1/ig_xor2_1.log`
-- `metal2`: `IGNIS_LCLAYOUT_METAL2=yes PYTHONHASHSEED=0 /usr/bin/setarch x86_64 -R /work/main/.venv/bin/python -m ignis_carry.layout.lclayout_run --as-lclayout --cell ig_xor2_1 --netlist build/lclayout/ig_xor2_1.sp --tech tech/sg13g2_lclayout.py --output-dir build/lclayout/runs/ig_xor2_1/metal2 --placement-file build/lclayout/ig_xor2_1.placement.json --placer flat --signal-router dijkstra --route-max-iter 200 --place-max-candidates 1 --log build/lclayout/runs/ig_xor2_1/metal2/ig_xor2_1.log`
+- `metal1`: `IGNIS_LCLAYOUT_METAL2=no PYTHONHASHSEED=0 setarch x86_64 -R .venv/bin/python -m ignis_carry.layout.lclayout_run --as-lclayout --cell ig_xor2_1 --netlist build/lclayout/ig_xor2_1.sp --tech tech/sg13g2_lclayout.py --output-dir build/lclayout/runs/ig_xor2_1/metal1 --placement-file build/lclayout/ig_xor2_1.placement.json --placer flat --signal-router dijkstra --route-max-iter 200 --place-max-candidates 1 --log build/lclayout/runs/ig_xor2_1/metal1/ig_xor2_1.log`
+- `metal2`: `IGNIS_LCLAYOUT_METAL2=yes PYTHONHASHSEED=0 setarch x86_64 -R .venv/bin/python -m ignis_carry.layout.lclayout_run --as-lclayout --cell ig_xor2_1 --netlist build/lclayout/ig_xor2_1.sp --tech tech/sg13g2_lclayout.py --output-dir build/lclayout/runs/ig_xor2_1/metal2 --placement-file build/lclayout/ig_xor2_1.placement.json --placer flat --signal-router dijkstra --route-max-iter 200 --place-max-candidates 1 --log build/lclayout/runs/ig_xor2_1/metal2/ig_xor2_1.log`
 
 Drains and sources short of contacts in run `metal2`:
 
 | Net | Next to | Width (um) | Placed | Required |
 | --- | --- | --- | --- | --- |
 | VDD | MP0A | 0.9 | 1 | 2 |
-| NET1 | MP1A, MP1B | 0.9 | 1 | 2 |
+| net1 | MP1A, MP1B | 0.9 | 1 | 2 |
 | VDD | MP0B | 0.9 | 1 | 2 |
-| NET5 | MP3.1 | 0.9 | 1 | 2 |
+| net5 | MP3.1 | 0.9 | 1 | 2 |
 | X | MP3.1, MP3.2 | 0.9 | 1 | 2 |
-| NET5 | MP2.1, MP3.2 | 0.9 | 1 | 2 |
+| net5 | MP2.1, MP3.2 | 0.9 | 1 | 2 |
 | VDD | MP2.1, MP4.1 | 0.9 | 1 | 2 |
-| NET5 | MP4.1, MP4.2 | 0.9 | 1 | 2 |
+| net5 | MP4.1, MP4.2 | 0.9 | 1 | 2 |
 | VDD | MP2.2, MP4.2 | 0.9 | 1 | 2 |
-| NET5 | MP2.2 | 0.9 | 1 | 2 |
+| net5 | MP2.2 | 0.9 | 1 | 2 |
 
 ## ig_maj3_1
 
@@ -50,26 +50,26 @@ lclayout placed 24 fingers in 12 gate columns from the cell's placement. Each ru
 
 | Run | Layers | Finished | Device and wiring rules failed | Left to the finishing pass | Contacts placed of required | Nets on Metal2 |
 | --- | --- | --- | --- | --- | --- | --- |
-| `metal1` | GatPoly and Metal1 | no: failed to create layout: Failed to create layout |  |  |  |  |
-| `metal2` | GatPoly, Metal1 and Metal2 | yes | M1.b (3), M1.d (9) | LU.b (1) | 22 of 33 | NET2, NET4, YB |
+| `metal1` | GatPoly and Metal1 | no: Failed to route: reached maximum iterations (200); failed to create layout: Failed to create layout |  |  |  |  |
+| `metal2` | GatPoly, Metal1 and Metal2 | yes | M1.b (3), M1.d (9) | LU.b (1) | 22 of 33 | net2, net4, yb |
 
 The runs were made with these commands:
 
-- `metal1`: `IGNIS_LCLAYOUT_METAL2=no PYTHONHASHSEED=0 /usr/bin/setarch x86_64 -R /work/main/.venv/bin/python -m ignis_carry.layout.lclayout_run --as-lclayout --cell ig_maj3_1 --netlist build/lclayout/ig_maj3_1.sp --tech tech/sg13g2_lclayout.py --output-dir build/lclayout/runs/ig_maj3_1/metal1 --placement-file build/lclayout/ig_maj3_1.placement.json --placer flat --signal-router dijkstra --route-max-iter 200 --place-max-candidates 1 --log build/lclayout/runs/ig_maj3_1/metal1/ig_maj3_1.log`
-- `metal2`: `IGNIS_LCLAYOUT_METAL2=yes PYTHONHASHSEED=0 /usr/bin/setarch x86_64 -R /work/main/.venv/bin/python -m ignis_carry.layout.lclayout_run --as-lclayout --cell ig_maj3_1 --netlist build/lclayout/ig_maj3_1.sp --tech tech/sg13g2_lclayout.py --output-dir build/lclayout/runs/ig_maj3_1/metal2 --placement-file build/lclayout/ig_maj3_1.placement.json --placer flat --signal-router dijkstra --route-max-iter 200 --place-max-candidates 1 --log build/lclayout/runs/ig_maj3_1/metal2/ig_maj3_1.log`
+- `metal1`: `IGNIS_LCLAYOUT_METAL2=no PYTHONHASHSEED=0 setarch x86_64 -R .venv/bin/python -m ignis_carry.layout.lclayout_run --as-lclayout --cell ig_maj3_1 --netlist build/lclayout/ig_maj3_1.sp --tech tech/sg13g2_lclayout.py --output-dir build/lclayout/runs/ig_maj3_1/metal1 --placement-file build/lclayout/ig_maj3_1.placement.json --placer flat --signal-router dijkstra --route-max-iter 200 --place-max-candidates 1 --log build/lclayout/runs/ig_maj3_1/metal1/ig_maj3_1.log`
+- `metal2`: `IGNIS_LCLAYOUT_METAL2=yes PYTHONHASHSEED=0 setarch x86_64 -R .venv/bin/python -m ignis_carry.layout.lclayout_run --as-lclayout --cell ig_maj3_1 --netlist build/lclayout/ig_maj3_1.sp --tech tech/sg13g2_lclayout.py --output-dir build/lclayout/runs/ig_maj3_1/metal2 --placement-file build/lclayout/ig_maj3_1.placement.json --placer flat --signal-router dijkstra --route-max-iter 200 --place-max-candidates 1 --log build/lclayout/runs/ig_maj3_1/metal2/ig_maj3_1.log`
 
 Drains and sources short of contacts in run `metal2`:
 
 | Net | Next to | Width (um) | Placed | Required |
 | --- | --- | --- | --- | --- |
 | VDD | MP0A | 0.9 | 1 | 2 |
-| YB | MP1A, MP2.1 | 0.9 | 1 | 2 |
-| NET4 | MP2.1, MP3.1 | 0.9 | 1 | 2 |
+| yb | MP1A, MP2.1 | 0.9 | 1 | 2 |
+| net4 | MP2.1, MP3.1 | 0.9 | 1 | 2 |
 | VDD | MP3.1, MP4.1 | 0.9 | 1 | 2 |
-| NET4 | MP4.1, MP4.2 | 0.9 | 1 | 2 |
+| net4 | MP4.1, MP4.2 | 0.9 | 1 | 2 |
 | VDD | MP3.2, MP4.2 | 0.9 | 1 | 2 |
-| NET4 | MP2.2, MP3.2 | 0.9 | 1 | 2 |
-| YB | MP1B, MP2.2 | 0.9 | 1 | 2 |
+| net4 | MP2.2, MP3.2 | 0.9 | 1 | 2 |
+| yb | MP1B, MP2.2 | 0.9 | 1 | 2 |
 | VDD | MP0B, MP5.1 | 0.9 | 1 | 2 |
 | X | MP5.1, MP5.2 | 0.9 | 1 | 2 |
 | VDD | MP5.2 | 0.9 | 1 | 2 |
