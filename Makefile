@@ -17,11 +17,13 @@ STAGE = $(PYTHON) -m ignis_carry.stage
 
 all: views mac
 
+.SECONDEXPANSION:
+
 include block/mac/Makefile.inc
 
 # Layout by the klayout.db route, then the finishing pass
 layout: $(GDS)
-build/gds/%.gds: cells/%/%.cdl cells/%/%.toml ignis_carry/layout/draw.py ignis_carry/layout/finish.py
+build/gds/%.gds: cells/$$*/$$*.cdl cells/$$*/$$*.toml ignis_carry/layout/draw.py ignis_carry/layout/finish.py
 	@mkdir -p build/gds build/layout
 	$(PYTHON) -m ignis_carry.layout.draw $* --out $@ --record build/layout/$*.json
 
@@ -33,7 +35,7 @@ build/views/lef/%.lef: build/gds/%.gds ignis_carry/lef.py
 
 # Extracted netlists from the sign-off command
 extract: $(NETLISTS)
-build/extracted/%.spice: build/gds/%.gds cells/%/%.cdl
+build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl
 	signoff extract signoff/ignis.toml $*
 
 # Liberty, one library a corner
