@@ -3,8 +3,6 @@
 PYTHON ?= .venv/bin/python
 CELLS := $(shell $(PYTHON) -c 'from ignis_carry.cells import DRAWN; print(*DRAWN)')
 CORNERS := typ_1p20V_25C slow_1p08V_125C
-export OMP_NUM_THREADS = 1
-export OMP_THREAD_LIMIT = 1
 
 GDS := $(patsubst %,build/gds/%.gds,$(CELLS))
 LEFS := $(patsubst %,build/views/lef/%.lef,$(CELLS))
@@ -13,7 +11,7 @@ LIBS := $(patsubst %,build/views/lib/ignis_carry_%.lib,$(CORNERS))
 MODELS := $(patsubst %,build/views/verilog/%.v,$(CELLS))
 STAGE = $(PYTHON) -m ignis_carry.stage
 
-.PHONY: all layout lef extract lib verilog views mac spec routes views-commit test pytest signoff clean
+.PHONY: all layout lef extract lib verilog views mac spec lclayout views-commit test pytest signoff clean
 
 all: views mac
 
@@ -63,10 +61,10 @@ build/mac/6_final.odb build/mac/6_final.gds build/mac/6_final.v &: block/mac/mac
 spec:
 	$(PYTHON) -m ignis_carry.spec
 
-# Which route made each cell
-routes: doc/reports/layout_routes.md
-doc/reports/layout_routes.md: $(GDS)
-	$(PYTHON) -m ignis_carry.layout.routes --output $@ $(CELLS)
+# The lclayout attempt on each cell, and the report of which route made it
+lclayout: $(GDS)
+	$(PYTHON) -m ignis_carry.layout.lclayout_run $(CELLS)
+	$(PYTHON) -m ignis_carry.layout.routes --output doc/reports/layout_routes.md $(CELLS)
 
 # Copy the built views over the committed ones
 views-commit: views

@@ -130,3 +130,25 @@ def test_least_distance_from_the_side(gaps, cell):
     rows = {row["layer"]: row for row in kit.boundary_distances(layout, cells, layers)}
     assert rows["Activ"]["left"] == (0.1, cell)
     assert rows["Activ"]["right"] == (0.26, "first")
+
+
+def test_spec_update_keeps_the_text_around_the_markers(tmp_path):
+    from ignis_carry import spec
+
+    path = tmp_path / "spec.rst"
+    path.write_text(f"Title\n=====\n\n{spec.BEGIN}\nold table\n{spec.END}\n\nSizing\n------\n")
+    spec.update(path, f"{spec.BEGIN}\nnew table\n{spec.END}")
+    text = path.read_text()
+    assert "new table" in text and "old table" not in text
+    assert text.startswith("Title\n") and text.endswith("Sizing\n------\n")
+
+
+def test_spec_update_without_markers_fails(tmp_path):
+    from ignis_carry import spec
+
+    path = tmp_path / "spec.rst"
+    path.write_text("Title\n=====\n")
+    with pytest.raises(spec.SpecError):
+        spec.update(path, f"{spec.BEGIN}\n{spec.END}")
+    with pytest.raises(spec.SpecError):
+        spec.update(tmp_path / "none.rst", f"{spec.BEGIN}\n{spec.END}")

@@ -132,7 +132,7 @@ def operand_cases(count):
     return cases
 
 
-@pytest.mark.parametrize("drawn, counts", [(None, CENTRAL_COUNTS), ([], KIT_ONLY_COUNTS)])
+@pytest.mark.parametrize("drawn, counts", [(["ig_xor2_1", "ig_maj3_1"], CENTRAL_COUNTS), ([], KIT_ONLY_COUNTS)])
 def test_cell_counts(drawn, counts):
     netlist = tree.build(drawn)
     found = dict(netlist.counts())

@@ -750,7 +750,8 @@ def main(argv=None):
     if args.record:
         Path(args.record).write_text(json.dumps(record, indent=2) + "\n")
         route = {"cell": args.cell, "route": "klayout.db", "sites": record["sites"],
-                 "metal2_nets": record["metal2_nets"]}
+                 "metal2_nets": record["metal2_nets"],
+                 "reason": "drawn by the klayout.db route from the same placement, every drain fully contacted"}
         Path(args.record).with_name(f"{args.cell}.route.json").write_text(json.dumps(route, indent=2) + "\n")
     return 0
 

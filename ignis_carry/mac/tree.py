@@ -13,7 +13,7 @@ BOOTH_DIGITS = OPERAND_BITS // 2
 RIPPLE_BITS = 8
 COMMAND = "python -m ignis_carry.mac.tree"
 
-# Rows of -2^12 * 4^i folded into one constant
+# Sign corrections of the six Booth rows (-2^12 * 4^i each), summed modulo 2^32
 SIGN_CONSTANT = -sum(1 << (OPERAND_BITS + 2 * digit) for digit in range(BOOTH_DIGITS)) % (1 << ACC_BITS)
 
 MAJORITY = "(A & B) | (A & C) | (B & C)"
@@ -152,10 +152,10 @@ class Builder:
             return self.ig("ig_xor2_1", name, A=a, B=b)[0]
         return self.kit("sg13g2_xor2_1", name, A=a, B=b)
 
-    def ha(self, name, a, b, sums=False):
+    def ha(self, name, a, b, drawn_xor=False):
         if "ig_ha_1" in self.drawn:
             return self.ig("ig_ha_1", name, A=a, B=b)
-        if sums:
+        if drawn_xor:
             total = self.sum_xor2(f"{name}_s", a, b)
         else:
             total = self.kit("sg13g2_xor2_1", f"{name}_s", A=a, B=b)
@@ -228,6 +228,8 @@ def booth_rows(builder, a_q, b_q):
                 chosen_n = builder.kit("sg13g2_a22oi_1", f"{pick}_n",
                                        A1=one, A2=here, B1=two, B2=below)
             column = 2 * digit + bit
+
+            # put the sign bit in inverted, which the constant row makes good
             if bit == OPERAND_BITS:
                 rows[digit][column] = builder.kit("sg13g2_xor2_1", pick, A=chosen_n, B=negate)
             else:
@@ -360,7 +362,7 @@ def final_adder(builder, upper, lower):
         elif len(inputs) == 1:
             sums[column], carry = inputs[0], None
         elif len(inputs) == 2:
-            sums[column], carry = builder.ha(name, *inputs, sums=True)
+            sums[column], carry = builder.ha(name, *inputs, drawn_xor=True)
         else:
             half = builder.sum_xor2(f"{name}_h", inputs[0], inputs[1])
             sums[column] = builder.sum_xor2(f"{name}_s", half, carry)
@@ -373,7 +375,7 @@ def final_adder(builder, upper, lower):
         pair = [net for net in (upper.get(column), lower.get(column)) if net]
         name = f"add_{column}_pg"
         if len(pair) == 2 and column < ACC_BITS - 1:
-            propagate, generate = builder.ha(name, *pair, sums=True)
+            propagate, generate = builder.ha(name, *pair, drawn_xor=True)
         elif len(pair) == 2:
             propagate, generate = builder.sum_xor2(f"{name}_p", *pair), None
         else:

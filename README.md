@@ -53,7 +53,7 @@ After a change to a cell, run `make views-commit` to copy the built views over t
 | `make verilog` | Verilog models with specify delays |
 | `make mac` | block RTL, its Icarus run, place and route, and the gate-level run |
 | `make spec` | kit facts into doc/spec.rst |
-| `make lclayout routes` | the lclayout attempt on each cell, and doc/reports/layout_routes.md |
+| `make lclayout` | the lclayout attempt on each cell, and doc/reports/layout_routes.md |
 | `make views-commit` | copies build/views over lef/, lib/ and verilog/ |
 | `make pytest` | the unit tests alone |
 

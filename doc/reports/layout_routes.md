@@ -12,8 +12,8 @@ checked before that pass.
 
 | Cell | Route | Reason |
 | --- | --- | --- |
-| ig_xor2_1 | none yet | lclayout run `metal2` missed M1.b (3), M1.d (1) and drain contacts (10 short) |
-| ig_maj3_1 | none yet | lclayout run `metal2` missed M1.b (3), M1.d (9) and drain contacts (11 short) |
+| ig_xor2_1 | klayout.db | drawn by the klayout.db route from the same placement, every drain fully contacted; lclayout run `metal2` missed M1.b (3), M1.d (1) and drain contacts (10 short) |
+| ig_maj3_1 | klayout.db | drawn by the klayout.db route from the same placement, every drain fully contacted; lclayout run `metal2` missed M1.b (3), M1.d (9) and drain contacts (11 short) |
 
 ## ig_xor2_1
 
@@ -44,6 +44,10 @@ Drains and sources short of contacts in run `metal2`:
 | VDD | MP2.2, MP4.2 | 0.9 | 1 | 2 |
 | net5 | MP2.2 | 0.9 | 1 | 2 |
 
+The route record says klayout.db: drawn by the klayout.db route from the same placement, every drain fully contacted.
+
+Nets on Metal2 in the klayout.db layout: A, B, X, net1, net5.
+
 ## ig_maj3_1
 
 lclayout placed 24 fingers in 12 gate columns from the cell's placement. Each run was limited to 200 routing iterations and one placement.
@@ -73,3 +77,7 @@ Drains and sources short of contacts in run `metal2`:
 | VDD | MP0B, MP5.1 | 0.9 | 1 | 2 |
 | X | MP5.1, MP5.2 | 0.9 | 1 | 2 |
 | VDD | MP5.2 | 0.9 | 1 | 2 |
+
+The route record says klayout.db: drawn by the klayout.db route from the same placement, every drain fully contacted.
+
+Nets on Metal2 in the klayout.db layout: A, net2, net4, yb.
