@@ -1,15 +1,13 @@
 """LEF abstract writer"""
 import argparse
 import os
-import re
 import sys
-import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as kdb
 
-from ignis_carry import cells
+from ignis_carry import cells, kit
 from ignis_carry.rules import RuleError, rule
 
 KIT = "ihp-sg13g2"
@@ -22,12 +20,12 @@ TRACK_Y = 420
 MIN_ACCESS = 2
 
 LAYERS = {
-    "metal1": "Metal1.drawing",
+    "metal1": "Metal1",
     "pin": "Metal1.pin",
-    "label": "Metal1.text",
-    "via1": "Via1.drawing",
-    "metal2": "Metal2.drawing",
-    "boundary": "prBoundary.boundary",
+    "label": "Metal1.label",
+    "via1": "Via1",
+    "metal2": "Metal2",
+    "boundary": "prBoundary",
 }
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
 
@@ -67,16 +65,6 @@ class Abstract:
     metal2_obs: list
 
 
-def kit_file(relative):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise LefError("PDK_ROOT is not set")
-    path = Path(root) / KIT / relative
-    if not path.is_file():
-        raise LefError(f"kit file {path} is missing")
-    return path
-
-
 def nm(value_um):
     return round(value_um * NM_PER_UM)
 
@@ -86,36 +74,21 @@ def um(value_nm):
 
 
 def layer_numbers():
-    path = kit_file("libs.tech/klayout/tech/sg13g2.lyp")
     try:
-        tree = ElementTree.parse(path)
-    except ElementTree.ParseError as error:
-        raise LefError(f"cannot read the layer map {path}: {error}") from None
-
-    # collect name to layer/datatype
-    found = {}
-    for node in tree.iter("properties"):
-        name, source = node.findtext("name"), node.findtext("source")
-        match = re.fullmatch(r"\s*(\d+)/(\d+)(@\d+)?\s*", source or "")
-        if name and match:
-            found.setdefault(name.strip(), (int(match.group(1)), int(match.group(2))))
-
-    numbers = {}
-    for key, name in LAYERS.items():
-        if name not in found:
-            raise LefError(f"layer {name} is not in the layer map {path}")
-        numbers[key] = found[name]
-    return numbers
+        numbers = kit.layer_numbers(KIT)
+    except kit.KitError as error:
+        raise LefError(f"layer map: {error}") from None
+    return {key: numbers[name] for key, name in LAYERS.items()}
 
 
 def kit_site():
-    path = kit_file("libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
-    text = path.read_text()
-    match = re.search(rf"\bSITE\s+{SITE}\b(.*?)\bEND\s+{SITE}\b", text, re.S)
-    size = match and re.search(r"\bSIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", match.group(1))
-    if not size:
-        raise LefError(f"no SIZE for site {SITE} in {path}")
-    return nm(float(size.group(1))), nm(float(size.group(2)))
+    try:
+        row = kit.row_geometry(KIT)
+    except kit.KitError as error:
+        raise LefError(f"kit site: {error}") from None
+    if row["site"] != SITE:
+        raise LefError(f"the kit's site is {row['site']}, not {SITE}")
+    return nm(row["site_width"]), nm(row["site_height"])
 
 
 def via_rules():

@@ -1,8 +1,7 @@
 """Rule values from the kit's DRC deck"""
-import json
-import os
 from functools import lru_cache
-from pathlib import Path
+
+from ignis_carry import kit
 
 KIT = "ihp-sg13g2"
 
@@ -11,22 +10,12 @@ class RuleError(KeyError):
     pass
 
 
-def deck_table_path(kit=KIT):
-    if kit != KIT:
-        raise RuleError(f"unknown kit {kit!r}")
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise RuleError("PDK_ROOT is not set")
-    return Path(root) / kit / "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
-
-
 @lru_cache(maxsize=None)
-def table(kit=KIT):
-    path = deck_table_path(kit)
-    if not path.is_file():
-        raise RuleError(f"no rule table at {path}")
-    data = json.loads(path.read_text())
-    return data["drc_rules"]
+def table(kit_name=KIT):
+    try:
+        return kit.rule_table(kit_name)
+    except kit.KitError as error:
+        raise RuleError(str(error)) from None
 
 
 def rule(name, kit=KIT):

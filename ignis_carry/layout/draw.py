@@ -8,21 +8,15 @@ from pathlib import Path
 
 import klayout.db as db
 
-from ignis_carry import cells
+from ignis_carry import cells, kit
 from ignis_carry.rules import rule
 
-# Layers as the kit's layer map gives them
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
-    "Metal1.pin": (8, 2), "Metal1.text": (8, 25), "Via1": (19, 0), "Metal2": (10, 0),
-    "NWell": (31, 0), "pSD": (14, 0), "prBoundary": (189, 4),
-}
-
-# Row geometry of the kit's cells (see doc/spec.rst, Kit facts)
-ROW_HEIGHT = 3.78
-SITE_WIDTH = 0.48
-RAIL_HALF = 0.22
-TAP_HALF = 0.15
+# Row geometry and layers, read from the kit (doc/spec.rst, Kit facts)
+ROW = kit.row_geometry()
+LAYERS = kit.layer_numbers()
+ROW_HEIGHT = ROW["row_height"]
+SITE_WIDTH = ROW["site_width"]
+RAIL_HALF = ROW["rail_width"] / 2
 
 # Cell grid: slots and gate columns alternate every HALF_PITCH
 HALF_PITCH = 0.34

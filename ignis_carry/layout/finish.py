@@ -1,18 +1,7 @@
 """Finishing pass to the kit's row"""
 import klayout.db as db
 
-from ignis_carry.layout.draw import ROW_HEIGHT, RAIL_HALF, TAP_HALF, SITE_WIDTH, box
-from ignis_carry.rules import rule
-
-# Well and implant edges as the kit's cells draw them (see doc/spec.rst, Kit facts)
-NWELL_BOTTOM = 1.75
-NWELL_OVERHANG = 0.24
-NWELL_TOP = 4.17
-PSD_BOTTOM = 1.76
-PSD_TOP = 3.60
-PSD_OVERHANG = 0.07
-PSD_TAP_HALF = 0.18
-TAP_CONTACT_FIRST = 0.24
+from ignis_carry.layout.draw import ROW, ROW_HEIGHT, SITE_WIDTH, box
 
 
 def finish(layout, top, layer, width, pin_shapes, cell):
@@ -23,27 +12,30 @@ def finish(layout, top, layer, width, pin_shapes, cell):
     add("prBoundary", box(0, 0, width, ROW_HEIGHT))
 
     # Rails and their pins
-    rails = {"VSS": box(0, -RAIL_HALF, width, RAIL_HALF),
-             "VDD": box(0, ROW_HEIGHT - RAIL_HALF, width, ROW_HEIGHT + RAIL_HALF)}
+    half = ROW["rail_width"] / 2
+    low, high = ROW["rail_centres"]
+    rails = {"VSS": box(0, low - half, width, low + half),
+             "VDD": box(0, high - half, width, high + half)}
     for net, rail in rails.items():
         add("Metal1", rail)
         add("Metal1.pin", rail)
         centre = rail.center()
-        top.shapes(layer["Metal1.text"]).insert(db.Text(net, db.Trans(centre.x, centre.y)))
+        top.shapes(layer["Metal1.label"]).insert(db.Text(net, db.Trans(centre.x, centre.y)))
 
     # Tap strips under both rails
-    size = rule("Cnt_a")
-    for y in (0.0, ROW_HEIGHT):
-        add("Activ", box(0, y - TAP_HALF, width, y + TAP_HALF))
-        x = TAP_CONTACT_FIRST
-        while x + size / 2 <= width - 0.08 + 1e-9:
+    size = ROW["tap_contact_size"]
+    for _, bottom, _, top_edge in ROW["tap_strips"]:
+        add("Activ", box(0, bottom, width, top_edge))
+        y = (bottom + top_edge) / 2
+        x = ROW["tap_contact_first"]
+        while x + size / 2 <= width - size / 2 + 1e-9:
             add("Cont", box(x - size / 2, y - size / 2, x + size / 2, y + size / 2))
-            x += SITE_WIDTH
+            x += ROW["tap_contact_pitch"]
 
     # Wells and implants
-    add("NWell", box(-NWELL_OVERHANG, NWELL_BOTTOM, width + NWELL_OVERHANG, NWELL_TOP))
-    add("pSD", box(-PSD_OVERHANG, PSD_BOTTOM, width + PSD_OVERHANG, PSD_TOP))
-    add("pSD", box(-PSD_OVERHANG, -PSD_TAP_HALF, width + PSD_OVERHANG, PSD_TAP_HALF))
+    for name, key in (("NWell", "nwell"), ("pSD", "psd_pmos"), ("pSD", "psd_tap")):
+        left, bottom, right, top_edge = ROW[key]
+        add(name, box(-left, bottom, width + right, top_edge))
 
     # Signal pins: every Metal1 piece of a pin net is pin, each with its label
     for net in list(cell["inputs"]) + list(cell["outputs"]):
@@ -52,7 +44,7 @@ def finish(layout, top, layer, width, pin_shapes, cell):
         for polygon in pin_shapes[net].each():
             add("Metal1.pin", polygon)
             label = inner_point(polygon, width)
-            top.shapes(layer["Metal1.text"]).insert(db.Text(net, db.Trans(label.x, label.y)))
+            top.shapes(layer["Metal1.label"]).insert(db.Text(net, db.Trans(label.x, label.y)))
 
 
 def inner_point(polygon, width):
