@@ -10,7 +10,8 @@ from pathlib import Path
 LOG = Path("build/ci_budget.json")
 
 
-def record(name, seconds, code, log=LOG):
+def record(name, seconds, code, log=None):
+    log = log or LOG
     log.parent.mkdir(parents=True, exist_ok=True)
     entries = json.loads(log.read_text()) if log.is_file() else []
     entries.append({"stage": name, "seconds": round(seconds, 1), "exit": code})

@@ -1,0 +1,38 @@
+"""CI budget stages"""
+import json
+
+import pytest
+
+from ignis_carry import stage
+
+
+def test_total_just_over_the_budget():
+    text, total = stage.report([{"stage": "a", "seconds": 1800.0, "exit": 0},
+                                {"stage": "b", "seconds": 1800.6, "exit": 0}], 2, "test")
+    assert total == pytest.approx(3600.6)
+    assert "over the budget of 60 minutes" in text
+
+
+def test_total_at_the_budget():
+    text, _ = stage.report([{"stage": "a", "seconds": 3600.0, "exit": 0}], 2, "test")
+    assert "within the budget" in text
+
+
+def test_no_stage_fails():
+    with pytest.raises(ValueError):
+        stage.report([], 2, "test")
+
+
+def test_record_appends(tmp_path):
+    log = tmp_path / "budget.json"
+    stage.record("one", 1.25, 0, log)
+    stage.record("two", 2.0, 1, log)
+    entries = json.loads(log.read_text())
+    assert [entry["stage"] for entry in entries] == ["one", "two"]
+    assert entries[1]["exit"] == 1
+
+
+def test_failing_stage_passes_its_exit_code(tmp_path, monkeypatch):
+    monkeypatch.setattr(stage, "LOG", tmp_path / "budget.json")
+    assert stage.main(["fails", "--", "false"]) == 1
+    assert json.loads((tmp_path / "budget.json").read_text())[0]["exit"] == 1
