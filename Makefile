@@ -85,7 +85,7 @@ test:
 	$(STAGE) block -- $(MAKE) --no-print-directory mac
 	$(STAGE) pytest -- $(PYTHON) -m pytest -q
 	$(STAGE) signoff -- signoff run signoff/ignis.toml
-	$(PYTHON) -m ignis_carry.stage --report build/ci_budget.md --run "make test"
+	$(PYTHON) -m ignis_carry.stage --report build/ci_budget.md
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 

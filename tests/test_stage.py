@@ -7,20 +7,30 @@ from ignis_carry import stage
 
 
 def test_total_just_over_the_budget():
-    text, total = stage.report([{"stage": "a", "seconds": 1800.0, "exit": 0},
-                                {"stage": "b", "seconds": 1800.6, "exit": 0}], 2, "test")
-    assert total == pytest.approx(3600.6)
+    text, totals = stage.report([("test", 2, [{"stage": "a", "seconds": 1800.0, "exit": 0},
+                                              {"stage": "b", "seconds": 1800.6, "exit": 0}])])
+    assert totals[0] == pytest.approx(3600.6)
     assert "over the budget of 60 minutes" in text
 
 
 def test_total_at_the_budget():
-    text, _ = stage.report([{"stage": "a", "seconds": 3600.0, "exit": 0}], 2, "test")
+    text, _ = stage.report([("test", 2, [{"stage": "a", "seconds": 3600.0, "exit": 0}])])
     assert "within the budget" in text
 
 
-def test_no_stage_fails():
+def test_no_run_fails():
     with pytest.raises(ValueError):
-        stage.report([], 2, "test")
+        stage.report([])
+
+
+def test_run_without_stages_fails():
+    with pytest.raises(ValueError):
+        stage.report([("test", 2, [])])
+
+
+def test_missing_log_fails(tmp_path):
+    assert stage.main(["--report", str(tmp_path / "out.md"),
+                       "--run", "x", "2", str(tmp_path / "none.json")]) == 1
 
 
 def test_record_appends(tmp_path):
