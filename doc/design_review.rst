@@ -115,9 +115,11 @@ Findings of the first review
        that the router needs to reach a Metal1 pin.
      - serious
      - Every pin offers two access points on the router's grid with no OBS
-       above them, and the LEF writer refuses a pin without them.
-     - tests/test_lef.py, test_pin_under_obs_fails and
-       test_two_points_pass_one_fails, and the routed block.
+       above them, and internal Metal2 leaves each point's track free on one
+       side. The LEF writer refuses a pin without two such points.
+     - tests/test_lef.py, test_pin_under_obs_fails,
+       test_two_points_pass_one_fails and the Metal2 track tests, and the
+       routed block.
    * - 14
      - lclayout's gate pitch puts pins off the track grid, and its fixed
        contact count leaves wide drains short of contacts.

@@ -151,6 +151,19 @@ def via_pads(x, y, via):
     }
 
 
+def track_blocked(x, y, metal2_obs, via):
+    """True when Metal2 OBS stands on the point's x track both above and below it.
+
+    The router reaches a point along its vertical Metal2 track, so one side of
+    the track must stay free to the cell's edge.
+    """
+    half = via.cut // 2 + via.enclosure + via.metal2_space
+    on_track = [box for box in metal2_obs if box.left < x + half and box.right > x - half]
+    above = any(box.bottom > y for box in on_track)
+    below = any(box.top < y for box in on_track)
+    return above and below
+
+
 def access_points(region, metal1_obs, metal2_obs, width, height, via):
     """Grid points where a Via1 lands inside the pin and clear of every OBS rectangle.
 
@@ -166,6 +179,8 @@ def access_points(region, metal1_obs, metal2_obs, width, height, via):
     for column in range(first_x, last_x + 1):
         for row in range(first_y, last_y + 1):
             x, y = column * TRACK_X, row * TRACK_Y
+            if track_blocked(x, y, metal2_obs, via):
+                continue
             fits = []
             for orientation, pad in via_pads(x, y, via).items():
                 if not (kdb.Region(pad) - region).is_empty():

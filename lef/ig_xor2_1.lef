@@ -15,14 +15,18 @@ MACRO ig_xor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.080 1.970 1.240 1.995 ;
-        RECT 3.120 1.970 3.280 1.995 ;
-        RECT 5.775 1.970 6.130 2.230 ;
+        RECT 1.080 1.075 3.280 1.285 ;
+        RECT 1.080 1.285 1.240 1.575 ;
+        RECT 3.120 1.285 3.280 1.575 ;
+        RECT 5.840 1.550 6.000 1.575 ;
+        RECT 0.740 1.575 1.920 1.785 ;
+        RECT 3.120 1.575 6.340 1.785 ;
+        RECT 1.080 1.785 1.240 1.810 ;
+        RECT 3.120 1.785 3.280 1.810 ;
+        RECT 5.840 1.785 6.000 1.810 ;
+        RECT 6.180 1.785 6.340 1.995 ;
         RECT 7.880 1.970 8.040 1.995 ;
-        RECT 0.740 1.995 3.345 2.205 ;
-        RECT 7.880 1.995 8.445 2.205 ;
-        RECT 1.080 2.205 1.240 2.230 ;
-        RECT 3.120 2.205 3.280 2.230 ;
+        RECT 6.180 1.995 8.040 2.205 ;
         RECT 7.880 2.205 8.040 2.230 ;
     END
   END A
@@ -31,12 +35,11 @@ MACRO ig_xor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.760 1.550 1.920 1.575 ;
-        RECT 6.520 1.550 6.680 1.575 ;
-        RECT 0.740 1.575 3.005 1.785 ;
-        RECT 6.115 1.575 6.680 1.785 ;
-        RECT 1.760 1.785 1.920 1.810 ;
-        RECT 6.520 1.785 6.680 1.810 ;
+        RECT 4.415 1.075 6.680 1.285 ;
+        RECT 6.520 1.285 6.680 1.810 ;
+        RECT 1.760 1.970 1.920 1.995 ;
+        RECT 0.740 1.995 3.005 2.205 ;
+        RECT 1.760 2.205 1.920 2.230 ;
     END
   END B
   PIN X
@@ -46,9 +49,12 @@ MACRO ig_xor2_1
       LAYER Metal1 ;
         RECT 4.795 0.575 5.005 0.865 ;
         RECT 6.835 0.575 7.045 0.865 ;
-        RECT 4.820 0.890 4.980 2.550 ;
-        RECT 6.860 0.890 7.020 1.575 ;
-        RECT 6.860 1.575 8.040 1.785 ;
+        RECT 6.860 0.890 7.020 1.075 ;
+        RECT 6.860 1.075 8.380 1.285 ;
+        RECT 8.220 1.285 8.380 1.575 ;
+        RECT 7.200 1.575 8.380 1.785 ;
+        RECT 4.820 1.995 5.385 2.205 ;
+        RECT 4.820 2.205 4.980 2.550 ;
     END
   END X
   PIN VDD
@@ -76,21 +82,21 @@ MACRO ig_xor2_1
       RECT 3.460 0.220 4.300 0.890 ;
       RECT 5.500 0.220 5.660 0.890 ;
       RECT 8.220 0.220 8.380 0.890 ;
-      RECT 1.405 0.400 1.595 0.890 ;
-      RECT 2.765 0.400 2.955 0.890 ;
+      RECT 1.405 0.400 1.595 0.575 ;
+      RECT 2.765 0.400 2.955 0.575 ;
       RECT 4.805 0.400 4.995 0.575 ;
       RECT 6.165 0.400 6.355 0.890 ;
       RECT 6.845 0.400 7.035 0.575 ;
       RECT 7.525 0.400 7.715 0.890 ;
+      RECT 1.395 0.575 1.605 0.865 ;
+      RECT 2.755 0.575 2.965 0.865 ;
+      RECT 1.405 0.865 1.595 0.890 ;
+      RECT 2.765 0.865 2.955 0.890 ;
       RECT 4.805 0.865 4.995 0.890 ;
       RECT 6.845 0.865 7.035 0.890 ;
-      RECT 1.420 0.890 1.580 1.075 ;
-      RECT 2.780 0.890 2.940 1.075 ;
-      RECT 1.420 1.075 3.620 1.285 ;
-      RECT 3.460 1.285 3.620 1.575 ;
-      RECT 4.480 1.550 4.640 1.575 ;
-      RECT 3.460 1.575 4.640 1.785 ;
-      RECT 4.480 1.785 4.640 1.810 ;
+      RECT 4.480 1.970 4.640 1.995 ;
+      RECT 3.735 1.995 4.640 2.205 ;
+      RECT 4.480 2.205 4.640 2.230 ;
       RECT 0.740 2.550 0.900 3.560 ;
       RECT 1.420 2.550 1.580 3.150 ;
       RECT 2.100 2.550 2.260 2.575 ;
@@ -114,12 +120,19 @@ MACRO ig_xor2_1
       RECT 6.860 2.865 7.020 3.150 ;
       RECT 8.220 2.865 8.380 3.150 ;
     LAYER Metal2 ;
+      RECT 1.355 0.620 3.005 0.820 ;
       RECT 4.755 0.620 7.085 0.820 ;
-      RECT 2.035 1.080 2.325 1.280 ;
-      RECT 2.080 1.280 2.280 2.620 ;
-      RECT 2.715 1.580 6.405 1.780 ;
-      RECT 3.055 2.000 8.445 2.200 ;
-      RECT 2.035 2.620 2.325 2.820 ;
+      RECT 2.080 0.820 2.280 2.620 ;
+      RECT 5.140 0.820 5.340 2.000 ;
+      RECT 3.100 1.080 4.705 1.280 ;
+      RECT 3.100 1.280 3.300 1.580 ;
+      RECT 2.760 1.580 3.300 1.780 ;
+      RECT 2.760 1.780 2.960 2.000 ;
+      RECT 2.715 2.000 3.005 2.200 ;
+      RECT 3.440 2.000 4.025 2.200 ;
+      RECT 5.095 2.000 5.385 2.200 ;
+      RECT 3.440 2.200 3.640 2.620 ;
+      RECT 2.035 2.620 3.640 2.820 ;
       RECT 4.075 2.620 8.445 2.820 ;
   END
 END ig_xor2_1

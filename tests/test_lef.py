@@ -250,3 +250,25 @@ def test_missing_kit_fails(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(lef.LefError, match="PDK_ROOT"):
         lef.layer_numbers()
+
+
+def test_metal2_on_one_side_of_the_track_passes(tmp_path):
+    shapes = demo()
+    shapes["metal2"].append((0.40, 2.9, 0.56, 3.3))
+    assert counts(abstract_of(tmp_path, shapes))["A"] == 3
+
+
+def test_metal2_on_both_sides_of_the_track_fails(tmp_path):
+    shapes = demo()
+    shapes["metal2"] += [(0.40, 2.9, 0.56, 3.3), (0.40, 0.35, 0.56, 0.75)]
+    with pytest.raises(lef.LefError, match=r"A \(0\)"):
+        lef.write_lef(draw(tmp_path, shapes), "lef_demo", tmp_path / "lef_demo.lef", CELLS)
+
+
+def test_metal2_just_off_the_track_passes(tmp_path):
+    # The track band is half a cut, the enclosure and the Metal2 space either side: 0.315 um
+    shapes = demo()
+    shapes["metal2"] += [(0.795, 2.9, 0.995, 3.3), (0.795, 0.35, 0.995, 0.75)]
+    assert counts(abstract_of(tmp_path, shapes))["A"] == 3
+    shapes["metal2"] += [(0.79, 2.9, 0.795, 3.3), (0.79, 0.35, 0.795, 0.75)]
+    assert counts(abstract_of(tmp_path, shapes))["A"] == 0

@@ -90,3 +90,12 @@ def test_garbled_route_record_fails(tmp_path, content):
 
 def test_absent_route_record_is_none(tmp_path):
     assert routes.load_route("ig_test_1", tmp_path) is None
+
+
+def test_unfinished_chosen_run_is_said_plainly():
+    unfinished = record()
+    unfinished["runs"][1] = {"run": "metal2", "layers": "GatPoly, Metal1 and Metal2", "command": "lclayout metal2",
+                             "finished": False, "failure": "UNSAT"}
+    route, reason = routes.summary(unfinished, {"cell": "ig_test_1", "route": "klayout.db", "reason": "drawn"})
+    assert route == "klayout.db"
+    assert "`metal2` did not finish (UNSAT)" in reason and "missed" not in reason

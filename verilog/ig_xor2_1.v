@@ -10,10 +10,10 @@ module ig_xor2_1 (X, A, B);
   assign X = A ^ B;
 
   specify
-    if (B == 1'b0) (A => X) = (0.377, 0.260);
-    if (B == 1'b1) (A => X) = (0.382, 0.339);
-    if (A == 1'b0) (B => X) = (0.368, 0.263);
-    if (A == 1'b1) (B => X) = (0.372, 0.342);
+    if (B == 1'b0) (A => X) = (0.380, 0.263);
+    if (B == 1'b1) (A => X) = (0.381, 0.338);
+    if (A == 1'b0) (B => X) = (0.371, 0.266);
+    if (A == 1'b1) (B => X) = (0.373, 0.342);
   endspecify
 endmodule
 `endcelldefine

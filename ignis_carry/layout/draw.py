@@ -240,10 +240,17 @@ def run_points(grid, row, start, end, width, metal2_nodes=()):
     points = []
     for index in range(int(width / SITE_WIDTH) + 1):
         x = index * SITE_WIDTH
-        if left <= x - 0.145 and x + 0.145 <= right and not any(
-                abs(x_of(node[0]) - x) < 0.56 and abs(M2_Y[node[1]] - ACCESS_Y[row]) < 0.415
-                for node in metal2_nodes):
-            points.append((round(x, 3), ACCESS_Y[row]))
+        if not (left <= x - 0.145 and x + 0.145 <= right):
+            continue
+
+        # Keep the point, and one way along its x track to the cell's edge, clear of Metal2
+        near = [M2_Y[node[1]] - ACCESS_Y[row] for node in metal2_nodes
+                if abs(x_of(node[0]) - x) < 0.56]
+        if any(abs(offset) < 0.415 for offset in near):
+            continue
+        if any(offset > 0 for offset in near) and any(offset < 0 for offset in near):
+            continue
+        points.append((round(x, 3), ACCESS_Y[row]))
     return points
 
 
@@ -467,8 +474,10 @@ class Router:
             for node in bad:
                 self.history[node] = self.history.get(node, 0.0) + 1.0
             for net in short:
+                columns = {node[0] for edge in self.routes[net] for node in edge
+                           if node[1] in PIN_ROWS and node[2] == 1}
                 for node in metal2:
-                    if node[1] in PIN_ROWS:
+                    if any(abs(node[0] - column) <= 2 for column in columns):
                         self.history[node] = self.history.get(node, 0.0) + 0.5
             present = min(present * 1.05, 10.0)
         raise LayoutError(f"routing did not converge in {iterations} iterations")

@@ -94,7 +94,10 @@ def summary(lclayout, route):
     """Route and reason for one cell."""
     run = _run_of(lclayout)
     misses = missed(run)
-    lclayout_text = f"lclayout run `{run['run']}` missed {_join(misses)}" if misses else ""
+    if not run["finished"]:
+        lclayout_text = f"lclayout run `{run['run']}` {misses[0]}"
+    else:
+        lclayout_text = f"lclayout run `{run['run']}` missed {_join(misses)}" if misses else ""
     if route is None:
         if lclayout["clean"]:
             return "lclayout", f"lclayout run `{run['run']}` met every device and wiring rule with full contacts"

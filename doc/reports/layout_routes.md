@@ -13,7 +13,7 @@ checked before that pass.
 | Cell | Route | Reason |
 | --- | --- | --- |
 | ig_xor2_1 | klayout.db | drawn by the klayout.db route from the same placement, every drain fully contacted; lclayout run `metal2` missed M1.b (3), M1.d (1) and drain contacts (10 short) |
-| ig_maj3_1 | klayout.db | drawn by the klayout.db route from the same placement, every drain fully contacted; lclayout run `metal2` missed M1.b (3), M1.d (9) and drain contacts (11 short) |
+| ig_maj3_1 | klayout.db | drawn by the klayout.db route from the same placement, every drain fully contacted; lclayout run `metal2` did not finish (UNSAT: Constraints not satisfiable.; Minimum area fixing failed!; LVS check failed!) |
 
 ## ig_xor2_1
 
@@ -46,7 +46,7 @@ Drains and sources short of contacts in run `metal2`:
 
 The route record says klayout.db: drawn by the klayout.db route from the same placement, every drain fully contacted.
 
-Nets on Metal2 in the klayout.db layout: A, B, X, net1, net5.
+Nets on Metal2 in the klayout.db layout: B, X, net1, net5.
 
 ## ig_maj3_1
 
@@ -55,29 +55,13 @@ lclayout placed 24 fingers in 12 gate columns from the cell's placement. Each ru
 | Run | Layers | Finished | Device and wiring rules failed | Left to the finishing pass | Contacts placed of required | Nets on Metal2 |
 | --- | --- | --- | --- | --- | --- | --- |
 | `metal1` | GatPoly and Metal1 | no: Failed to route: reached maximum iterations (200); failed to create layout: Failed to create layout |  |  |  |  |
-| `metal2` | GatPoly, Metal1 and Metal2 | yes | M1.b (3), M1.d (9) | LU.b (1) | 22 of 33 | net2, net4, yb |
+| `metal2` | GatPoly, Metal1 and Metal2 | no: UNSAT: Constraints not satisfiable.; Minimum area fixing failed!; LVS check failed! |  |  |  |  |
 
 The runs were made with these commands:
 
 - `metal1`: `IGNIS_LCLAYOUT_METAL2=no PYTHONHASHSEED=0 setarch x86_64 -R .venv/bin/python -m ignis_carry.layout.lclayout_run --as-lclayout --cell ig_maj3_1 --netlist build/lclayout/ig_maj3_1.sp --tech tech/sg13g2_lclayout.py --output-dir build/lclayout/runs/ig_maj3_1/metal1 --placement-file build/lclayout/ig_maj3_1.placement.json --placer flat --signal-router dijkstra --route-max-iter 200 --place-max-candidates 1 --log build/lclayout/runs/ig_maj3_1/metal1/ig_maj3_1.log`
 - `metal2`: `IGNIS_LCLAYOUT_METAL2=yes PYTHONHASHSEED=0 setarch x86_64 -R .venv/bin/python -m ignis_carry.layout.lclayout_run --as-lclayout --cell ig_maj3_1 --netlist build/lclayout/ig_maj3_1.sp --tech tech/sg13g2_lclayout.py --output-dir build/lclayout/runs/ig_maj3_1/metal2 --placement-file build/lclayout/ig_maj3_1.placement.json --placer flat --signal-router dijkstra --route-max-iter 200 --place-max-candidates 1 --log build/lclayout/runs/ig_maj3_1/metal2/ig_maj3_1.log`
 
-Drains and sources short of contacts in run `metal2`:
-
-| Net | Next to | Width (um) | Placed | Required |
-| --- | --- | --- | --- | --- |
-| VDD | MP0A | 0.9 | 1 | 2 |
-| yb | MP1A, MP2.1 | 0.9 | 1 | 2 |
-| net4 | MP2.1, MP3.1 | 0.9 | 1 | 2 |
-| VDD | MP3.1, MP4.1 | 0.9 | 1 | 2 |
-| net4 | MP4.1, MP4.2 | 0.9 | 1 | 2 |
-| VDD | MP3.2, MP4.2 | 0.9 | 1 | 2 |
-| net4 | MP2.2, MP3.2 | 0.9 | 1 | 2 |
-| yb | MP1B, MP2.2 | 0.9 | 1 | 2 |
-| VDD | MP0B, MP5.1 | 0.9 | 1 | 2 |
-| X | MP5.1, MP5.2 | 0.9 | 1 | 2 |
-| VDD | MP5.2 | 0.9 | 1 | 2 |
-
 The route record says klayout.db: drawn by the klayout.db route from the same placement, every drain fully contacted.
 
-Nets on Metal2 in the klayout.db layout: A, net2, net4, yb.
+Nets on Metal2 in the klayout.db layout: A, B, net2, net4, yb.
