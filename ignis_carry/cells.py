@@ -1,5 +1,4 @@
-"""Cell descriptions and schematics."""
-import os
+"""Cell descriptions and schematics"""
 import re
 import tomllib
 from pathlib import Path
