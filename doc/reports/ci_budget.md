@@ -4,30 +4,30 @@
 
 The budget of CI is 60 minutes on a 2-core machine. Each table below is one run of `.ci/run` on a clean clone, timed stage by stage.
 
-## Clean clone of main at 44fca8b, pinned to two cores with taskset (2 cores)
+## Clean clone of main at 9843e7f, pinned to two cores with taskset (2 cores)
 
 | Stage | Minutes | Exit |
 | --- | ---: | ---: |
 | install | 0.6 | 0 |
 | layout | 0.2 | 0 |
-| views | 1.8 | 0 |
-| block | 2.9 | 0 |
-| pytest | 0.1 | 0 |
-| signoff | 1.9 | 0 |
-| total | 7.5 | |
+| views | 1.5 | 0 |
+| block | 2.4 | 0 |
+| pytest | 0.2 | 0 |
+| signoff | 1.4 | 0 |
+| total | 6.2 | |
 
-The total is 7.5 minutes, within the budget of 60 minutes.
+The total is 6.2 minutes, within the budget of 60 minutes.
 
-## Clean clone of main at 44fca8b, whole machine (8 cores)
+## Clean clone of main at 9843e7f, whole machine (8 cores)
 
 | Stage | Minutes | Exit |
 | --- | ---: | ---: |
 | install | 0.6 | 0 |
 | layout | 0.2 | 0 |
-| views | 0.6 | 0 |
-| block | 2.1 | 0 |
+| views | 0.7 | 0 |
+| block | 2.0 | 0 |
 | pytest | 0.1 | 0 |
-| signoff | 1.1 | 0 |
+| signoff | 1.0 | 0 |
 | total | 4.7 | |
 
 The total is 4.7 minutes, within the budget of 60 minutes.
