@@ -157,7 +157,6 @@ class Grid:
         self.fixed = {}
         self.blocked = set()
         self.terminals = {}
-        self.slots = slots
         for kind, row in (("nmos", N_ROW), ("pmos", P_ROW)):
             for position in range(self.first, self.last + 1):
                 net = slots[kind].get(position)

@@ -1,7 +1,7 @@
 """Finishing pass to the kit's row"""
 import klayout.db as db
 
-from ignis_carry.layout.draw import ROW, ROW_HEIGHT, SITE_WIDTH, box
+from ignis_carry.layout.draw import ACCESS_Y, ROW, ROW_HEIGHT, SITE_WIDTH, box
 
 
 def finish(layout, top, layer, width, pin_shapes, cell):
@@ -49,7 +49,7 @@ def finish(layout, top, layer, width, pin_shapes, cell):
 
 def inner_point(polygon, width):
     """A point inside a pin piece, on the router's grid where there is one."""
-    candidates = [(index * SITE_WIDTH, y) for y in (1.68, 2.10)
+    candidates = [(index * SITE_WIDTH, y) for y in sorted(ACCESS_Y.values())
                   for index in range(int(width / SITE_WIDTH) + 1)]
     frame = polygon.bbox()
     step = 0.01
