@@ -8,7 +8,8 @@ from xml.etree import ElementTree
 
 import klayout.db as kdb
 
-KNOWN_KITS = ("ihp-sg13g2",)
+KIT = "ihp-sg13g2"
+KNOWN_KITS = (KIT,)
 REFERENCE_CELL = "sg13g2_inv_1"
 
 # Short layer names used by the project, against the kit's layer properties
@@ -46,7 +47,7 @@ class KitPaths:
     drc_dir: Path
 
 
-def kit_paths(name="ihp-sg13g2", pdk_root=None):
+def kit_paths(name=KIT, pdk_root=None):
     if name not in KNOWN_KITS:
         raise KitError(f"unknown kit {name!r}, known: {', '.join(KNOWN_KITS)}")
     base = pdk_root or os.environ.get("PDK_ROOT")
@@ -94,7 +95,7 @@ def read_layer_map(path):
     return layers
 
 
-def layer_numbers(kit="ihp-sg13g2"):
+def layer_numbers(kit=KIT):
     """GDS layer and datatype of each project layer name."""
     full = read_layer_map(kit_paths(kit).layer_properties)
     missing = [kit_name for kit_name in LAYER_NAMES.values() if kit_name not in full]
@@ -105,7 +106,7 @@ def layer_numbers(kit="ihp-sg13g2"):
 
 # Read the DRC rule table
 
-def rule_table(kit="ihp-sg13g2"):
+def rule_table(kit=KIT):
     path = kit_paths(kit).rule_table
     if not path.is_file():
         raise KitError(f"no rule table {path}")
@@ -260,7 +261,7 @@ def read_lef(path):
     return Lef(sites=sites, macros=macros)
 
 
-def routing_pitches(kit="ihp-sg13g2"):
+def routing_pitches(kit=KIT):
     """Preferred direction and track pitch of each routing layer in the kit's technology LEF."""
     path = kit_paths(kit).tech_lef
     if not path.is_file():
@@ -590,7 +591,7 @@ def _reference(lef, layout, layers, reference):
     return macro, reference_facts(CellShapes(layout, cell, layers), macro, macro.site, lef.sites[macro.site])
 
 
-def row_geometry(kit="ihp-sg13g2", reference=REFERENCE_CELL):
+def row_geometry(kit=KIT, reference=REFERENCE_CELL):
     """Row facts of the reference cell alone, in um."""
     paths = kit_paths(kit)
     layout = read_gds(paths.gds)
@@ -600,7 +601,7 @@ def row_geometry(kit="ihp-sg13g2", reference=REFERENCE_CELL):
     return {key: convert(value) for key, value in values.items()}
 
 
-def read_facts(kit="ihp-sg13g2", lef_path=None, gds_path=None, reference=REFERENCE_CELL):
+def read_facts(kit=KIT, lef_path=None, gds_path=None, reference=REFERENCE_CELL):
     paths = kit_paths(kit)
     lef = read_lef(lef_path or paths.stdcell_lef)
     layout = read_gds(gds_path or paths.gds)

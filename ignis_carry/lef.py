@@ -10,7 +10,6 @@ import klayout.db as kdb
 from ignis_carry import cells, kit
 from ignis_carry.rules import RuleError, rule
 
-KIT = "ihp-sg13g2"
 SITE = "CoreSite"
 NM_PER_UM = 1000
 
@@ -75,7 +74,7 @@ def um(value_nm):
 
 def layer_numbers():
     try:
-        numbers = kit.layer_numbers(KIT)
+        numbers = kit.layer_numbers()
     except kit.KitError as error:
         raise LefError(f"layer map: {error}") from None
     return {key: numbers[name] for key, name in LAYERS.items()}
@@ -83,7 +82,7 @@ def layer_numbers():
 
 def kit_site():
     try:
-        row = kit.row_geometry(KIT)
+        row = kit.row_geometry()
     except kit.KitError as error:
         raise LefError(f"kit site: {error}") from None
     if row["site"] != SITE:

@@ -6,11 +6,10 @@ from lclayout.writer.gds_writer import GdsWriter
 
 from ignis_carry import kit
 
-KIT = "ihp-sg13g2"
-RULES = kit.rule_table(KIT)
-LAYERS = kit.layer_numbers(KIT)
-ROW = kit.row_geometry(KIT)
-PITCHES = kit.routing_pitches(KIT)
+RULES = kit.rule_table()
+LAYERS = kit.layer_numbers()
+ROW = kit.row_geometry()
+PITCHES = kit.routing_pitches()
 
 # Lengths are in nm, the database unit in metres
 db_unit = 1e-9
@@ -37,7 +36,8 @@ def area(name):
 def quoted(name, section, length_um):
     """A rule the deck's table lacks, as printed in the SG13G2 Layout Rules."""
     if name.replace(".", "_") in RULES:
-        raise kit.KitError(f"rule {name} is in the deck's table, so read it from there")
+        raise kit.KitError(f"rule {name}, quoted from section {section} of the SG13G2 Layout Rules, "
+                           "is in the deck's table, so read it from there")
     return nm(length_um)
 
 

@@ -18,7 +18,7 @@ def test_unknown_rule_fails():
 
 def test_unknown_kit_fails():
     with pytest.raises(RuleError):
-        rule("Gat_b", kit="nokit")
+        rule("Gat_b", kit_name="nokit")
 
 
 def test_contact_count_at_and_just_under_two():

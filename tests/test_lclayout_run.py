@@ -6,7 +6,7 @@ import pytest
 from ignis_carry import kit
 from ignis_carry.layout import lclayout_run as route
 
-RULES = kit.rule_table("ihp-sg13g2")
+RULES = kit.rule_table(kit.KIT)
 
 
 @pytest.mark.parametrize("width, count", [(640, 2), (635, 1), (300, 1), (295, 0)])
@@ -71,7 +71,7 @@ def test_series_nets():
 
 
 def _two_gate_gds(path, contacts):
-    layers = kit.layer_numbers("ihp-sg13g2")
+    layers = kit.layer_numbers(kit.KIT)
     layout = kdb.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell("pair")

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from ignis_carry import cells
+from ignis_carry import cells, kit
 from ignis_carry.cells import CellError
 from ignis_carry.mac import tree
 from ignis_carry.mac.model import to_signed, wrap
@@ -46,7 +46,7 @@ KIT_ONLY_COUNTS = {
 
 
 def kit_functions():
-    path = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+    path = Path(os.environ["PDK_ROOT"]) / kit.KIT / "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
     functions, cell, pin = {}, None, None
     for line in path.read_text().splitlines():
         if match := re.match(r'\s*cell\s*\(\s*"?(\w+)"?\s*\)', line):
@@ -66,7 +66,7 @@ def liberty_code(function):
     return compile(f"int(bool({text}))", function, "eval")
 
 
-def truth_tables(cell, kit):
+def truth_tables(cell, kit_cells):
     """Each output of a cell as a table from the input bits to the output bit."""
     inputs, outputs = tree.cell_pins(cell)
     tables = {}
@@ -74,7 +74,7 @@ def truth_tables(cell, kit):
         if cell in tree.IG_CELLS:
             value = lambda given, pin=pin: cells.evaluate(tree.IG_CELLS[cell][1][pin], given)
         else:
-            code = liberty_code(kit[cell][pin])
+            code = liberty_code(kit_cells[cell][pin])
             value = lambda given, code=code: eval(code, {"__builtins__": {"int": int, "bool": bool}},
                                                   {name: bool(bit) for name, bit in given.items()})
         tables[pin] = {}
@@ -86,10 +86,10 @@ def truth_tables(cell, kit):
 
 def simulator(netlist):
     """Return a function from (a_q, b_q, acc, clr) to the accumulator flops' D inputs."""
-    kit = kit_functions()
+    kit_cells = kit_functions()
     logic = [item for item in netlist.instances if item[0] != "sg13g2_dfrbp_1"]
     flops = {name: pins["D"] for cell, name, pins in netlist.instances if name.startswith("acc_reg_")}
-    tables = {cell: truth_tables(cell, kit) for cell, _, _ in logic}
+    tables = {cell: truth_tables(cell, kit_cells) for cell, _, _ in logic}
 
     # order the gates so that every input is driven before it is read
     driven = {"clr"} | {f"{vector}[{bit}]" for vector, width in (("a_q", 12), ("b_q", 12), ("acc", 32))

@@ -255,13 +255,36 @@ def test_deck_takes_the_corner_from_the_limits_file():
     deck = decks.arc_deck(cell, decks.arcs(cell)[1], corner, CASES / "char_cells" / "char_xor2_ports.spice")
     lines = deck.splitlines()
     assert lines[0].startswith("* ig_xor2_1 arc A_B1")
-    assert lines[1].endswith("cornerMOSlv.lib mos_ss")
+    assert [line for line in lines if line.startswith(".lib")][0].endswith("cornerMOSlv.lib mos_ss")
     assert ".temp 125" in lines
     assert "v_vdd vdd 0 1.08" in lines
     assert "vside_b b 0 1.08" in lines
     assert "xdut x a b vdd 0 ig_xor2_1" in lines
     with pytest.raises(CharacteriseError, match="nocorner"):
         decks.find_corner("nocorner")
+
+
+def test_decks_label_each_section_above_its_cards():
+    corner = decks.find_corner("typ_1p20V_25C")
+    cell = cells.load("ig_xor2_1")
+    netlist = CASES / "char_cells" / "char_xor2_ports.spice"
+    lines = decks.arc_deck(cell, decks.arcs(cell)[1], corner, netlist).splitlines()
+    expected = [("* supplies", "v_vdd "), ("* input ramp", "vin_a "), ("* side inputs", "vside_b "),
+                ("* device under test", "xdut "), ("* loads", "cload_x "), ("* measurements", ".control")]
+    places = [lines.index(label) for label, _ in expected]
+    print(f"arc deck labels at lines {places}")
+    assert places == sorted(places)
+    for (label, card), place in zip(expected, places):
+        assert lines[place + 1].startswith(card), label
+
+    lines = decks.leakage_deck(cell, corner, netlist).splitlines()
+    expected = [("* supplies", "v_vdd "), ("* inputs, set by each state below", "vin_a "),
+                ("* device under test", "xdut "), ("* measurements", ".control")]
+    places = [lines.index(label) for label, _ in expected]
+    print(f"leakage deck labels at lines {places}")
+    assert places == sorted(places)
+    for (label, card), place in zip(expected, places):
+        assert lines[place + 1].startswith(card), label
 
 
 def test_deck_refuses_ports_that_differ_from_the_description():

@@ -25,7 +25,7 @@ def _calls(function):
 
 
 def test_every_rule_name_is_in_the_table():
-    table = kit.rule_table("ihp-sg13g2")
+    table = kit.rule_table(kit.KIT)
     names = _calls("rule") + _calls("area")
     print(f"{len(set(names))} rule names used")
     assert names
@@ -33,7 +33,7 @@ def test_every_rule_name_is_in_the_table():
 
 
 def test_quoted_rules_are_not_in_the_table():
-    table = kit.rule_table("ihp-sg13g2")
+    table = kit.rule_table(kit.KIT)
     quoted = _calls("quoted")
     assert quoted == ["Mn.c1"]
     assert all(name.replace(".", "_") not in table for name in quoted)
@@ -45,7 +45,7 @@ def test_unknown_rule_name_raises():
         tech.rule("Gat_zz")
     with pytest.raises(kit.KitError):
         tech.area("M1_zz")
-    with pytest.raises(kit.KitError):
+    with pytest.raises(kit.KitError, match="section 5.14"):
         tech.quoted("Cnt.a", "5.14", 0.16)
 
 

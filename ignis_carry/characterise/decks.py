@@ -7,12 +7,11 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import cells
+from .. import cells, kit
 from . import DONE_LINE, LOADS_PF, SLEW_HIGH, SLEW_LOW, SLEWS_NS, STEP_MAX_S, STEP_SHARE, CharacteriseError
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "ignis.limits.toml"
-KIT = "ihp-sg13g2"
 GROUND_NAMES = ("VSS", "VGND", "GND")
 
 # Transient windows
@@ -78,14 +77,14 @@ def models(corner):
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise CharacteriseError("PDK_ROOT is not set")
-    library = Path(root) / KIT / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+    library = Path(root) / kit.KIT / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
     if not library.is_file():
         raise CharacteriseError(f"no corner library {library}")
     return library, f"mos_{corner.process}"
 
 
 def spiceinit():
-    path = Path(os.environ.get("PDK_ROOT", "")) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    path = Path(os.environ.get("PDK_ROOT", "")) / kit.KIT / "libs.tech" / "ngspice" / ".spiceinit"
     if not path.is_file():
         raise CharacteriseError(f"no kit .spiceinit at {path}")
     return path
@@ -166,10 +165,11 @@ def _node(name):
     return name.lower()
 
 
-def _header(title, cell, corner, netlist):
+def _header(title, corner, netlist):
     library, section = models(corner)
     return [
         f"* {title}",
+        "* models, cell netlist and temperature",
         f".lib {library} {section}",
         f".include {Path(netlist).resolve()}",
         f".temp {corner.temp:g}",
@@ -275,18 +275,21 @@ def arc_deck(cell, arc, corner, netlist, slews=SLEWS_NS, loads=LOADS_PF):
     name = cell["name"]
     vdd = corner.vdd
     ports = subckt_ports(netlist, name)
-    lines = _header(f"{name} arc {arc.name}, corner {corner.name}", cell, corner, netlist)
-    lines += _supplies(cell, corner)
+    lines = _header(f"{name} arc {arc.name}, corner {corner.name}", corner, netlist)
+    lines += ["* supplies"] + _supplies(cell, corner)
     pin = _node(arc.pin)
-    lines.append(f"vin_{pin} {pin} 0 pulse(0 {vdd:g} {EDGE_START_S:g} 10p 10p 1n 100n)")
+    lines += ["* input ramp", f"vin_{pin} {pin} 0 pulse(0 {vdd:g} {EDGE_START_S:g} 10p 10p 1n 100n)"]
+    if arc.side:
+        lines.append("* side inputs")
     for side, value in arc.side:
         lines.append(f"vside_{_node(side)} {_node(side)} 0 {vdd * value:g}")
-    lines.append(_instance(cell, ports, corner))
+    lines += ["* device under test", _instance(cell, ports, corner)]
+    lines.append("* loads")
     for output in cell["outputs"]:
         lines.append(f"cload_{_node(output)} {_node(output)} 0 {loads[0]}p")
 
     # Keep the loop's state in the constant plot, which outlives each run's plot
-    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames"]
+    lines += ["", "* measurements", ".control", "set wr_singlescale", "set wr_vecnames"]
     lines.append("compose m_slews values " + " ".join(f"{value * 1e-9:.6g}" for value in slews))
     lines.append("compose m_loads values " + " ".join(f"{value * 1e-12:.6g}" for value in loads))
     lines.append(f"let m_td = {EDGE_START_S:g}")
@@ -397,12 +400,13 @@ def leakage_deck(cell, corner, netlist):
     """Deck that prints, in every input state, the power from the supplies and from the inputs."""
     name = cell["name"]
     ports = subckt_ports(netlist, name)
-    lines = _header(f"{name} leakage, corner {corner.name}", cell, corner, netlist)
-    lines += _supplies(cell, corner)
+    lines = _header(f"{name} leakage, corner {corner.name}", corner, netlist)
+    lines += ["* supplies"] + _supplies(cell, corner)
+    lines.append("* inputs, set by each state below")
     for pin in cell["inputs"]:
         lines.append(f"vin_{_node(pin)} {_node(pin)} 0 0")
-    lines.append(_instance(cell, ports, corner))
-    lines += ["", ".control"]
+    lines += ["* device under test", _instance(cell, ports, corner)]
+    lines += ["", "* measurements", ".control"]
     supplies = " + ".join(f"{level:g} * -{column}" for column, level in power_columns(cell, corner))
     # An input held high feeds gate leakage into the cell, which counts as the cell's leakage
     inputs = " + ".join(f"v({_node(pin)}) * -i(vin_{_node(pin)})" for pin in cell["inputs"])

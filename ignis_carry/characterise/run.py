@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import cells
+from .. import cells, kit
 from . import LOADS_PF, MIDDLE, SLEWS_NS, CharacteriseError, decks, measure
 from .measure import MeasureError
 
@@ -56,7 +56,7 @@ def ngspice_env():
     env["OMP_NUM_THREADS"] = "1"
     env["OMP_THREAD_LIMIT"] = "1"
     # Let the kit's .spiceinit find its OSDI models whatever PDK says
-    env["PDK"] = decks.KIT
+    env["PDK"] = kit.KIT
     return env
 
 

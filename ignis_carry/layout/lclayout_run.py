@@ -19,7 +19,6 @@ from ignis_carry import cells, kit
 ROOT = cells.ROOT
 BUILD = ROOT / "build" / "lclayout"
 TECH = ROOT / "tech" / "sg13g2_lclayout.py"
-KIT = "ihp-sg13g2"
 
 # Limit the router and placer by counts
 ROUTE_MAX_ITERATIONS = 200
@@ -247,7 +246,7 @@ def _failure(log, output):
 # Run the kit's DRC deck
 
 def drc_command(gds, name, run_dir):
-    paths = kit.kit_paths(KIT)
+    paths = kit.kit_paths()
     script = paths.drc_dir / "run_drc.py"
     if not script.is_file():
         raise RouteError(f"no DRC runner {script}")
@@ -306,7 +305,7 @@ def contact_capacity(width_nm, rules):
 
 def gate_pitch_nm():
     # Gat.a plus twice Cnt.f plus Cnt.a, as in the technology file
-    rules = kit.rule_table(KIT)
+    rules = kit.rule_table()
     return round(1000 * (rules["Gat_a"] + 2 * rules["Cnt_f"] + rules["Cnt_a"]))
 
 
@@ -335,8 +334,8 @@ def count_contacts(gds, name, placed=(), gate_pitch=None, ports=()):
     left and the left net of the finger on its right. A net that is only the
     shared diffusion of two gates in series needs no contact, as in the kit cells.
     """
-    layers = kit.layer_numbers(KIT)
-    rules = kit.rule_table(KIT)
+    layers = kit.layer_numbers()
+    rules = kit.rule_table()
     layout = kit.read_gds(gds)
     cell = layout.cell(name)
     if cell is None:
@@ -408,7 +407,7 @@ def metal2_nets(gds, name):
     cell = layout.cell(name)
     if cell is None:
         raise RouteError(f"{gds}: no cell {name}")
-    index = layout.find_layer(*kit.layer_numbers(KIT)["Metal2"])
+    index = layout.find_layer(*kit.layer_numbers()["Metal2"])
     if index is None:
         return []
     return sorted({shape.text_string for shape in cell.shapes(index).each() if shape.is_text()})
