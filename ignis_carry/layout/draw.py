@@ -9,9 +9,11 @@ from pathlib import Path
 import klayout.db as db
 
 from ignis_carry import cells, kit
+from ignis_carry.layout import finish
+from ignis_carry.layout.geometry import box, um
 from ignis_carry.rules import rule
 
-# Row geometry and layers, read from the kit (doc/spec.rst, Kit facts)
+# Row geometry and layers from the kit
 ROW = kit.row_geometry()
 LAYERS = kit.layer_numbers()
 ROW_HEIGHT = ROW["row_height"]
@@ -29,7 +31,6 @@ TRACK_Y = {1: 1.18, 2: 1.68, 3: 2.10}
 N_ROW, T1, T2, T3, P_ROW = 0, 1, 2, 3, 4
 CONTACT_ROWS = (T2, T3)
 PIN_ROWS = (T2, T3)
-WIDE_ROWS = (T1, T2, T3)
 ACCESS_Y = {T2: 1.68, T3: 2.10}
 
 WIRE = 0.16
@@ -40,10 +41,6 @@ M2_WIDTH = 0.20
 
 class LayoutError(RuntimeError):
     pass
-
-
-def um(value):
-    return int(round(value * 1000))
 
 
 # Schematic and placement
@@ -148,7 +145,6 @@ def positions(rows):
 M2_ROW = P_ROW
 M2_ROWS = (N_ROW, T1, T2, T3, M2_ROW)
 M2_Y = {N_ROW: 0.72, T1: 1.18, T2: 1.68, T3: 2.10, M2_ROW: 2.72}
-M2_HORIZONTAL = (N_ROW, T1, T2, T3, M2_ROW)
 
 
 class Grid:
@@ -194,17 +190,16 @@ class Grid:
                 if (position, other, 1) not in self.blocked:
                     cost = 1.5 if {row, other} <= {T1, T2, T3} else 1.0
                     steps.append(((position, other, 1), cost))
-            if row in M2_ROWS and (position, row, 1) not in self.blocked:
+            if (position, row, 1) not in self.blocked:
                 steps.append(((position, row, 2), 5.0))
         else:
             index = M2_ROWS.index(row)
             for other in M2_ROWS[max(0, index - 1):index + 2]:
                 if other != row:
                     steps.append(((position, other, 2), 2.0))
-            if row in M2_HORIZONTAL:
-                for step in (-1, 1):
-                    if self.inside(position + step):
-                        steps.append(((position + step, row, 2), 2.0))
+            for step in (-1, 1):
+                if self.inside(position + step):
+                    steps.append(((position + step, row, 2), 2.0))
             if (position, row, 1) not in self.blocked:
                 steps.append(((position, row, 1), 5.0))
         return [(target, cost) for target, cost in steps if target not in self.blocked]
@@ -232,7 +227,7 @@ def gate_set_ids(grid, net, sets):
     return {id(item) for item in sets if item <= gate_nodes}
 
 
-def run_points(grid, row, start, end, width, metal2_nodes=()):
+def run_points(row, start, end, width, metal2_nodes=()):
     """Access points of a wire on a pin row from one column to another."""
     left = x_of(start) - WIRE / 2
     right = x_of(end) + WIRE / 2
@@ -259,7 +254,7 @@ def pin_windows(grid, width):
     for row in PIN_ROWS:
         for start in range(grid.first, grid.last + 1):
             for end in range(start, grid.last + 1):
-                if len(run_points(grid, row, start, end, width)) >= 2:
+                if len(run_points(row, start, end, width)) >= 2:
                     windows.append((row, start, end))
                     break
     return windows
@@ -279,7 +274,7 @@ def access_points(net, edges, width, metal2_nodes):
             else:
                 runs.append([position, position])
         for start, end in runs:
-            points += run_points(None, row, start, end, width, metal2_nodes)
+            points += run_points(row, start, end, width, metal2_nodes)
     return points
 
 
@@ -398,7 +393,7 @@ class Router:
                   if node[2] == 2 and any(user != net for user in users)]
         options = []
         clear = [window for window in self.windows
-                 if len(run_points(self.grid, window[0], window[1], window[2], self.width, others)) >= 2]
+                 if len(run_points(window[0], window[1], window[2], self.width, others)) >= 2]
         for window in clear or self.windows:
             row, start, end = window
             claim = self.window_price(net, window, present)
@@ -495,7 +490,7 @@ def contacts_of(grid, routes):
 
 
 def route(gates, slots, last, cell, width, iterations=300):
-    """Route every net; the count of iterations is fixed."""
+    """Route every net, stopping at the first clean pass or after a set count of passes."""
     nets = sorted({net for kind in slots for net in slots[kind].values()} |
                   {net for _, net, _ in gates})
     nets = [net for net in nets if net not in ("VDD", "VSS")]
@@ -511,10 +506,6 @@ def route(gates, slots, last, cell, width, iterations=300):
 
 def x_of(position):
     return FIRST_SLOT_X + HALF_PITCH * position
-
-
-def box(x1, y1, x2, y2):
-    return db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2)))
 
 
 def contact_count(width):
@@ -621,9 +612,6 @@ def draw(cell_name, cells_dir=None):
         low, high = strap[(position, row)]
         return high if toward > (low + high) / 2 else low
 
-    def via_y(position, row):
-        return M2_Y[row]
-
     pins = set(cell["inputs"]) | set(cell["outputs"])
     pin_shapes = {}
     net_metal1 = {}
@@ -638,7 +626,7 @@ def draw(cell_name, cells_dir=None):
         for first, second in edges:
             x1, x2 = x_of(first[0]), x_of(second[0])
             if first[2] != second[2]:
-                x, y = x1, via_y(first[0], first[1])
+                x, y = x1, M2_Y[first[1]]
                 add("Via1", box(x - via_half, y - via_half, x + via_half, y + via_half))
                 if first[1] in TRACK_Y:
                     metal1.insert(box(x - 0.145, y - WIDE_WIRE / 2, x + 0.145, y + WIDE_WIRE / 2))
@@ -665,12 +653,12 @@ def draw(cell_name, cells_dir=None):
                     y1 = strap_end(first[0], first[1], y2)
                 metal1.insert(box(x1 - WIRE / 2, y1, x1 + WIRE / 2, y2))
             else:
-                half = (WIDE_WIRE if first[1] in WIDE_ROWS else WIRE) / 2
+                half = WIDE_WIRE / 2
                 y = TRACK_Y[first[1]]
                 metal1.insert(box(x1 - WIRE / 2, y - half, x2 + WIRE / 2, y + half))
         for node in {node for edge in edges for node in edge}:
             if node[2] == 1 and node[1] in TRACK_Y:
-                half = (WIDE_WIRE if node[1] in WIDE_ROWS else WIRE) / 2
+                half = WIDE_WIRE / 2
                 y = TRACK_Y[node[1]]
                 metal1.insert(box(x_of(node[0]) - WIRE / 2, y - half, x_of(node[0]) + WIRE / 2, y + half))
             if node[2] == 2:
@@ -741,10 +729,9 @@ def main(argv=None):
     parser.add_argument("--out", required=True)
     parser.add_argument("--record")
     args = parser.parse_args(argv)
-    from ignis_carry.layout import finish
     print(f"drawing {args.cell}")
     layout, top, layer, width, pin_shapes, record = draw(args.cell)
-    finish.finish(layout, top, layer, width, pin_shapes, cells.load(args.cell))
+    finish.finish(top, layer, width, pin_shapes, cells.load(args.cell), ACCESS_Y.values())
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     layout.write(args.out)
     print(f"{args.cell}: {record['sites']} sites, routed in {record['iterations']} iterations, "

@@ -1,10 +1,17 @@
 """Finishing pass to the kit's row"""
 import klayout.db as db
 
-from ignis_carry.layout.draw import ACCESS_Y, ROW, ROW_HEIGHT, SITE_WIDTH, box
+from ignis_carry import kit
+from ignis_carry.layout.geometry import box
+
+# Row geometry from the kit
+ROW = kit.row_geometry()
+ROW_HEIGHT = ROW["row_height"]
+SITE_WIDTH = ROW["site_width"]
 
 
-def finish(layout, top, layer, width, pin_shapes, cell):
+def finish(top, layer, width, pin_shapes, cell, pin_rows):
+    """Add the row shapes and the pins; pin_rows are the y values (um) of the router's pin rows."""
     def add(name, shape):
         top.shapes(layer[name]).insert(shape)
 
@@ -43,13 +50,13 @@ def finish(layout, top, layer, width, pin_shapes, cell):
             raise RuntimeError(f"{cell['name']}: pin {net} has no Metal1")
         for polygon in pin_shapes[net].each():
             add("Metal1.pin", polygon)
-            label = inner_point(polygon, width)
+            label = inner_point(polygon, width, pin_rows)
             top.shapes(layer["Metal1.label"]).insert(db.Text(net, db.Trans(label.x, label.y)))
 
 
-def inner_point(polygon, width):
+def inner_point(polygon, width, pin_rows):
     """A point inside a pin piece, on the router's grid where there is one."""
-    candidates = [(index * SITE_WIDTH, y) for y in sorted(ACCESS_Y.values())
+    candidates = [(index * SITE_WIDTH, y) for y in sorted(pin_rows)
                   for index in range(int(width / SITE_WIDTH) + 1)]
     frame = polygon.bbox()
     step = 0.01
