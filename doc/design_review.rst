@@ -1,11 +1,18 @@
 ignis-carry design review
 =========================
 
-The plan of ignis-carry was reviewed before any cell was drawn, and each
-finding changed the plan. This table keeps every finding in the project's own
-terms, with the test or run that covers it now. A finding whose part is not
-built yet names the part that will cover it, and signoff/pending holds that
-part as a row.
+The Design review of the ignis-carry plan lists the failing cases that were
+found in the plan before any cell was drawn, each with the fix that the plan
+took. This table keeps every finding in the project's own terms, with the test
+or run that covers it now. A finding whose part is not built yet names, in
+words, the part that will cover it, and signoff/pending holds that part as a
+row under the key given in parentheses.
+
+The figures in the failing cases (a charge error, counts of table entries,
+minutes of run time and width ratios) come from that review, where they are
+estimates and small ngspice runs. No run of this project has made them. The
+upset bench, the sizing study and the CI budget report will replace them with
+measured figures, and each row will then name the run.
 
 Severity is *serious* where the finding would have stopped the flow or let a
 wrong figure through, and *minor* otherwise.
@@ -46,8 +53,9 @@ Findings of the first review
      - signoff's rebuilt check, whose three entries compare build/views with
        the committed copies.
    * - 4
-     - A 20 ps upset step integrated 2.1% too much charge at the slow corner,
-       so the 1% charge check failed a correct bench.
+     - In the review's ngspice run, a 20 ps upset step integrated 2.1% too
+       much charge at the slow corner, so the 1% charge check failed a
+       correct bench.
      - serious
      - The upset step is at most 5 ps through the pulse.
      - Not built yet: the upset bench and its hand case on sg13g2_inv_1
@@ -81,35 +89,37 @@ Findings of the first review
      - The strike direction follows the diffusions on the node.
      - Not built yet: the upset bench (plan:bench:upset).
    * - 9
-     - One timing group for every side state of a compressor was about 92
-       minutes of characterisation on 2 cores.
+     - One timing group for every side state of a compressor was estimated
+       by the review at about 92 minutes of characterisation on 2 cores.
      - serious
      - Cells of more than three inputs get one group per input, output and
        sense, holding the slowest screened side state.
      - Not built yet: ig_cmp42_1. The two-input and three-input cells keep one
        group per side state, and doc/reports/ci_budget.md records the time.
    * - 10
-     - A fixed 20 ps step put 10 of 196 table entries of sg13g2_xor2_1 outside
-       5% or 2 ps, all at 1 fF.
+     - In the review's run, a fixed 20 ps step put 10 of 196 table entries of
+       sg13g2_xor2_1 outside 5% or 2 ps, all at 1 fF.
      - serious
      - The step is at most an eighth of the expected output slew and at most
        20 ps.
      - tests/test_measure.py (the step limit tests) and signoff's arcs check
        at the smallest load.
    * - 11
-     - The compressor's upset bench needed about 71 minutes on 2 cores.
+     - The compressor's upset bench was estimated by the review at about 71
+       minutes on 2 cores.
      - serious
      - Each vector of a node is screened once at the node's lowest charge so
        far.
      - Not built yet: the upset bench (plan:bench:upset).
    * - 12
-     - The 1.5 and 2.5 critical-charge targets cost about 1.65 and 3 times the
-       kit's widths, so most devices become two or three fingers.
+     - The review estimated that the 1.5 and 2.5 critical-charge targets cost
+       about 1.65 and 3 times the kit's widths, so most devices become two or
+       three fingers.
      - serious
      - The sizing study reports fingers and widths next to each critical
        charge.
      - The first sizing in doc/spec.rst. The study itself waits for the upset
-       bench (plan:study:sizing).
+       bench, and the sizing study will cover it (plan:study:sizing).
    * - 13
      - With full-height drain straps, internal Metal2 can cover the tracks
        that the router needs to reach a Metal1 pin.
@@ -159,8 +169,9 @@ Cases of the second review
        that table. Cells of up to three inputs already have one group for
        every side state, so both the fastest and the slowest delay are in
        their Liberty.
-     - Not built yet: ig_cmp42_1 and ig_pg_1 (plan:cell:ig_cmp42_1,
-       plan:cell:ig_pg_1).
+     - Not built yet: the fastest-side-state group in the Liberty of
+       ig_cmp42_1 and ig_pg_1 will cover it, when those cells are drawn
+       (plan:cell:ig_cmp42_1, plan:cell:ig_pg_1).
    * - 17
      - An input that feeds a pass gate is restored by an ideal source in the
        upset bench, so the bench overstates the critical charge of a node

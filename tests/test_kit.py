@@ -11,12 +11,12 @@ CASES = Path(__file__).parent / "cases" / "kit"
 
 @pytest.fixture(scope="module")
 def facts():
-    print("reading the kit facts of ihp-sg13g2")
-    return kit.read_facts("ihp-sg13g2")
+    print(f"reading the kit facts of {kit.KIT}")
+    return kit.read_facts(kit.KIT)
 
 
 def test_reference_facts(facts):
-    values = kit.row_geometry("ihp-sg13g2")
+    values = kit.row_geometry(kit.KIT)
     assert values["site"] == "CoreSite"
     assert (values["site_width"], values["site_height"]) == (0.48, 3.78)
     assert values["row_height"] == 3.78
@@ -40,7 +40,7 @@ def test_differing_cells_are_named(facts):
 
 
 def test_layer_numbers():
-    layers = kit.layer_numbers("ihp-sg13g2")
+    layers = kit.layer_numbers(kit.KIT)
     assert layers["Activ"] == (1, 0)
     assert layers["GatPoly"] == (5, 0)
     assert layers["Cont"] == (6, 0)
@@ -84,7 +84,7 @@ def test_garbled_gds_fails(tmp_path):
 
 
 def _reference_layout():
-    paths = kit.kit_paths("ihp-sg13g2")
+    paths = kit.kit_paths(kit.KIT)
     source = kit.read_gds(paths.gds)
     layout = kdb.Layout()
     layout.dbu = source.dbu
@@ -95,8 +95,8 @@ def _reference_layout():
 
 def test_nwell_just_past_the_reference_is_named():
     layout, cell = _reference_layout()
-    layers = kit.layer_numbers("ihp-sg13g2")
-    lef = kit.read_lef(kit.kit_paths("ihp-sg13g2").stdcell_lef)
+    layers = kit.layer_numbers(kit.KIT)
+    lef = kit.read_lef(kit.kit_paths(kit.KIT).stdcell_lef)
     macro = lef.macros["sg13g2_inv_1"]
     reference = kit.reference_facts(kit.CellShapes(layout, cell, layers), macro, "CoreSite", lef.sites["CoreSite"])
     same = kit._differences(kit.CellShapes(layout, cell, layers), macro, reference, "CoreSite")
@@ -110,7 +110,7 @@ def test_nwell_just_past_the_reference_is_named():
 
 
 def _two_cell_layout(first_gap, second_gap):
-    layers = kit.layer_numbers("ihp-sg13g2")
+    layers = kit.layer_numbers(kit.KIT)
     layout = kdb.Layout()
     layout.dbu = 0.001
     boundary = layout.layer(*layers["prBoundary"])
@@ -152,3 +152,34 @@ def test_spec_update_without_markers_fails(tmp_path):
         spec.update(path, f"{spec.BEGIN}\n{spec.END}")
     with pytest.raises(spec.SpecError):
         spec.update(tmp_path / "none.rst", f"{spec.BEGIN}\n{spec.END}")
+
+
+def test_spec_blocks_match_the_code(facts):
+    from ignis_carry import spec
+
+    text = spec.SPEC.read_text()
+    print("comparing the kit facts and grid blocks of the spec with the code")
+    assert spec.marked_block(text, spec.BEGIN, spec.END) == spec.render(facts)
+    assert spec.marked_block(text, spec.GRID_BEGIN, spec.GRID_END) == spec.render_grid()
+
+
+def test_spec_grid_follows_a_changed_grid(monkeypatch):
+    from ignis_carry import characterise, spec
+
+    text = spec.SPEC.read_text()
+    monkeypatch.setattr(characterise, "LOADS_PF", characterise.LOADS_PF[:-1] + (0.301,))
+    rendered = spec.render_grid()
+    assert "0.301" in rendered
+    assert spec.marked_block(text, spec.GRID_BEGIN, spec.GRID_END) != rendered
+
+
+def test_spec_markers_out_of_order_fail(tmp_path):
+    from ignis_carry import spec
+
+    path = tmp_path / "spec.rst"
+    path.write_text(f"Title\n\n{spec.GRID_END}\ntable\n{spec.GRID_BEGIN}\n")
+    with pytest.raises(spec.SpecError, match="after it"):
+        spec.update(path, spec.render_grid(), spec.GRID_BEGIN, spec.GRID_END)
+    path.write_text(f"Title\n\n{spec.GRID_BEGIN}\ntable\n")
+    with pytest.raises(spec.SpecError):
+        spec.update(path, spec.render_grid(), spec.GRID_BEGIN, spec.GRID_END)

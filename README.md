@@ -1,6 +1,6 @@
 # ignis-carry
 
-ignis-carry is a library of arithmetic standard cells for IHP SG13G2. The ig\_ cells sit in the kit's 3.78 um rows on the 0.48 um CoreSite, carry their rails and pins on Metal1 and tie their wells under the rails as the sg13g2_stdcell cells do, so you can place them beside kit cells in the same rows. Each cell is hardened against single-event transients by wider devices and straight gates, and it comes with LEF, Liberty and Verilog views that are rebuilt from its schematic and the kit. The library is proved in a routed 12x12 signed multiply-accumulate block.
+ignis-carry is a library of arithmetic standard cells for IHP SG13G2, built to be hardened against single-event transients. The ig\_ cells sit in the kit's 3.78 um rows on the 0.48 um CoreSite, carry their rails and pins on Metal1 and tie their wells under the rails as the sg13g2_stdcell cells do. signoff's abutment check places them beside three kit cells, and the Kit facts section of the cell specification lists the kit cells whose row shapes differ. Each cell has wider devices than its kit counterpart and straight gates, and it comes with LEF, Liberty and Verilog views that are rebuilt from its schematic and the kit. No critical charge has been measured yet, so the hardening is a design aim until the upset bench is built. The library is proved in a routed 12x12 signed multiply-accumulate block.
 
 ## Cells
 
@@ -52,7 +52,7 @@ After a change to a cell, run `make views-commit` to copy the built views over t
 | `make lib` | Liberty of every corner |
 | `make verilog` | Verilog models with specify delays |
 | `make mac` | block RTL, its Icarus run, place and route, and the gate-level run |
-| `make spec` | kit facts into doc/spec.rst |
+| `make spec` | kit facts and the characterisation grid into doc/spec.rst |
 | `make lclayout` | the lclayout attempt on each cell, and doc/reports/layout_routes.md |
 | `make views-commit` | copies build/views over lef/, lib/ and verilog/ |
 | `make pytest` | the unit tests alone |
@@ -68,7 +68,7 @@ After a change to a cell, run `make views-commit` to copy the built views over t
 | lef/, lib/, verilog/ | committed views |
 | doc/ | specification, design review, reports |
 | signoff/ | sign-off configuration, locked limits, pending list |
-| tests/ | unit tests, test cases and fixtures |
+| tests/ | unit tests and the test cases that they read (tests/cases) |
 
 ## Python packages
 
