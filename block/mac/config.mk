@@ -23,7 +23,6 @@ export PLACE_DENSITY = 0.60
 
 # Use tracks on the cells' 0.48 um by 0.42 um grid, because the platform's own tracks miss it.
 export MAKE_TRACKS = $(MAC_ROOT)/block/mac/make_tracks.tcl
-export FASTROUTE_TCL = $(MAC_ROOT)/block/mac/fastroute.tcl
 
 # Keep the clock tree's leaves within the Liberty fanout limit of 8.
 export CTS_CLUSTER_SIZE = 8
