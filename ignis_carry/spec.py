@@ -113,7 +113,7 @@ def update(path, block, begin=BEGIN, end=END):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write the kit facts into doc/spec.rst")
+    parser = argparse.ArgumentParser(description="Write the kit facts and the characterisation grid into doc/spec.rst")
     parser.add_argument("--kit", default=kit.KIT)
     parser.add_argument("--spec", default=str(SPEC))
     args = parser.parse_args(argv)
