@@ -264,27 +264,25 @@ def test_deck_takes_the_corner_from_the_limits_file():
         decks.find_corner("nocorner")
 
 
-def test_decks_label_each_section_above_its_cards():
-    corner = decks.find_corner("typ_1p20V_25C")
-    cell = cells.load("ig_xor2_1")
-    netlist = CASES / "char_cells" / "char_xor2_ports.spice"
-    lines = decks.arc_deck(cell, decks.arcs(cell)[1], corner, netlist).splitlines()
-    expected = [("* supplies", "v_vdd "), ("* input ramp", "vin_a "), ("* side inputs", "vside_b "),
-                ("* device under test", "xdut "), ("* loads", "cload_x "), ("* measurements", ".control")]
+def assert_labelled(deck, expected):
+    lines = deck.splitlines()
     places = [lines.index(label) for label, _ in expected]
-    print(f"arc deck labels at lines {places}")
+    print(f"deck labels at lines {places}")
     assert places == sorted(places)
     for (label, card), place in zip(expected, places):
         assert lines[place + 1].startswith(card), label
 
-    lines = decks.leakage_deck(cell, corner, netlist).splitlines()
-    expected = [("* supplies", "v_vdd "), ("* inputs, set by each state below", "vin_a "),
-                ("* device under test", "xdut "), ("* measurements", ".control")]
-    places = [lines.index(label) for label, _ in expected]
-    print(f"leakage deck labels at lines {places}")
-    assert places == sorted(places)
-    for (label, card), place in zip(expected, places):
-        assert lines[place + 1].startswith(card), label
+
+def test_decks_label_each_section_above_its_cards():
+    corner = decks.find_corner("typ_1p20V_25C")
+    cell = cells.load("ig_xor2_1")
+    netlist = CASES / "char_cells" / "char_xor2_ports.spice"
+    assert_labelled(decks.arc_deck(cell, decks.arcs(cell)[1], corner, netlist), [
+        ("* supplies", "v_vdd "), ("* input ramp", "vin_a "), ("* side inputs", "vside_b "),
+        ("* device under test", "xdut "), ("* loads", "cload_x "), ("* measurements", ".control")])
+    assert_labelled(decks.leakage_deck(cell, corner, netlist), [
+        ("* supplies", "v_vdd "), ("* inputs, set by each state below", "vin_a "),
+        ("* device under test", "xdut "), ("* measurements", ".control")])
 
 
 def test_deck_refuses_ports_that_differ_from_the_description():
