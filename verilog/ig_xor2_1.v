@@ -10,10 +10,10 @@ module ig_xor2_1 (X, A, B);
   assign X = A ^ B;
 
   specify
-    if (B == 1'b0) (A => X) = (0.380, 0.263);
-    if (B == 1'b1) (A => X) = (0.381, 0.338);
-    if (A == 1'b0) (B => X) = (0.371, 0.266);
-    if (A == 1'b1) (B => X) = (0.373, 0.342);
+    if (B == 1'b0) (A => X) = (0.384, 0.265);
+    if (B == 1'b1) (A => X) = (0.383, 0.340);
+    if (A == 1'b0) (B => X) = (0.374, 0.267);
+    if (A == 1'b1) (B => X) = (0.375, 0.343);
   endspecify
 endmodule
 `endcelldefine
