@@ -11,7 +11,7 @@ LIBS := $(patsubst %,build/views/lib/ignis_carry_%.lib,$(CORNERS))
 MODELS := $(patsubst %,build/views/verilog/%.v,$(CELLS))
 STAGE = $(PYTHON) -m ignis_carry.stage
 
-.PHONY: all layout lef extract lib verilog views mac spec lclayout views-commit test pytest signoff clean
+.PHONY: all layout lef extract lib verilog views mac spec lclayout views-commit kit-anchor upset-report test pytest signoff clean
 
 all: views mac
 
@@ -52,6 +52,19 @@ $(MODELS) &: $(LIBS) ignis_carry/verilog.py
 
 views: lef lib verilog
 
+# The kit's sg13g2_xor2_1, drawn by the kit and extracted as the library is,
+# for the upset bench's qcrit_vs_kit (build/kit only, never committed)
+KIT_ANCHOR := build/kit/sg13g2_xor2_1.spice
+kit-anchor: $(KIT_ANCHOR)
+build/kit/%.spice: signoff/kit.toml ignis_carry/upset/kit_cell.py
+	$(PYTHON) -m ignis_carry.upset.kit_cell $* --out build/kit/$*.gds
+	signoff extract signoff/kit.toml $*
+	mv build/extracted/$*.spice $@
+
+# The per-node critical-charge report from the upset benches' last run
+upset-report:
+	$(PYTHON) -m ignis_carry.upset.report --out doc/reports/upset.md $(CELLS)
+
 # The routed block and its gate-level run
 mac: views mac-sim-rtl build/mac/6_final.odb mac-sim-gate
 build/mac/6_final.odb build/mac/6_final.gds build/mac/6_final.v &: block/mac/mac12.v block/mac/config.mk block/mac/constraint.sdc $(LEFS) $(GDS) $(LIBS)
@@ -81,7 +94,7 @@ signoff:
 
 test:
 	$(STAGE) layout -- $(MAKE) --no-print-directory layout
-	$(STAGE) views -- $(MAKE) --no-print-directory views
+	$(STAGE) views -- $(MAKE) --no-print-directory views kit-anchor
 	$(STAGE) block -- $(MAKE) --no-print-directory mac
 	$(STAGE) pytest -- $(PYTHON) -m pytest -q
 	$(STAGE) signoff -- signoff run signoff/ignis.toml

@@ -11,8 +11,10 @@ row under the key given in parentheses.
 The figures in the failing cases (a charge error, counts of table entries,
 minutes of run time and width ratios) come from that review, where they are
 estimates and small ngspice runs. No run of this project has made them. The
-upset bench, the sizing study and the CI budget report will replace them with
-measured figures, and each row will then name the run.
+project's own figures are in doc/reports/upset.md (critical charges and the
+charge error of the upset bench, which steps at 2 ps) and
+doc/reports/ci_budget.md (times), and each names the run that made it. The
+sizing study will replace the width ratios.
 
 Severity is *serious* where the finding would have stopped the flow or let a
 wrong figure through, and *minor* otherwise.
@@ -57,9 +59,12 @@ Findings of the first review
        much charge at the slow corner, so the 1% charge check failed a
        correct bench.
      - serious
-     - The upset step is at most 5 ps through the pulse.
-     - Not built yet: the upset bench and its hand case on sg13g2_inv_1
-       (plan:bench:upset).
+     - The upset step is at most 5 ps through the pulse; the bench uses
+       2 ps over its whole window.
+     - tests/test_upset.py, test_step_and_pulse (the step limit) and
+       test_inverter_hand_case (the charge error of the hand case on
+       sg13g2_inv_1 stays under 1%), and the rows charge_error_ig_xor2_1 and
+       charge_error_ig_maj3_1 in signoff's spec check.
    * - 5
      - A specify delay taken at a small load fell below the slow corner's
        smallest table entry.
@@ -72,10 +77,11 @@ Findings of the first review
      - A failed upset check made the bench exit non-zero, so planted bench
        faults showed as crashes.
      - serious
-     - The bench exits non-zero only when ngspice fails, and prints its
-       checks as figures.
-     - Not built yet: the upset bench and its two faults
-       (plan:fault:upset_half_charge, plan:fault:upset_supply_strike).
+     - The bench exits non-zero only when ngspice fails or its input is
+       missing or refused, and prints its checks as figures.
+     - The faults upset_half_charge and upset_supply_strike in signoff's
+       faults check, caught by the rows charge_error_ig_xor2_1 and
+       unmoved_ig_xor2_1.
    * - 7
      - Cutting ig_fa_1's inner carry node only in the schematic fails lvs,
        not logic.
@@ -87,7 +93,9 @@ Findings of the first review
        PMOS-only node toward ground and gives a false upset.
      - serious
      - The strike direction follows the diffusions on the node.
-     - Not built yet: the upset bench (plan:bench:upset).
+     - tests/test_upset.py, test_kit_xor2_strikes_only_physical_directions
+       (net5 of sg13g2_xor2_1 is only pulled up and net3 only pulled down)
+       and test_direction_follows_diffusions.
    * - 9
      - One timing group for every side state of a compressor was estimated
        by the review at about 92 minutes of characterisation on 2 cores.
@@ -110,7 +118,10 @@ Findings of the first review
      - serious
      - Each vector of a node is screened once at the node's lowest charge so
        far.
-     - Not built yet: the upset bench (plan:bench:upset).
+     - tests/test_upset.py, test_least_vector_in_both_orders. Each bench run
+       prints its transient count, and doc/reports/ci_budget.md holds the
+       benches' counts and times. ig_cmp42_1 is not drawn yet, so the
+       compressor's own time is an estimate (plan:budget:ci_minutes).
    * - 12
      - The review estimated that the 1.5 and 2.5 critical-charge targets cost
        about 1.65 and 3 times the kit's widths, so most devices become two or
@@ -118,8 +129,9 @@ Findings of the first review
      - serious
      - The sizing study reports fingers and widths next to each critical
        charge.
-     - The first sizing in doc/spec.rst. The study itself waits for the upset
-       bench, and the sizing study will cover it (plan:study:sizing).
+     - The first sizing in doc/spec.rst, and the upset bench's figures in
+       doc/reports/upset.md. The sizing study will cover it
+       (plan:study:sizing).
    * - 13
      - With full-height drain straps, internal Metal2 can cover the tracks
        that the router needs to reach a Metal1 pin.
@@ -180,6 +192,7 @@ Cases of the second review
      - Every input port of an ig\_ cell connects to transistor gates only, and
        the upset bench fails a netlist in which an input port touches a source
        or drain.
-     - The rule is in the schematics section of doc/spec.rst. ig_xor2_1 and
-       ig_maj3_1 are static CMOS, and every input reaches gates only. The
-       bench's check waits for the upset bench (plan:bench:upset).
+     - The rule is in the schematics section of doc/spec.rst.
+       tests/test_upset.py, test_passgate_bench_exits_nonzero, runs the
+       bench on tests/cases/cells_passgate.cdl, which must exit non-zero
+       with the message.

@@ -45,6 +45,9 @@ class KitPaths:
     layer_properties: Path
     rule_table: Path
     drc_dir: Path
+    stdcell_cdl: Path
+    stdcell_spice: Path
+    spiceinit: Path
 
 
 def kit_paths(name=KIT, pdk_root=None):
@@ -67,6 +70,9 @@ def kit_paths(name=KIT, pdk_root=None):
         layer_properties=klayout_tech / "sg13g2.lyp",
         rule_table=klayout_tech / "drc" / "rule_decks" / "sg13g2_tech_default.json",
         drc_dir=klayout_tech / "drc",
+        stdcell_cdl=stdcell / "cdl" / "sg13g2_stdcell.cdl",
+        stdcell_spice=stdcell / "spice" / "sg13g2_stdcell.spice",
+        spiceinit=root / "libs.tech" / "ngspice" / ".spiceinit",
     )
 
 

@@ -18,7 +18,24 @@ def record(name, seconds, code, log=None):
     log.write_text(json.dumps(entries, indent=1) + "\n")
 
 
-def report(runs, target_minutes=60):
+BENCH_KEYS = ("cell", "corner", "nodes", "vectors", "searches", "transients", "seconds", "workers")
+
+
+def bench_lines(records):
+    """A table of the upset benches' own timing, which lies inside the signoff stage."""
+    lines = ["", "## Upset benches inside the signoff stage", "",
+             "Each bench run times itself; these seconds are part of the signoff stage above, not added to it.",
+             "", "| Cell | Corner | Nodes | Vectors | Searches | Transients | Seconds | Workers |",
+             "| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: |"]
+    for record in sorted(records, key=lambda item: (item.get("cell", ""), item.get("corner", ""))):
+        missing = [key for key in BENCH_KEYS if key not in record]
+        if missing:
+            raise ValueError(f"upset bench record lacks {', '.join(missing)}")
+        lines.append("| " + " | ".join(str(record[key]) for key in BENCH_KEYS) + " |")
+    return lines
+
+
+def report(runs, target_minutes=60, benches=()):
     """Markdown tables of timed runs; each run is (label, cores, entries)."""
     if not runs:
         raise ValueError("no run was timed")
@@ -43,6 +60,8 @@ def report(runs, target_minutes=60):
         lines.append(f"| total | {total / 60:.1f} | |")
         verdict = "within" if total <= target_minutes * 60 else "over"
         lines += ["", f"The total is {total / 60:.1f} minutes, {verdict} the budget of {target_minutes} minutes."]
+    if benches:
+        lines += bench_lines(benches)
     return "\n".join(lines) + "\n", totals
 
 
@@ -51,6 +70,8 @@ def main(argv=None):
     parser.add_argument("name", nargs="?")
     parser.add_argument("command", nargs=argparse.REMAINDER)
     parser.add_argument("--report", metavar="OUT")
+    parser.add_argument("--upset-dir", default="build/upset",
+                        help="where the upset benches wrote their timing records")
     parser.add_argument("--run", action="append", nargs=3, metavar=("LABEL", "CORES", "LOG"),
                         help="a timed run to report (default: this run's build/ci_budget.json)")
     args = parser.parse_args(argv)
@@ -62,7 +83,18 @@ def main(argv=None):
                 print(f"no timed stages in {log}", file=sys.stderr)
                 return 1
             timed.append((label, int(cores), json.loads(Path(log).read_text())))
-        text, totals = report(timed)
+        benches = []
+        for path in sorted(Path(args.upset_dir).glob("*.json")):
+            try:
+                benches.append(json.loads(path.read_text()))
+            except json.JSONDecodeError:
+                print(f"garbled upset bench record {path}", file=sys.stderr)
+                return 1
+        try:
+            text, totals = report(timed, benches=benches)
+        except ValueError as error:
+            print(f"CI budget report failed: {error}", file=sys.stderr)
+            return 1
         Path(args.report).write_text(text)
         print(f"CI budget: {', '.join(f'{total / 60:.1f}' for total in totals)} minutes, written to {args.report}")
         return 0

@@ -46,3 +46,19 @@ def test_failing_stage_passes_its_exit_code(tmp_path, monkeypatch):
     monkeypatch.setattr(stage, "LOG", tmp_path / "budget.json")
     assert stage.main(["fails", "--", "false"]) == 1
     assert json.loads((tmp_path / "budget.json").read_text())[0]["exit"] == 1
+
+
+def test_upset_bench_table():
+    records = [{"cell": "ig_xor2_1", "corner": "typ", "nodes": 7, "vectors": 4, "searches": 9,
+                "transients": 159, "seconds": 13.0, "workers": 8}]
+    text, totals = stage.report([("run", 2, [{"stage": "signoff", "seconds": 60.0, "exit": 0}])], benches=records)
+    assert "| ig_xor2_1 | typ | 7 | 4 | 9 | 159 | 13.0 | 8 |" in text
+    # The benches lie inside the signoff stage, so the total does not grow
+    assert totals == [60.0]
+
+
+def test_upset_bench_record_without_seconds_fails():
+    records = [{"cell": "ig_xor2_1", "corner": "typ", "nodes": 7, "vectors": 4, "searches": 9,
+                "transients": 159, "workers": 8}]
+    with pytest.raises(ValueError, match="seconds"):
+        stage.report([("run", 2, [{"stage": "signoff", "seconds": 60.0, "exit": 0}])], benches=records)

@@ -1,6 +1,5 @@
 """ngspice decks for characterisation"""
 import argparse
-import os
 import re
 import sys
 import tomllib
@@ -73,18 +72,22 @@ def find_corner(name, path=LIMITS):
     raise CharacteriseError(f"corner {name} is not in {path}")
 
 
+def _kit_paths():
+    try:
+        return kit.kit_paths()
+    except kit.KitError as error:
+        raise CharacteriseError(str(error)) from None
+
+
 def models(corner):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise CharacteriseError("PDK_ROOT is not set")
-    library = Path(root) / kit.KIT / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+    library = _kit_paths().root / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
     if not library.is_file():
         raise CharacteriseError(f"no corner library {library}")
     return library, f"mos_{corner.process}"
 
 
 def spiceinit():
-    path = Path(os.environ.get("PDK_ROOT", "")) / kit.KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    path = _kit_paths().spiceinit
     if not path.is_file():
         raise CharacteriseError(f"no kit .spiceinit at {path}")
     return path

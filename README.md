@@ -1,13 +1,15 @@
 # ignis-carry
 
-ignis-carry is a library of arithmetic standard cells for IHP SG13G2, built to be hardened against single-event transients. The ig\_ cells sit in the kit's 3.78 um rows on the 0.48 um CoreSite, carry their rails and pins on Metal1 and tie their wells under the rails as the sg13g2_stdcell cells do. signoff's abutment check places them beside three kit cells, and the Kit facts section of the cell specification lists the kit cells whose row shapes differ. Each cell has wider devices than its kit counterpart and straight gates, and it comes with LEF, Liberty and Verilog views that are rebuilt from its schematic and the kit. No critical charge has been measured yet, so the hardening is a design aim until the upset bench is built. The library is proved in a routed 12x12 signed multiply-accumulate block.
+ignis-carry is a library of arithmetic standard cells for IHP SG13G2, built to be hardened against single-event transients. The ig\_ cells sit in the kit's 3.78 um rows on the 0.48 um CoreSite, carry their rails and pins on Metal1 and tie their wells under the rails as the sg13g2_stdcell cells do. signoff's abutment check places them beside three kit cells, and the Kit facts section of the cell specification lists the kit cells whose row shapes differ. Each cell has wider devices than its kit counterpart and straight gates, and it comes with LEF, Liberty and Verilog views that are rebuilt from its schematic and the kit. The upset bench measures the critical charge of every node against the kit's sg13g2_xor2_1 (doc/reports/upset.md): ig_maj3_1 meets the specification's 1.5 times at both corners, and ig_xor2_1 misses it and stays on signoff/pending with its figures. The library is proved in a routed 12x12 signed multiply-accumulate block.
 
 ## Cells
 
-| Cell | Function | Width | State |
-| --- | --- | --- | --- |
-| ig_xor2_1 | X = A ^ B | 19 sites | drawn, characterised, routed in the block |
-| ig_maj3_1 | X = maj(A, B, C) | 20 sites | drawn, characterised, routed in the block |
+| Cell | Function | Width | Critical charge against sg13g2_xor2_1 | State |
+| --- | --- | --- | --- | --- |
+| ig_xor2_1 | X = A ^ B | 19 sites | 1.47 times (typical), 1.45 times (slow): short of 1.5 | drawn, characterised, routed in the block |
+| ig_maj3_1 | X = maj(A, B, C) | 20 sites | 2.02 times (typical), 1.93 times (slow) | drawn, characterised, routed in the block |
+
+The critical charges come from the signoff run that doc/reports/upset.md names.
 
 The other cells of the plan (ig_fa_1, ig_cmp42_1 and the first release) are not drawn yet. signoff/pending lists each of them.
 
@@ -38,7 +40,7 @@ The build writes everything under build/. The committed copies in lef/, lib/ and
 
 In an ORFS design on the ihp-sg13g2 platform, add the views through ADDITIONAL_LEFS, ADDITIONAL_GDS and ADDITIONAL_TYP_LIBS (and ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS once CORNERS is set). The platform builds its Liberty list from these and ignores ADDITIONAL_LIBS. Use tracks of 0.48 um in x and 0.42 um in y on Metal1 to Metal5, as block/mac/make_tracks.tcl sets them, because every pin offers its access points on that grid.
 
-The Liberty files are characterised at typ_1p20V_25C and slow_1p08V_125C on the netlist that `signoff extract` writes from the layout. They use a straight input ramp, 10/90 slew thresholds and 50/50 delay thresholds. Note that the kit's own Liberty uses 20/80 slew thresholds, so compare slews with kit cells only through the same characteriser.
+The Liberty files are characterised at typ_1p20V_25C and slow_1p08V_125C on the netlist that `signoff extract` writes from the layout, with wire resistance (`parasitics = "rc"`). They use a straight input ramp, 10/90 slew thresholds and 50/50 delay thresholds. Note that the kit's own Liberty uses 20/80 slew thresholds, so compare slews with kit cells only through the same characteriser.
 
 After a change to a cell, run `make views-commit` to copy the built views over the committed ones. signoff's rebuilt check fails while a committed view differs from the one just built.
 
@@ -54,6 +56,8 @@ After a change to a cell, run `make views-commit` to copy the built views over t
 | `make mac` | block RTL, its Icarus run, place and route, and the gate-level run |
 | `make spec` | kit facts and the characterisation grid into doc/spec.rst |
 | `make lclayout` | the lclayout attempt on each cell, and doc/reports/layout_routes.md |
+| `make kit-anchor` | the kit's sg13g2_xor2_1 written from the kit's GDS and extracted into build/kit, the upset bench's reference |
+| `make upset-report` | doc/reports/upset.md from the upset benches' last run under build/upset |
 | `make views-commit` | copies build/views over lef/, lib/ and verilog/ |
 | `make pytest` | the unit tests alone |
 
@@ -63,12 +67,12 @@ After a change to a cell, run `make views-commit` to copy the built views over t
 | --- | --- |
 | cells/CELL/ | the hand-written schematic (CDL) and the cell description (TOML) |
 | tech/ | the lclayout technology file |
-| ignis_carry/ | kit facts, layout, LEF writer, characteriser, Liberty and Verilog writers, block generator |
+| ignis_carry/ | kit facts, layout, LEF writer, characteriser, upset bench, Liberty and Verilog writers, block generator |
 | block/mac/ | the block's flow configuration, constraints, generated RTL and testbench |
 | lef/, lib/, verilog/ | committed views |
 | doc/ | specification, design review, reports |
 | signoff/ | sign-off configuration, locked limits, pending list |
-| tests/ | unit tests and the test cases that they read (tests/cases) |
+| tests/ | unit tests, the test cases that they read (tests/cases) and the planted bench faults (tests/faults) |
 
 ## Python packages
 
