@@ -21,10 +21,13 @@ def record(name, seconds, code, log=None):
 BENCH_KEYS = ("cell", "corner", "nodes", "vectors", "searches", "transients", "seconds", "workers")
 
 
-def bench_lines(records):
-    """A table of the upset benches' own timing, which lies inside the signoff stage."""
-    lines = ["", "## Upset benches inside the signoff stage", "",
-             "Each bench run times itself; these seconds are part of the signoff stage above, not added to it.",
+def bench_lines(records, label):
+    """A table of the upset benches' own timing, which lies inside the signoff stage of run LABEL."""
+    lines = ["", "## Upset benches", "",
+             f"In the first run above ({label}), each upset bench timed itself inside the signoff stage. "
+             "Its seconds are "
+             "part of that stage, not added to it, and they are wall time on cores that the benches "
+             "running beside it shared.",
              "", "| Cell | Corner | Nodes | Vectors | Searches | Transients | Seconds | Workers |",
              "| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: |"]
     for record in sorted(records, key=lambda item: (item.get("cell", ""), item.get("corner", ""))):
@@ -61,7 +64,7 @@ def report(runs, target_minutes=60, benches=()):
         verdict = "within" if total <= target_minutes * 60 else "over"
         lines += ["", f"The total is {total / 60:.1f} minutes, {verdict} the budget of {target_minutes} minutes."]
     if benches:
-        lines += bench_lines(benches)
+        lines += bench_lines(benches, runs[0][0])
     return "\n".join(lines) + "\n", totals
 
 
@@ -71,7 +74,7 @@ def main(argv=None):
     parser.add_argument("command", nargs=argparse.REMAINDER)
     parser.add_argument("--report", metavar="OUT")
     parser.add_argument("--upset-dir", default="build/upset",
-                        help="where the upset benches wrote their timing records")
+                        help="where the upset benches of the first run wrote their timing records")
     parser.add_argument("--run", action="append", nargs=3, metavar=("LABEL", "CORES", "LOG"),
                         help="a timed run to report (default: this run's build/ci_budget.json)")
     args = parser.parse_args(argv)

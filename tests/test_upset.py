@@ -275,7 +275,8 @@ def test_csv_round_trip_and_garbled(tmp_path):
     path = tmp_path / "c.csv"
     search.write_csv(summary, path)
     back = search.read_csv(path, "c", "typ", VDD)
-    assert back.worst().qcrit == pytest.approx(summary.worst().qcrit, rel=1e-3)
+    # A kept anchor must give the ratio that a fresh one gives
+    assert back.worst().qcrit == pytest.approx(summary.worst().qcrit, rel=1e-5)
     text = path.read_text().replace("searched", "searchd", 1)
     path.write_text(text)
     with pytest.raises(UpsetError, match="garbled"):
@@ -344,14 +345,10 @@ def test_pins_of_kit_and_ig_cells():
 
 # ngspice runs
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
-
-
 def kit_spice():
     return kit.kit_paths().stdcell_spice
 
 
-@needs_ngspice
 def test_kit_xor2_strikes_only_physical_directions(tmp_path):
     """Design review finding 8: net5 has PMOS drains only, net3 NMOS drains only."""
     corner = find_corner("slow_1p08V_125C")
@@ -398,7 +395,6 @@ def hand_estimate(capacitance, current, vhalf, linear):
     return high * 1e15
 
 
-@needs_ngspice
 def test_inverter_hand_case(tmp_path, capsys):
     """sg13g2_inv_1's output: the bench against a charge sweep written apart and a hand estimate."""
     code = cli.main(["sg13g2_inv_1", "--netlist", str(kit_spice()), "--corner", "typ_1p20V_25C",

@@ -206,13 +206,19 @@ def write_record(summary, path):
     path.write_text(json.dumps(record, indent=1) + "\n")
 
 
+# The bench's own code, so that a changed bench measures the anchor again
+CODE = ("__init__.py", "bench.py", "deck.py", "netlist.py", "search.py")
+
+
 def digest(netlist, header):
     text = Path(netlist).read_bytes() + Path(header).read_bytes() + repr(SETTINGS).encode()
+    for name in CODE:
+        text += (Path(__file__).parent / name).read_bytes()
     return hashlib.sha256(text).hexdigest()
 
 
 def anchor(netlist, header, folder, corner, vdd, out_dir=OUT_DIR, kit_name=kit.KIT, jobs=None, log=print):
-    """The kit anchor's summary at this corner, measured once a netlist, header and settings."""
+    """The kit anchor's summary at this corner, measured once a netlist, header, settings and bench code."""
     netlist = Path(netlist)
     if not netlist.is_file():
         raise UpsetError(f"no kit anchor netlist {netlist}: run make kit-anchor")

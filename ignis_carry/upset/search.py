@@ -218,9 +218,9 @@ def write_csv(summary, path):
         writer.writerow(CSV_FIELDS)
         for item in summary.searches:
             writer.writerow([item.node, item.kinds or "none", item.vector, item.polarity, item.result,
-                             "" if item.qcrit is None else f"{item.qcrit:.4g}",
-                             "" if item.screen is None else f"{item.screen:.4g}",
-                             "" if item.moved is None else f"{item.moved:.4g}",
+                             "" if item.qcrit is None else f"{item.qcrit:.6g}",
+                             "" if item.screen is None else f"{item.screen:.6g}",
+                             "" if item.moved is None else f"{item.moved:.6g}",
                              int(item.nonmonotonic), f"{item.charge_error_pct:.3g}", item.runs])
 
 

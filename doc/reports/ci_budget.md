@@ -4,30 +4,29 @@
 
 The budget of CI is 60 minutes on a 2-core machine. Each table below is one run of `.ci/run` on a clean clone, timed stage by stage.
 
-## Clean clone of main at 9843e7f, pinned to two cores with taskset (2 cores)
+## make test on a clean clone of main at 032746a, pinned to two cores with taskset (2 cores)
 
 | Stage | Minutes | Exit |
 | --- | ---: | ---: |
-| install | 0.6 | 0 |
-| layout | 0.2 | 0 |
-| views | 1.5 | 0 |
-| block | 2.4 | 0 |
-| pytest | 0.2 | 0 |
-| signoff | 1.4 | 0 |
-| total | 6.2 | |
+| install | 1.2 | 0 |
+| layout | 0.4 | 0 |
+| views | 4.1 | 0 |
+| block | 3.3 | 0 |
+| pytest | 0.4 | 0 |
+| signoff | 7.5 | 0 |
+| total | 17.0 | |
 
-The total is 6.2 minutes, within the budget of 60 minutes.
+The total is 17.0 minutes, within the budget of 60 minutes.
 
-## Clean clone of main at 9843e7f, whole machine (8 cores)
+## Upset benches
 
-| Stage | Minutes | Exit |
-| --- | ---: | ---: |
-| install | 0.6 | 0 |
-| layout | 0.2 | 0 |
-| views | 0.7 | 0 |
-| block | 2.0 | 0 |
-| pytest | 0.1 | 0 |
-| signoff | 1.0 | 0 |
-| total | 4.7 | |
+In the first run above (make test on a clean clone of main at 032746a, pinned to two cores with taskset), each upset bench timed itself inside the signoff stage. Its seconds are part of that stage, not added to it, and they are wall time on cores that the benches running beside it shared.
 
-The total is 4.7 minutes, within the budget of 60 minutes.
+| Cell | Corner | Nodes | Vectors | Searches | Transients | Seconds | Workers |
+| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: |
+| ig_maj3_1 | slow_1p08V_125C | 8 | 8 | 12 | 230 | 111.1 | 2 |
+| ig_maj3_1 | typ_1p20V_25C | 8 | 8 | 12 | 230 | 112.3 | 2 |
+| ig_xor2_1 | slow_1p08V_125C | 7 | 4 | 9 | 168 | 57.2 | 2 |
+| ig_xor2_1 | typ_1p20V_25C | 7 | 4 | 9 | 168 | 54.7 | 2 |
+| sg13g2_xor2_1 | slow_1p08V_125C | 5 | 4 | 7 | 132 | 29.5 | 2 |
+| sg13g2_xor2_1 | typ_1p20V_25C | 5 | 4 | 7 | 132 | 25.5 | 2 |

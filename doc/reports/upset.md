@@ -3,7 +3,7 @@
 
 # Critical charge
 
-The upset benches (`python -m ignis_carry.upset CELL`, run by `signoff run` at each corner on the extracted netlist) made these figures at commit 57669e8+changes. The reference cell is the kit's sg13g2_xor2_1, extracted from the kit's layout by `make kit-anchor` and measured by the same search at the same corner and load.
+The upset benches (`python -m ignis_carry.upset CELL`, run by `signoff run` at each corner on the extracted netlist) made these figures at commit 032746a. The reference cell is the kit's sg13g2_xor2_1, extracted from the kit's layout by `make kit-anchor` and measured by the same search at the same corner and load.
 
 ## Bench
 
@@ -23,12 +23,12 @@ Qcrit/area divides the worst node's charge by the cell's area (ig_ cells from le
 
 | Cell | Corner | Worst node | Vector | Qcrit (fC) | vs kit | Target | Area (um2) | Qcrit/area (fC/um2) | Unmoved | Nonmonotonic | Charge error (%) | Searches | Transients | Seconds (workers) |
 | --- | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| ig_xor2_1 | typ_1p20V_25C | X | A1B0 | 19.36 | 1.472 | 1.5 | 34.47 | 0.562 | 0 | 0 | 0.095 | 9 | 168 | 37.3 (8) |
-| ig_xor2_1 | slow_1p08V_125C | X | A1B0 | 13.88 | 1.453 | 1.5 | 34.47 | 0.403 | 0 | 0 | 0.095 | 9 | 168 | 41.9 (8) |
-| ig_maj3_1 | typ_1p20V_25C | yb | A0B1C0 | 26.53 | 2.017 | 1.5 | 36.29 | 0.731 | 0 | 0 | 0.095 | 12 | 230 | 64 (8) |
-| ig_maj3_1 | slow_1p08V_125C | X | A1B1C1 | 18.45 | 1.931 | 1.5 | 36.29 | 0.508 | 0 | 0 | 0.095 | 12 | 230 | 64.6 (8) |
-| sg13g2_xor2_1 | typ_1p20V_25C | X | A1B0 | 13.15 | - | - | 14.52 | 0.906 | 0 | 0 | 0.095 | 7 | 132 | 13.5 (8) |
-| sg13g2_xor2_1 | slow_1p08V_125C | X | A1B0 | 9.55 | - | - | 14.52 | 0.658 | 0 | 0 | 0.095 | 7 | 132 | 11 (8) |
+| ig_xor2_1 | typ_1p20V_25C | X | A1B0 | 19.36 | 1.472 | 1.5 | 34.47 | 0.562 | 0 | 0 | 0.095 | 9 | 168 | 54.7 (2) |
+| ig_xor2_1 | slow_1p08V_125C | X | A1B0 | 13.88 | 1.453 | 1.5 | 34.47 | 0.403 | 0 | 0 | 0.095 | 9 | 168 | 57.2 (2) |
+| ig_maj3_1 | typ_1p20V_25C | yb | A0B1C0 | 26.53 | 2.017 | 1.5 | 36.29 | 0.731 | 0 | 0 | 0.095 | 12 | 230 | 112.3 (2) |
+| ig_maj3_1 | slow_1p08V_125C | X | A1B1C1 | 18.45 | 1.931 | 1.5 | 36.29 | 0.508 | 0 | 0 | 0.095 | 12 | 230 | 111.1 (2) |
+| sg13g2_xor2_1 | typ_1p20V_25C | X | A1B0 | 13.15 | - | - | 14.52 | 0.906 | 0 | 0 | 0.095 | 7 | 132 | 25.5 (2) |
+| sg13g2_xor2_1 | slow_1p08V_125C | X | A1B0 | 9.55 | - | - | 14.52 | 0.658 | 0 | 0 | 0.095 | 7 | 132 | 29.5 (2) |
 
 ## Nodes
 
