@@ -3,14 +3,13 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from .. import cells
 from . import UpsetError
 
 SUPPLIES = ("VDD", "VSS")
 
 # A net that resistance extraction split is NET and its pieces NET__*
 PIECE_MARK = "__"
-
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
 
 @dataclass(frozen=True)
@@ -48,13 +47,11 @@ def base_net(piece):
 
 
 def number(text):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(meg|[fpnumk])?", text.strip(), re.I)
-    if not match:
-        raise UpsetError(f"bad number {text!r}")
-    suffix = (match.group(2) or "").lower()
-    if suffix == "meg":
-        return float(match.group(1)) * 1e6
-    return float(match.group(1)) * SCALE.get(suffix, 1.0)
+    """A SPICE number, read as the cells' schematics are."""
+    try:
+        return cells.spice_number(text)
+    except (cells.CellError, ValueError):
+        raise UpsetError(f"bad number {text!r}") from None
 
 
 def _lines(text):
