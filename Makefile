@@ -11,7 +11,7 @@ LIBS := $(patsubst %,build/views/lib/ignis_carry_%.lib,$(CORNERS))
 MODELS := $(patsubst %,build/views/verilog/%.v,$(CELLS))
 STAGE = $(PYTHON) -m ignis_carry.stage
 
-.PHONY: all layout lef extract lib verilog views mac spec lclayout views-commit kit-anchor upset-report test pytest signoff clean
+.PHONY: all layout lef extract lib verilog views mac spec lclayout views-commit kit-anchor upset-report study test pytest signoff clean
 
 all: views mac
 
@@ -64,6 +64,11 @@ build/kit/%.spice: signoff/kit.toml ignis_carry/upset/kit_cell.py
 # The per-node critical-charge report from the upset benches' last run
 upset-report:
 	$(PYTHON) -m ignis_carry.upset.report --out doc/reports/upset.md $(CELLS)
+
+# Pre-layout sizing study of the central cells on their schematics, with the
+# extracted drawn cells for the extraction margin (not part of make test)
+study: $(NETLISTS) $(KIT_ANCHOR)
+	$(PYTHON) -m ignis_carry.study
 
 # The routed block and its gate-level run
 mac: views mac-sim-rtl build/mac/6_final.odb mac-sim-gate
