@@ -26,7 +26,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if not args.report_only:
-            run(args.cells, args.out_dir, jobs=args.jobs or workers())
+            run(args.cells, args.out_dir, jobs=args.jobs or workers(), log=lambda line: print(line, flush=True))
         write_report(args.out_dir, args.report)
         write_plot(args.out_dir, args.plot)
     except (StudyError, UpsetError, CharacteriseError, cells.CellError, kit.KitError, OSError) as error:

@@ -22,6 +22,8 @@ class Row:
     node: dict = field(default_factory=dict)       # corner -> "node under vector"
     checks: dict = field(default_factory=dict)     # corner -> failed bench checks, 0 when clean
     vs_kit: dict = field(default_factory=dict)     # corner -> predicted ratio to the kit
+    transients: dict = field(default_factory=dict) # corner -> transients of the bench run
+    seconds: dict = field(default_factory=dict)    # corner -> wall seconds of the bench run
 
     def least_vs_kit(self, corners):
         return min(self.vs_kit[corner] for corner in corners)

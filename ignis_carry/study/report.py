@@ -7,7 +7,6 @@ from .. import kit
 from ..upset import ANCHOR
 from . import COLUMN_PITCH_UM, EDGE_UM, StudyError
 from .choose import Row, choose
-from .run import ROW_FIELDS
 
 # The kit anchor's drawn width, in sites
 KIT_SITES = 8
@@ -40,6 +39,8 @@ def read_study(out_dir):
                     row.node[corner] = item[f"node_{corner}"]
                     row.checks[corner] = int(item[f"checks_{corner}"])
                     row.vs_kit[corner] = float(item[f"vs_kit_{corner}"])
+                    row.transients[corner] = int(item[f"transients_{corner}"])
+                    row.seconds[corner] = float(item[f"seconds_{corner}"])
             except (KeyError, TypeError, ValueError):
                 raise StudyError(f"{rows_path}: garbled row {number + 2}") from None
             rows.append(row)
@@ -134,9 +135,18 @@ def write_report(out_dir, path):
         lines.append("")
     lines += [f"The kit's {ANCHOR} is {KIT_SITES} sites ({kit_area:.2f} um2) and holds "
               f"{record['anchor_fc'][corners[0]] / kit_area:.3f} fC/um2 at {corners[0]}.", "",
-              "## Run time", "", "| Cell | Points | Seconds |", "| --- | ---: | ---: |"]
+              "## Run time", "",
+              f"The study ran on {record['cores']} cores. The bench columns give the upset bench's transients and "
+              "wall seconds for each corner at the chosen point, or at the largest point where none is chosen.", "",
+              "| Cell | Points | Study seconds | " + " | ".join(f"Transients {_short(corner)} | Bench seconds "
+                                                            f"{_short(corner)}" for corner in corners) + " |",
+              "| --- | ---: | ---: | " + " | ".join("---: | ---:" for _ in corners) + " |"]
     for cell in cells:
-        lines.append(f"| {cell} | {sum(1 for row in rows if row.cell == cell)} | {record['cell_seconds'][cell]:.0f} |")
+        mine = [row for row in rows if row.cell == cell]
+        shown = choose(mine, corners, target) or max(mine, key=lambda row: (row.total_um, row.point))
+        lines.append(f"| {cell} | {len(mine)} | {record['cell_seconds'][cell]:.0f} | "
+                     + " | ".join(f"{shown.transients[corner]} | {shown.seconds[corner]:.0f}" for corner in corners)
+                     + " |")
     lines.append("")
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines))

@@ -9,6 +9,7 @@ from .. import cells, kit
 from ..characterise.decks import load_corners, schematic_netlist
 from ..upset import ANCHOR
 from ..upset.bench import ANCHOR_NETLIST, anchor, commit, corner_header, measure
+from ..upset.search import write_csv
 from . import POINTS, TARGET, StudyError
 from . import decks
 from .choose import Row, choose, margins, predict
@@ -108,8 +109,10 @@ class Study:
         for corner in self.corners:
             decks.check_function(cell, netlist, self.headers[corner.name], corner.vdd,
                                  folder / f"function_{corner.name}")
-            qcrit, where, failed, _ = self.bench(name, netlist, folder / corner.name, corner)
+            qcrit, where, failed, summary = self.bench(name, netlist, folder / corner.name, corner)
             row.qcrit[corner.name], row.node[corner.name], row.checks[corner.name] = qcrit, where, failed
+            row.transients[corner.name], row.seconds[corner.name] = summary.transients, summary.seconds
+            write_csv(summary, folder / f"{corner.name}.csv")
         self.log(f"{name} {label}: {sites} sites, {row.total_um:g} um of devices, "
                  + ", ".join(f"{corner} {row.qcrit[corner]} fC" for corner in self.names()))
         return row
@@ -165,13 +168,15 @@ def write_rows(rows, corners, path):
         writer = csv.writer(handle)
         header = list(ROW_FIELDS)
         for corner in corners:
-            header += [f"qcrit_fc_{corner}", f"node_{corner}", f"checks_{corner}", f"vs_kit_{corner}"]
+            header += [f"qcrit_fc_{corner}", f"node_{corner}", f"checks_{corner}", f"vs_kit_{corner}",
+                       f"transients_{corner}", f"seconds_{corner}"]
         writer.writerow(header)
         for row in rows:
             values = [row.cell, row.point, row.fingers, row.nmos, row.pmos, row.total_um, row.columns, row.sites,
                       row.area_um2, row.pin, f"{row.cin_ff:.4g}"]
             for corner in corners:
-                values += [row.qcrit[corner], row.node[corner], row.checks[corner], f"{row.vs_kit[corner]:.4f}"]
+                values += [row.qcrit[corner], row.node[corner], row.checks[corner], f"{row.vs_kit[corner]:.4f}",
+                           row.transients[corner], row.seconds[corner]]
             writer.writerow(values)
 
 
