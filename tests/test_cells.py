@@ -8,7 +8,7 @@ from ignis_carry import cells
 CASES = Path(__file__).parent / "cases"
 
 
-@pytest.mark.parametrize("name", cells.DRAWN)
+@pytest.mark.parametrize("name", cells.SCHEMATICS)
 def test_schematic_matches_description(name):
     description = cells.load(name)
     netlist = cells.read_cdl(cells.cell_dir(name) / f"{name}.cdl")
@@ -18,7 +18,7 @@ def test_schematic_matches_description(name):
         assert device["model"] in ("sg13_lv_nmos", "sg13_lv_pmos")
 
 
-@pytest.mark.parametrize("name", cells.DRAWN)
+@pytest.mark.parametrize("name", cells.SCHEMATICS)
 def test_inputs_drive_gates_only(name):
     description = cells.load(name)
     netlist = cells.read_cdl(cells.cell_dir(name) / f"{name}.cdl")

@@ -300,3 +300,43 @@ def test_report_refuses_a_missing_or_garbled_run(tmp_path):
     (tmp_path / "points.csv").write_text("cell,point\ndemo\n")
     with pytest.raises(StudyError, match="garbled row 2"):
         report.read_study(tmp_path)
+
+
+def test_total_width_by_hand():
+    # 2 x 0.56 + 2 x 0.90 um
+    assert scale.total_width(scale.devices(CDL)) == pytest.approx(2.92)
+
+
+def study_dir(tmp_path, rows):
+    from ignis_carry.study.run import write_rows
+    record = {"commit": "demo", "cores": 2, "seconds": 1.0, "cell_seconds": {"demo": 1.0}, "corners": [TYP, SLOW],
+              "target": 1.5, "limits": LIMITS, "anchor_fc": {TYP: 13.0, SLOW: 9.5},
+              "kit_schematic": {TYP: [13.2, "X"], SLOW: [9.6, "X"]}, "margin": {TYP: 1.0, SLOW: 1.0},
+              "pairs": {"demo": {TYP: [10.0, 10.0], SLOW: [8.0, 8.0]}}, "extracted": {}, "chosen": {}}
+    (tmp_path / "study.json").write_text(json.dumps(record))
+    for item in rows:
+        item.pin, item.cin_ff = "A", 5.0
+        item.qcrit = {TYP: 13.0 * item.vs_kit[TYP], SLOW: 9.5 * item.vs_kit[SLOW]}
+        item.node = {TYP: "X under A1", SLOW: "X under A1"}
+        item.transients = {TYP: 10, SLOW: 10}
+        item.seconds = {TYP: 1.0, SLOW: 1.0}
+    write_rows(rows, [TYP, SLOW], tmp_path / "points.csv")
+    return tmp_path
+
+
+def test_report_names_a_missed_target(tmp_path):
+    folder = study_dir(tmp_path, [row("a", 13, 10.0, 1.2, 1.1), row("largest", 30, 40.0, 1.49, 1.48)])
+    report.write_report(folder, tmp_path / "report.md")
+    text = (tmp_path / "report.md").read_text()
+    assert "No point meets 1.5 at both corners, so demo misses its target." in text
+    assert "(chosen)" not in text
+
+
+def test_report_marks_the_chosen_point(tmp_path):
+    folder = study_dir(tmp_path, [row("large", 17, 14.0, 2.0, 1.9), row("small", 13, 10.0, 1.52, 1.51)])
+    report.write_report(folder, tmp_path / "report.md")
+    text = (tmp_path / "report.md").read_text()
+    assert "Chosen: small, 13 sites, 1.520 at typ_1p20V_25C, 1.510 at slow_1p08V_125C." in text
+    assert text.count("(chosen)") == 1
+    # 13.0 fC x 1.52 over 13 sites of 1.8 um2
+    assert "| 0.844 | yes (chosen) |" in text

@@ -76,24 +76,29 @@ def function_deck(cell, ports, header, netlist, vdd):
     return "\n".join(lines) + "\n"
 
 
-def read_levels(text, count, outputs, path="log"):
-    """Output voltages of each vector from OUT lines."""
-    if "OUT done" not in text:
-        raise StudyError(f"{path}: the function run has no end line")
-    levels = {}
+def _tagged(text, tag, count, width, path):
+    """Numbers of each TAG line by index, with the run's end line and every index present."""
+    if f"{tag} done" not in text:
+        raise StudyError(f"{path}: the run has no end line")
+    found = {}
     for line in text.splitlines():
-        if line.startswith("OUT ") and line != "OUT done":
+        if line.startswith(f"{tag} ") and line != f"{tag} done":
             fields = line.split()
             try:
                 index, values = int(fields[1]), [float(value) for value in fields[2:]]
             except (ValueError, IndexError):
                 raise StudyError(f"{path}: garbled line {line!r}") from None
-            if len(values) != outputs:
+            if len(values) != width:
                 raise StudyError(f"{path}: garbled line {line!r}")
-            levels[index] = values
-    if sorted(levels) != list(range(count)):
-        raise StudyError(f"{path}: vectors missing from the function run")
-    return levels
+            found[index] = values
+    if sorted(found) != list(range(count)):
+        raise StudyError(f"{path}: vectors missing from the run")
+    return found
+
+
+def read_levels(text, count, outputs, path="log"):
+    """Output voltages of each vector from OUT lines."""
+    return _tagged(text, "OUT", count, outputs, path)
 
 
 def judge_function(cell, levels, vdd):
@@ -145,24 +150,12 @@ def read_capacitance(text, count, vdd, path="log"):
 
     The source's current flows into its positive node, so the charge that
     enters the pin on a rising edge is -qr."""
-    if "CAP done" not in text:
-        raise StudyError(f"{path}: the capacitance run has no end line")
-    found = {}
-    for line in text.splitlines():
-        if line.startswith("CAP ") and line != "CAP done":
-            fields = line.split()
-            try:
-                index, rise, fall = int(fields[1]), float(fields[2]), float(fields[3])
-            except (ValueError, IndexError):
-                raise StudyError(f"{path}: garbled line {line!r}") from None
-            if len(fields) != 4:
-                raise StudyError(f"{path}: garbled line {line!r}")
-            if -rise <= 0 or fall <= 0:
-                raise StudyError(f"{path}: pin charge has the wrong sign in {line!r}")
-            found[index] = (-rise / vdd + fall / vdd) / 2 * 1e15
-    if sorted(found) != list(range(count)):
-        raise StudyError(f"{path}: side states missing from the capacitance run")
-    return sum(found.values()) / len(found)
+    found = []
+    for rise, fall in _tagged(text, "CAP", count, 2, path).values():
+        if -rise <= 0 or fall <= 0:
+            raise StudyError(f"{path}: pin charge has the wrong sign ({rise:g}, {fall:g} C)")
+        found.append((-rise / vdd + fall / vdd) / 2 * 1e15)
+    return sum(found) / len(found)
 
 
 def input_capacitance(cell, netlist, header, vdd, folder):

@@ -27,6 +27,8 @@ Two commands do the rest:
 
 `signoff` is the project's sign-off command, and the project needs it. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending with its reason. `make test` also writes build/ci_budget.md with the time of each stage.
 
+A test case that is known to fail is kept as an expected failure with its reason, and pytest lists each one at the end of its run. Such a miss does not fail `make test`, and a case that starts to pass does, so that the mark is removed.
+
 ## Using the views
 
 The build writes everything under build/. The committed copies in lef/, lib/ and verilog/ are what a user of the library takes.
@@ -58,6 +60,7 @@ After a change to a cell, run `make views-commit` to copy the built views over t
 | `make lclayout` | the lclayout attempt on each cell, and doc/reports/layout_routes.md |
 | `make kit-anchor` | the kit's sg13g2_xor2_1 written from the kit's GDS and extracted into build/kit, the upset bench's reference |
 | `make upset-report` | doc/reports/upset.md from the upset benches' last run under build/upset |
+| `make study` | the sizing study of the central cells on their schematics, doc/reports/sizing_study.md and the plot build/study/qcrit_area.png (about N minutes on 8 cores, not part of `make test`) |
 | `make views-commit` | copies build/views over lef/, lib/ and verilog/ |
 | `make pytest` | the unit tests alone |
 
@@ -67,7 +70,7 @@ After a change to a cell, run `make views-commit` to copy the built views over t
 | --- | --- |
 | cells/CELL/ | the hand-written schematic (CDL) and the cell description (TOML) |
 | tech/ | the lclayout technology file |
-| ignis_carry/ | kit facts, layout, LEF writer, characteriser, upset bench, Liberty and Verilog writers, block generator |
+| ignis_carry/ | kit facts, layout, LEF writer, characteriser, upset bench, sizing study, Liberty and Verilog writers, block generator |
 | block/mac/ | the block's flow configuration, constraints, generated RTL and testbench |
 | lef/, lib/, verilog/ | committed views |
 | doc/ | specification, design review, reports |
@@ -76,4 +79,4 @@ After a change to a cell, run `make views-commit` to copy the built views over t
 
 ## Python packages
 
-The project imports klayout, numpy and lclayout, pinned in pyproject.toml, and pytest for its tests. All of them are served by PyPI.
+The project imports klayout, numpy, matplotlib (the sizing study's plot) and lclayout, pinned in pyproject.toml, and pytest for its tests. All of them are served by PyPI.
