@@ -14,7 +14,8 @@ estimates and small ngspice runs. No run of this project has made them. The
 project's own figures are in doc/reports/upset.md (critical charges and the
 charge error of the upset bench, which steps at 2 ps) and
 doc/reports/ci_budget.md (times), and each names the run that made it. The
-sizing study will replace the width ratios.
+sizing study's widths, finger counts and charges are in
+doc/reports/sizing_study.md, which also names its run.
 
 Severity is *serious* where the finding would have stopped the flow or let a
 wrong figure through, and *minor* otherwise.
@@ -102,8 +103,11 @@ Findings of the first review
      - serious
      - Cells of more than three inputs get one group per input, output and
        sense, holding the slowest screened side state.
-     - Not built yet: ig_cmp42_1. The two-input and three-input cells keep one
-       group per side state, and doc/reports/ci_budget.md records the time.
+     - Not built yet: ig_cmp42_1. Its schematic and size are fixed by the
+       sizing study (56 devices, see doc/spec.rst), and the study records the
+       upset bench's transients on it. The two-input and three-input cells
+       keep one group per side state, and doc/reports/ci_budget.md records
+       the time.
    * - 10
      - In the review's run, a fixed 20 ps step put 10 of 196 table entries of
        sg13g2_xor2_1 outside 5% or 2 ps, all at 1 fF.
@@ -129,9 +133,12 @@ Findings of the first review
      - serious
      - The sizing study reports fingers and widths next to each critical
        charge.
-     - The first sizing in doc/spec.rst, and the upset bench's figures in
-       doc/reports/upset.md. The sizing study will cover it
-       (plan:study:sizing).
+     - The sizing study (``make study``, doc/reports/sizing_study.md) and
+       the chosen sizing in doc/spec.rst (Sizing). ig_xor2_1 needs about 1.8
+       times the kit's common widths (0.74 and 1.12 um) for 1.5 times the
+       kit's worst node: the study predicts 1.49 at 1.76 times and 1.66 at 2
+       times, at the typical corner. tests/test_study.py covers the scaler,
+       the width estimate and the choice rule.
    * - 13
      - With full-height drain straps, internal Metal2 can cover the tracks
        that the router needs to reach a Metal1 pin.

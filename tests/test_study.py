@@ -1,6 +1,8 @@
 """Sizing study: the schematic scaler, the width estimate, the choice rule and the study's own runs"""
 import json
 import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -13,6 +15,7 @@ from ignis_carry.study.run import finger_widths, sizing
 from ignis_carry.upset.bench import corner_header
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 LIMITS = {"nmos": 0.74, "pmos": 1.12}
 TYP, SLOW = "typ_1p20V_25C", "slow_1p08V_125C"
 
@@ -236,16 +239,15 @@ def test_schematic_holds_its_function(name, typical):
 
 def test_cut_inner_carry_fails_its_function(typical):
     corner, header, folder = typical
-    text = (cells.CELLS_DIR / "ig_fa_1" / "ig_fa_1.cdl").read_text()
-    cut = text.replace("MN13 CO cob VSS", "MN13 CO cob_cut VSS").replace("MP13 CO cob VDD", "MP13 CO cob_cut VDD")
-    assert cut != text
-    cdl = folder / "cut" / "ig_fa_1.cdl"
-    cdl.parent.mkdir()
-    cdl.write_text(cut.replace("*.PININFO", "Rtie cob_cut VSS 1\n*.PININFO"))
-    netlist = folder / "cut" / "ig_fa_1.spice"
-    netlist.write_text(schematic_netlist(cdl))
+    copy = folder / "cut"
+    copy.mkdir()
+    shutil.copy(cells.CELLS_DIR / "ig_fa_1" / "ig_fa_1.cdl", copy / "ig_fa_1.cdl")
+    print("applying the deliberate test bug study_fa_carry_cut.patch to a copy")
+    subprocess.run(["patch", "-s", "-p0", "-i", str(CASES / "study_fa_carry_cut.patch")], cwd=copy, check=True)
+    netlist = copy / "ig_fa_1.spice"
+    netlist.write_text(schematic_netlist(copy / "ig_fa_1.cdl"))
     with pytest.raises(StudyError, match="fails its function"):
-        decks.check_function(cells.load("ig_fa_1"), netlist, header, corner.vdd, folder / "cut")
+        decks.check_function(cells.load("ig_fa_1"), netlist, header, corner.vdd, copy / "run")
 
 
 def test_function_judge_and_reader():

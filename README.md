@@ -8,10 +8,12 @@ ignis-carry is a library of arithmetic standard cells for IHP SG13G2, built to b
 | --- | --- | --- | --- | --- |
 | ig_xor2_1 | X = A ^ B | 19 sites | 1.47 times (typical), 1.45 times (slow): short of 1.5 | drawn, characterised, routed in the block |
 | ig_maj3_1 | X = maj(A, B, C) | 20 sites | 2.02 times (typical), 1.93 times (slow) | drawn, characterised, routed in the block |
+| ig_fa_1 | S = A ^ B ^ CI, CO = maj(A, B, CI) | 28 sites (estimate) | 1.72 times (typical), 1.82 times (slow), predicted | schematic, sized |
+| ig_cmp42_1 | 4:2 compressor | 54 sites (estimate) | 1.72 times (typical), 1.82 times (slow), predicted | schematic, sized |
 
-The critical charges come from the signoff run that doc/reports/upset.md names.
+The critical charges of the drawn cells come from the signoff run that doc/reports/upset.md names. The predicted ones come from the sizing study on the schematic (doc/reports/sizing_study.md), and the estimated widths assume the denser layout route. The study chose new sizes for ig_xor2_1 (13 sites estimated, 1.66 and 1.60 times predicted) and ig_maj3_1 (15 sites estimated, 1.81 and 1.78 times predicted), and both are redrawn at them.
 
-The other cells of the plan (ig_fa_1, ig_cmp42_1 and the first release) are not drawn yet. signoff/pending lists each of them.
+The first-release cells of the plan are not drawn yet. signoff/pending lists each of them.
 
 ## Quick start
 
@@ -60,7 +62,7 @@ After a change to a cell, run `make views-commit` to copy the built views over t
 | `make lclayout` | the lclayout attempt on each cell, and doc/reports/layout_routes.md |
 | `make kit-anchor` | the kit's sg13g2_xor2_1 written from the kit's GDS and extracted into build/kit, the upset bench's reference |
 | `make upset-report` | doc/reports/upset.md from the upset benches' last run under build/upset |
-| `make study` | the sizing study of the central cells on their schematics, doc/reports/sizing_study.md and the plot build/study/qcrit_area.png (about N minutes on 8 cores, not part of `make test`) |
+| `make study` | the sizing study of the central cells on their schematics, doc/reports/sizing_study.md and the plot build/study/qcrit_area.png (100 minutes on 8 cores in the run that the report names, not part of `make test`) |
 | `make views-commit` | copies build/views over lef/, lib/ and verilog/ |
 | `make pytest` | the unit tests alone |
 
