@@ -7,7 +7,7 @@ from pathlib import Path
 
 from .. import cells, kit
 from ..characterise.decks import load_corners, schematic_netlist
-from ..upset import ANCHOR
+from ..upset import ANCHOR, CHARGE_ERROR_MAX_PCT
 from ..upset.bench import ANCHOR_NETLIST, anchor, commit, corner_header, measure
 from ..upset.search import write_csv
 from . import POINTS, TARGET, StudyError
@@ -85,7 +85,7 @@ class Study:
         summary = measure(name, netlist, self.headers[corner.name], folder, corner.name, corner.vdd,
                           jobs=self.jobs, log=self.log)
         worst = summary.worst()
-        failed = summary.unmoved + summary.nonmonotonic + (summary.charge_error_pct > 1.0)
+        failed = summary.unmoved + summary.nonmonotonic + (summary.charge_error_pct > CHARGE_ERROR_MAX_PCT)
         if worst is None:
             return None, "no upset", failed, summary
         return worst.qcrit, f"{worst.node} under {worst.vector}", failed, summary

@@ -39,7 +39,7 @@ def snap(value):
     return round(round(value / GRID_UM) * GRID_UM, 4)
 
 
-def make_point(fingers, nmos, limits, written=None):
+def make_point(fingers, nmos, limits):
     """A point with the PMOS finger at the row's PMOS over NMOS ratio."""
     pmos = snap(round(nmos * limits["pmos"] / limits["nmos"], 2))
     return Point(f"f{fingers}_n{nmos:.2f}", fingers, snap(nmos), pmos)
