@@ -1,13 +1,13 @@
 """Function and input-capacitance runs of a schematic at one sizing point"""
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 from .. import cells, kit
 from ..characterise import SLEWS_NS, MIDDLE
-from ..characterise.run import ngspice_env
 from ..upset import LOAD_F
+from ..upset.bench import run_ngspice
+from ..upset.search import FAILED
 from ..upset.deck import vector_label, vectors
 from . import StudyError
 
@@ -42,20 +42,16 @@ def _ports(cell, netlist):
 
 
 def ngspice(deck, folder, name):
+    """Run DECK in FOLDER as the upset bench runs its decks, refusing a log with a failed run."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(kit.kit_paths().spiceinit, folder / ".spiceinit")
     path = folder / f"{name}.cir"
     path.write_text(deck)
-    log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=ngspice_env(),
-                                stdout=handle, stderr=subprocess.STDOUT, check=False)
-    text = log.read_text()
-    failed = re.search(r"^\s*(error|fatal)\b.*$|timestep too small|singular matrix", text,
-                       re.IGNORECASE | re.MULTILINE)
-    if result.returncode != 0 or failed:
-        raise StudyError(f"ngspice failed on {path}: {failed.group(0) if failed else result.returncode}")
+    text = run_ngspice(path, folder / f"{name}.log", kit.KIT)
+    failed = FAILED.search(text)
+    if failed:
+        raise StudyError(f"ngspice failed on {path}: {failed.group(0).strip()}")
     return text
 
 

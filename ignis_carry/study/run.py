@@ -60,7 +60,8 @@ class Study:
         self.jobs = jobs
         self.log = log
         self.limits = row_diffusion()
-        self.site = kit.row_geometry()["site_width"]
+        geometry = kit.row_geometry()
+        self.site, self.row_height = geometry["site_width"], geometry["row_height"]
         self.headers = {}
         for corner in self.corners:
             path = self.out / "corners" / f"{corner.name}.spice"
@@ -102,7 +103,7 @@ class Study:
         columns = gate_columns(found)
         sites = estimated_sites(columns, self.site)
         row = Row(name, label, fingers, widths.get("nmos"), widths.get("pmos"), total_width(found), columns,
-                  sites, round(sites * self.site * kit.row_geometry()["row_height"], 3))
+                  sites, round(sites * self.site * self.row_height, 3))
         typical = self.corners[0]
         caps = decks.input_capacitance(cell, netlist, self.headers[typical.name], typical.vdd, folder / "cap")
         row.pin, row.cin_ff = max(caps.items(), key=lambda item: (item[1], item[0]))

@@ -68,7 +68,7 @@ def corner_header(corner, kit_name=kit.KIT):
     return f"* {corner.name}\n.lib {library} mos_{corner.process}\n.temp {corner.temp:g}\n"
 
 
-def _ngspice(deck_path, log_path, kit_name):
+def run_ngspice(deck_path, log_path, kit_name):
     env = ngspice_env()
     env["PDK"] = kit_name
     with open(log_path, "w") as log:
@@ -84,7 +84,7 @@ def operating_points(bench, nodes, folder, kit_name):
     pieces = [node.piece for node in nodes if node.piece]
     path = folder / "op.cir"
     path.write_text(decks.op_deck(bench, pieces))
-    text = _ngspice(path, folder / "op.log", kit_name)
+    text = run_ngspice(path, folder / "op.log", kit_name)
     failed = re.search(r"^\s*error\b.*$", text, re.IGNORECASE | re.MULTILINE)
     if failed or "OP done" not in text:
         raise UpsetError(f"operating points failed in {path}: {failed.group(0) if failed else 'no end line'}")
@@ -163,7 +163,7 @@ def measure(cell, netlist, header, folder, corner, vdd, kit_name=kit.KIT, jobs=N
             return []
         path = folder / f"node{number}_{node.name}.cir"
         path.write_text(decks.search_deck(bench, node, plan))
-        text = _ngspice(path, path.with_suffix(".log"), kit_name)
+        text = run_ngspice(path, path.with_suffix(".log"), kit_name)
         runs = parse_runs(text, path, len(outputs))
         return judge(node.name, node.kinds, [(index, labels[index], way) for index, _, way, _ in plan], runs, path)
 
