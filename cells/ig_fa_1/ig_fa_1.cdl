@@ -35,32 +35,38 @@
 
 .SUBCKT ig_fa_1 S CO A B CI VDD VSS
 *.PININFO A:I B:I CI:I S:O CO:O VDD:B VSS:B
-MN0 net1 A VSS VSS sg13_lv_nmos m=1 w=1.12u l=130.00n ng=2
-MN1 net1 B VSS VSS sg13_lv_nmos m=1 w=1.12u l=130.00n ng=2
-MN2 cob CI net1 VSS sg13_lv_nmos m=1 w=1.12u l=130.00n ng=2
-MN3 net2 A VSS VSS sg13_lv_nmos m=1 w=1.12u l=130.00n ng=2
-MN4 cob B net2 VSS sg13_lv_nmos m=1 w=1.12u l=130.00n ng=2
-MP0 net3 A VDD VDD sg13_lv_pmos m=1 w=1.80u l=130.00n ng=2
-MP1 net3 B VDD VDD sg13_lv_pmos m=1 w=1.80u l=130.00n ng=2
-MP2 cob CI net3 VDD sg13_lv_pmos m=1 w=1.80u l=130.00n ng=2
-MP3 net4 A VDD VDD sg13_lv_pmos m=1 w=1.80u l=130.00n ng=2
-MP4 cob B net4 VDD sg13_lv_pmos m=1 w=1.80u l=130.00n ng=2
-MN5 net5 A VSS VSS sg13_lv_nmos m=1 w=1.12u l=130.00n ng=2
-MN6 net5 B VSS VSS sg13_lv_nmos m=1 w=1.12u l=130.00n ng=2
-MN7 net5 CI VSS VSS sg13_lv_nmos m=1 w=1.12u l=130.00n ng=2
-MN8 sb cob net5 VSS sg13_lv_nmos m=1 w=1.12u l=130.00n ng=2
-MN9 net6 A VSS VSS sg13_lv_nmos m=1 w=1.12u l=130.00n ng=2
-MN10 net7 B net6 VSS sg13_lv_nmos m=1 w=1.12u l=130.00n ng=2
-MN11 sb CI net7 VSS sg13_lv_nmos m=1 w=1.12u l=130.00n ng=2
-MP5 net8 A VDD VDD sg13_lv_pmos m=1 w=1.80u l=130.00n ng=2
-MP6 net8 B VDD VDD sg13_lv_pmos m=1 w=1.80u l=130.00n ng=2
-MP7 net8 CI VDD VDD sg13_lv_pmos m=1 w=1.80u l=130.00n ng=2
-MP8 sb cob net8 VDD sg13_lv_pmos m=1 w=1.80u l=130.00n ng=2
-MP9 net9 A VDD VDD sg13_lv_pmos m=1 w=1.80u l=130.00n ng=2
-MP10 net10 B net9 VDD sg13_lv_pmos m=1 w=1.80u l=130.00n ng=2
-MP11 sb CI net10 VDD sg13_lv_pmos m=1 w=1.80u l=130.00n ng=2
-MN12 S sb VSS VSS sg13_lv_nmos m=1 w=1.12u l=130.00n ng=2
-MP12 S sb VDD VDD sg13_lv_pmos m=1 w=1.80u l=130.00n ng=2
-MN13 CO cob VSS VSS sg13_lv_nmos m=1 w=1.12u l=130.00n ng=2
-MP13 CO cob VDD VDD sg13_lv_pmos m=1 w=1.80u l=130.00n ng=2
+MN0 net1 A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN1 net1 B VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN2 cob CI net1 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN3 net2 A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN4 cob B net2 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP0 net3 A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MP1 net3 B VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MP2 cob CI net3 VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MP3 net4 A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MP4 cob B net4 VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MN5 net5 A VSS VSS sg13_lv_nmos m=1 w=1.48u l=130.00n ng=2
+MN6 net5 B VSS VSS sg13_lv_nmos m=1 w=1.48u l=130.00n ng=2
+MN7 net5 CI VSS VSS sg13_lv_nmos m=1 w=1.48u l=130.00n ng=2
+MN8 sb cob net5 VSS sg13_lv_nmos m=1 w=1.48u l=130.00n ng=2
+MN9A net6a A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN10A net7a B net6a VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN11A sb CI net7a VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN9B net6b A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN10B net7b B net6b VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN11B sb CI net7b VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP5 net8 A VDD VDD sg13_lv_pmos m=1 w=2.24u l=130.00n ng=2
+MP6 net8 B VDD VDD sg13_lv_pmos m=1 w=2.24u l=130.00n ng=2
+MP7 net8 CI VDD VDD sg13_lv_pmos m=1 w=2.24u l=130.00n ng=2
+MP8 sb cob net8 VDD sg13_lv_pmos m=1 w=2.24u l=130.00n ng=2
+MP9A net9a A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MP10A net10a B net9a VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MP11A sb CI net10a VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MP9B net9b A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MP10B net10b B net9b VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MP11B sb CI net10b VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MN12 S sb VSS VSS sg13_lv_nmos m=1 w=1.48u l=130.00n ng=2
+MP12 S sb VDD VDD sg13_lv_pmos m=1 w=2.24u l=130.00n ng=2
+MN13 CO cob VSS VSS sg13_lv_nmos m=1 w=1.48u l=130.00n ng=2
+MP13 CO cob VDD VDD sg13_lv_pmos m=1 w=2.24u l=130.00n ng=2
 .ENDS

@@ -42,13 +42,13 @@ MN1B yb B net1b VSS sg13_lv_nmos m=1 w=560.00n l=130.00n ng=1
 MN2 yb C net2 VSS sg13_lv_nmos m=1 w=1.12u l=130.00n ng=2
 MN3 net2 A VSS VSS sg13_lv_nmos m=1 w=1.12u l=130.00n ng=2
 MN4 net2 B VSS VSS sg13_lv_nmos m=1 w=1.12u l=130.00n ng=2
-MP0A net3a A VDD VDD sg13_lv_pmos m=1 w=900.00n l=130.00n ng=1
-MP1A yb B net3a VDD sg13_lv_pmos m=1 w=900.00n l=130.00n ng=1
-MP0B net3b A VDD VDD sg13_lv_pmos m=1 w=900.00n l=130.00n ng=1
-MP1B yb B net3b VDD sg13_lv_pmos m=1 w=900.00n l=130.00n ng=1
-MP2 yb C net4 VDD sg13_lv_pmos m=1 w=1.80u l=130.00n ng=2
-MP3 net4 A VDD VDD sg13_lv_pmos m=1 w=1.80u l=130.00n ng=2
-MP4 net4 B VDD VDD sg13_lv_pmos m=1 w=1.80u l=130.00n ng=2
+MP0A net3a A VDD VDD sg13_lv_pmos m=1 w=850.00n l=130.00n ng=1
+MP1A yb B net3a VDD sg13_lv_pmos m=1 w=850.00n l=130.00n ng=1
+MP0B net3b A VDD VDD sg13_lv_pmos m=1 w=850.00n l=130.00n ng=1
+MP1B yb B net3b VDD sg13_lv_pmos m=1 w=850.00n l=130.00n ng=1
+MP2 yb C net4 VDD sg13_lv_pmos m=1 w=1.70u l=130.00n ng=2
+MP3 net4 A VDD VDD sg13_lv_pmos m=1 w=1.70u l=130.00n ng=2
+MP4 net4 B VDD VDD sg13_lv_pmos m=1 w=1.70u l=130.00n ng=2
 MN5 X yb VSS VSS sg13_lv_nmos m=1 w=1.12u l=130.00n ng=2
-MP5 X yb VDD VDD sg13_lv_pmos m=1 w=1.80u l=130.00n ng=2
+MP5 X yb VDD VDD sg13_lv_pmos m=1 w=1.70u l=130.00n ng=2
 .ENDS
