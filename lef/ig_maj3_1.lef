@@ -7,7 +7,7 @@ MACRO ig_maj3_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN ig_maj3_1 0 0 ;
-  SIZE 9.600 BY 3.780 ;
+  SIZE 6.720 BY 3.780 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A
@@ -15,14 +15,7 @@ MACRO ig_maj3_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.080 1.970 1.240 1.995 ;
-        RECT 3.120 1.970 3.280 1.995 ;
-        RECT 5.840 1.970 6.000 1.995 ;
-        RECT 1.080 1.995 4.365 2.205 ;
-        RECT 5.435 1.995 6.000 2.205 ;
-        RECT 1.080 2.205 1.240 2.230 ;
-        RECT 3.120 2.205 3.280 2.230 ;
-        RECT 5.840 2.205 6.000 2.230 ;
+        RECT 0.250 1.575 4.225 1.785 ;
     END
   END A
   PIN B
@@ -30,10 +23,7 @@ MACRO ig_maj3_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.695 1.550 2.050 1.810 ;
-        RECT 6.520 1.970 6.680 1.995 ;
-        RECT 6.455 1.995 8.040 2.205 ;
-        RECT 6.520 2.205 6.680 2.230 ;
+        RECT 0.250 1.995 4.735 2.205 ;
     END
   END B
   PIN C
@@ -41,9 +31,7 @@ MACRO ig_maj3_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.480 1.550 4.640 1.575 ;
-        RECT 2.440 1.575 4.640 1.785 ;
-        RECT 4.480 1.785 4.640 1.810 ;
+        RECT 0.250 1.155 3.205 1.365 ;
     END
   END C
   PIN X
@@ -51,9 +39,13 @@ MACRO ig_maj3_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 8.220 0.890 8.380 1.575 ;
-        RECT 8.220 1.575 9.400 1.785 ;
-        RECT 8.220 1.785 8.380 2.550 ;
+        RECT 5.800 0.775 5.960 1.155 ;
+        RECT 5.800 1.155 6.470 1.365 ;
+        RECT 6.310 1.365 6.470 1.575 ;
+        RECT 5.545 1.575 6.470 1.785 ;
+        RECT 6.310 1.785 6.470 2.385 ;
+        RECT 5.800 2.385 6.470 2.545 ;
+        RECT 5.800 2.545 5.960 2.730 ;
     END
   END X
   PIN VDD
@@ -62,7 +54,7 @@ MACRO ig_maj3_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.560 9.600 4.000 ;
+        RECT 0.000 3.560 6.720 4.000 ;
     END
   END VDD
   PIN VSS
@@ -71,75 +63,58 @@ MACRO ig_maj3_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 9.600 0.220 ;
+        RECT 0.000 -0.220 6.720 0.220 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.740 0.220 0.900 0.890 ;
-      RECT 3.460 0.220 3.620 0.890 ;
-      RECT 6.180 0.220 6.340 0.890 ;
-      RECT 7.540 0.220 7.700 0.890 ;
-      RECT 8.900 0.220 9.060 0.890 ;
-      RECT 1.405 0.400 1.595 0.890 ;
-      RECT 2.085 0.400 2.275 0.890 ;
-      RECT 2.765 0.400 2.955 0.890 ;
-      RECT 4.125 0.400 4.315 0.575 ;
-      RECT 4.805 0.400 4.995 0.890 ;
-      RECT 5.485 0.400 5.675 0.575 ;
-      RECT 6.845 0.400 7.035 0.890 ;
-      RECT 8.205 0.400 8.395 0.890 ;
-      RECT 4.115 0.575 4.325 0.865 ;
-      RECT 5.475 0.575 5.685 0.865 ;
-      RECT 4.125 0.865 4.315 0.890 ;
-      RECT 5.485 0.865 5.675 0.890 ;
-      RECT 2.100 0.890 2.260 1.075 ;
-      RECT 4.820 0.890 4.980 1.075 ;
-      RECT 5.500 0.890 5.660 1.075 ;
-      RECT 6.860 0.890 7.020 1.075 ;
-      RECT 1.015 1.075 4.980 1.285 ;
-      RECT 5.500 1.075 7.020 1.285 ;
-      RECT 4.820 1.285 4.980 1.575 ;
-      RECT 7.880 1.550 8.040 1.575 ;
-      RECT 4.820 1.575 8.040 1.785 ;
-      RECT 4.820 1.785 4.980 3.150 ;
-      RECT 7.880 1.785 8.040 1.810 ;
-      RECT 0.740 2.550 0.900 3.560 ;
-      RECT 1.420 2.550 1.580 3.150 ;
-      RECT 2.100 2.550 2.260 2.575 ;
-      RECT 2.780 2.550 2.940 3.150 ;
-      RECT 3.460 2.550 3.620 3.560 ;
-      RECT 4.140 2.550 4.300 2.575 ;
-      RECT 5.500 2.550 5.660 2.575 ;
-      RECT 6.180 2.550 6.340 3.560 ;
-      RECT 6.860 2.550 7.020 2.575 ;
-      RECT 7.540 2.550 7.700 3.560 ;
-      RECT 8.220 2.550 8.380 3.150 ;
-      RECT 8.900 2.550 9.060 3.560 ;
-      RECT 2.075 2.575 2.285 2.865 ;
-      RECT 4.115 2.575 4.325 2.865 ;
-      RECT 5.475 2.575 5.685 2.865 ;
-      RECT 6.835 2.575 7.045 2.865 ;
-      RECT 2.100 2.865 2.260 3.150 ;
-      RECT 4.140 2.865 4.300 3.150 ;
-      RECT 5.500 2.865 5.660 3.150 ;
-      RECT 6.860 2.865 7.020 3.150 ;
+      RECT 0.200 0.220 0.460 0.710 ;
+      RECT 2.180 0.220 2.440 0.710 ;
+      RECT 4.220 0.220 4.480 0.710 ;
+      RECT 5.240 0.220 5.500 0.710 ;
+      RECT 6.260 0.220 6.520 0.710 ;
+      RECT 1.190 0.400 1.450 0.775 ;
+      RECT 2.690 0.400 2.950 0.775 ;
+      RECT 3.200 0.400 3.460 0.775 ;
+      RECT 3.710 0.400 3.970 0.775 ;
+      RECT 4.730 0.400 4.990 0.775 ;
+      RECT 5.750 0.400 6.010 0.775 ;
+      RECT 3.760 0.775 3.920 1.155 ;
+      RECT 4.780 0.775 4.940 1.155 ;
+      RECT 3.440 1.155 4.940 1.365 ;
+      RECT 5.480 1.995 5.915 2.205 ;
+      RECT 2.740 2.385 4.940 2.545 ;
+      RECT 2.740 2.545 2.900 2.730 ;
+      RECT 3.760 2.545 3.920 2.730 ;
+      RECT 4.780 2.545 4.940 2.730 ;
+      RECT 0.200 2.730 0.460 3.560 ;
+      RECT 1.190 2.730 1.450 3.380 ;
+      RECT 2.180 2.730 2.440 3.560 ;
+      RECT 2.690 2.730 2.950 3.380 ;
+      RECT 3.200 2.730 3.460 3.380 ;
+      RECT 3.710 2.730 3.970 3.380 ;
+      RECT 4.220 2.730 4.480 3.560 ;
+      RECT 4.730 2.730 4.990 3.380 ;
+      RECT 5.240 2.730 5.500 3.560 ;
+      RECT 5.750 2.730 6.010 3.380 ;
+      RECT 6.260 2.730 6.520 3.560 ;
     LAYER Metal2 ;
-      RECT 4.075 0.620 5.725 0.820 ;
-      RECT 1.015 1.080 1.305 1.280 ;
-      RECT 2.080 1.080 6.020 1.280 ;
-      RECT 1.060 1.280 1.260 2.000 ;
-      RECT 2.080 1.280 2.280 1.580 ;
-      RECT 5.820 1.280 6.020 1.580 ;
-      RECT 1.695 1.580 2.280 1.780 ;
-      RECT 5.820 1.580 6.700 1.780 ;
-      RECT 6.500 1.780 6.700 2.000 ;
-      RECT 1.060 2.000 2.280 2.200 ;
-      RECT 4.075 2.000 5.725 2.200 ;
-      RECT 6.455 2.000 6.745 2.200 ;
-      RECT 2.080 2.200 2.280 2.620 ;
-      RECT 2.035 2.620 2.325 2.820 ;
-      RECT 4.075 2.620 7.085 2.820 ;
+      RECT 1.175 0.530 1.465 0.730 ;
+      RECT 2.465 0.530 2.965 0.730 ;
+      RECT 3.185 0.530 4.195 0.730 ;
+      RECT 1.220 0.730 1.420 2.420 ;
+      RECT 2.465 0.730 2.665 1.580 ;
+      RECT 3.995 0.730 4.195 2.000 ;
+      RECT 3.440 1.160 3.730 1.360 ;
+      RECT 3.485 1.360 3.685 1.580 ;
+      RECT 2.465 1.580 3.685 1.780 ;
+      RECT 3.995 2.000 5.770 2.200 ;
+      RECT 3.995 2.200 4.195 2.420 ;
+      RECT 1.220 2.420 4.195 2.620 ;
+      RECT 1.220 2.620 1.420 2.880 ;
+      RECT 3.230 2.620 3.430 2.880 ;
+      RECT 1.175 2.880 1.465 3.080 ;
+      RECT 3.185 2.880 3.475 3.080 ;
   END
 END ig_maj3_1
 

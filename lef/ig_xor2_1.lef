@@ -15,19 +15,15 @@ MACRO ig_xor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.080 1.075 3.280 1.285 ;
-        RECT 1.080 1.285 1.240 1.575 ;
-        RECT 3.120 1.285 3.280 1.575 ;
-        RECT 5.840 1.550 6.000 1.575 ;
-        RECT 0.740 1.575 1.920 1.785 ;
-        RECT 3.120 1.575 6.340 1.785 ;
-        RECT 1.080 1.785 1.240 1.810 ;
-        RECT 3.120 1.785 3.280 1.810 ;
-        RECT 5.840 1.785 6.000 1.810 ;
-        RECT 6.180 1.785 6.340 1.995 ;
-        RECT 7.880 1.970 8.040 1.995 ;
-        RECT 6.180 1.995 8.040 2.205 ;
-        RECT 7.880 2.205 8.040 2.230 ;
+        RECT 0.580 1.235 8.540 1.395 ;
+        RECT 0.580 1.395 0.740 1.575 ;
+        RECT 2.920 1.395 3.080 1.575 ;
+        RECT 6.040 1.395 6.200 1.575 ;
+        RECT 8.380 1.395 8.540 1.575 ;
+        RECT 0.530 1.575 0.790 1.785 ;
+        RECT 2.870 1.575 3.130 1.785 ;
+        RECT 5.990 1.575 6.250 1.785 ;
+        RECT 7.990 1.575 8.930 1.785 ;
     END
   END A
   PIN B
@@ -35,11 +31,11 @@ MACRO ig_xor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.415 1.075 6.680 1.285 ;
-        RECT 6.520 1.285 6.680 1.810 ;
-        RECT 1.760 1.970 1.920 1.995 ;
-        RECT 0.740 1.995 3.005 2.205 ;
-        RECT 1.760 2.205 1.920 2.230 ;
+        RECT 2.090 1.575 2.350 1.785 ;
+        RECT 6.430 1.575 7.030 1.785 ;
+        RECT 2.140 1.785 2.300 1.995 ;
+        RECT 6.430 1.785 6.590 1.995 ;
+        RECT 2.140 1.995 6.590 2.205 ;
     END
   END B
   PIN X
@@ -47,14 +43,10 @@ MACRO ig_xor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.795 0.575 5.005 0.865 ;
-        RECT 6.835 0.575 7.045 0.865 ;
-        RECT 6.860 0.890 7.020 1.075 ;
-        RECT 6.860 1.075 8.380 1.285 ;
-        RECT 8.220 1.285 8.380 1.575 ;
-        RECT 7.200 1.575 8.380 1.785 ;
-        RECT 4.820 1.995 5.385 2.205 ;
-        RECT 4.820 2.205 4.980 2.550 ;
+        RECT 4.845 0.655 5.055 0.945 ;
+        RECT 7.185 0.655 7.395 0.945 ;
+        RECT 7.145 1.995 8.930 2.205 ;
+        RECT 4.845 2.665 5.055 2.955 ;
     END
   END X
   PIN VDD
@@ -77,63 +69,60 @@ MACRO ig_xor2_1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.740 0.220 0.900 0.890 ;
-      RECT 2.100 0.220 2.260 0.890 ;
-      RECT 3.460 0.220 4.300 0.890 ;
-      RECT 5.500 0.220 5.660 0.890 ;
-      RECT 8.220 0.220 8.380 0.890 ;
-      RECT 1.405 0.400 1.595 0.575 ;
-      RECT 2.765 0.400 2.955 0.575 ;
-      RECT 4.805 0.400 4.995 0.575 ;
-      RECT 6.165 0.400 6.355 0.890 ;
-      RECT 6.845 0.400 7.035 0.575 ;
-      RECT 7.525 0.400 7.715 0.890 ;
-      RECT 1.395 0.575 1.605 0.865 ;
-      RECT 2.755 0.575 2.965 0.865 ;
-      RECT 1.405 0.865 1.595 0.890 ;
-      RECT 2.765 0.865 2.955 0.890 ;
-      RECT 4.805 0.865 4.995 0.890 ;
-      RECT 6.845 0.865 7.035 0.890 ;
-      RECT 4.480 1.970 4.640 1.995 ;
-      RECT 3.735 1.995 4.640 2.205 ;
-      RECT 4.480 2.205 4.640 2.230 ;
-      RECT 0.740 2.550 0.900 3.560 ;
-      RECT 1.420 2.550 1.580 3.150 ;
-      RECT 2.100 2.550 2.260 2.575 ;
-      RECT 2.780 2.550 2.940 3.150 ;
-      RECT 3.460 2.550 3.620 3.560 ;
-      RECT 4.140 2.550 4.300 2.575 ;
-      RECT 4.820 2.550 4.980 3.150 ;
-      RECT 5.500 2.550 5.660 2.575 ;
-      RECT 6.180 2.550 6.340 3.560 ;
-      RECT 6.860 2.550 7.020 2.575 ;
-      RECT 7.540 2.550 7.700 3.560 ;
-      RECT 8.220 2.550 8.380 2.575 ;
-      RECT 2.075 2.575 2.285 2.865 ;
-      RECT 4.115 2.575 4.325 2.865 ;
-      RECT 5.475 2.575 5.685 2.865 ;
-      RECT 6.835 2.575 7.045 2.865 ;
-      RECT 8.195 2.575 8.405 2.865 ;
-      RECT 2.100 2.865 2.260 3.150 ;
-      RECT 4.140 2.865 4.300 3.150 ;
-      RECT 5.500 2.865 5.660 3.150 ;
-      RECT 6.860 2.865 7.020 3.150 ;
-      RECT 8.220 2.865 8.380 3.150 ;
+      RECT 0.140 0.220 0.400 1.050 ;
+      RECT 1.700 0.220 1.960 1.050 ;
+      RECT 3.260 0.220 3.520 1.050 ;
+      RECT 4.040 0.220 4.300 1.050 ;
+      RECT 5.600 0.220 5.860 1.050 ;
+      RECT 8.720 0.220 8.980 1.050 ;
+      RECT 0.920 0.400 1.180 1.050 ;
+      RECT 2.480 0.400 2.740 1.050 ;
+      RECT 4.820 0.400 5.080 0.655 ;
+      RECT 7.160 0.400 7.420 0.655 ;
+      RECT 4.820 0.655 4.845 0.945 ;
+      RECT 5.055 0.655 5.080 0.945 ;
+      RECT 7.160 0.655 7.185 0.945 ;
+      RECT 7.395 0.655 7.420 0.945 ;
+      RECT 4.820 0.945 5.080 1.050 ;
+      RECT 7.160 0.945 7.420 1.050 ;
+      RECT 3.635 1.575 4.690 1.785 ;
+      RECT 0.140 2.390 0.400 3.560 ;
+      RECT 1.700 2.390 1.960 3.230 ;
+      RECT 3.260 2.390 3.520 3.560 ;
+      RECT 4.040 2.390 4.300 3.230 ;
+      RECT 4.820 2.390 5.080 2.665 ;
+      RECT 5.600 2.390 5.860 3.230 ;
+      RECT 6.380 2.390 6.640 3.560 ;
+      RECT 7.160 2.390 7.420 3.230 ;
+      RECT 7.940 2.390 8.200 3.560 ;
+      RECT 8.720 2.390 8.980 3.230 ;
+      RECT 4.820 2.665 4.845 2.955 ;
+      RECT 5.055 2.665 5.080 2.955 ;
+      RECT 4.820 2.955 5.080 3.230 ;
     LAYER Metal2 ;
-      RECT 1.355 0.620 3.005 0.820 ;
-      RECT 4.755 0.620 7.085 0.820 ;
-      RECT 2.080 0.820 2.280 2.620 ;
-      RECT 5.140 0.820 5.340 2.000 ;
-      RECT 3.100 1.080 4.705 1.280 ;
-      RECT 3.100 1.280 3.300 1.580 ;
-      RECT 2.760 1.580 3.300 1.780 ;
-      RECT 2.760 1.780 2.960 2.000 ;
-      RECT 2.715 2.000 3.005 2.200 ;
-      RECT 3.440 2.000 4.025 2.200 ;
-      RECT 5.095 2.000 5.385 2.200 ;
-      RECT 3.440 2.200 3.640 2.620 ;
-      RECT 2.035 2.620 3.640 2.820 ;
-      RECT 4.075 2.620 8.445 2.820 ;
+      RECT 0.905 0.700 1.195 0.900 ;
+      RECT 2.120 0.700 2.755 0.900 ;
+      RECT 4.805 0.700 7.435 0.900 ;
+      RECT 0.950 0.900 1.150 1.160 ;
+      RECT 2.120 0.900 2.320 1.160 ;
+      RECT 4.850 0.900 5.050 2.710 ;
+      RECT 6.800 0.900 7.000 2.000 ;
+      RECT 0.950 1.160 3.880 1.360 ;
+      RECT 1.340 1.360 1.540 2.710 ;
+      RECT 3.680 1.360 3.880 1.580 ;
+      RECT 3.635 1.580 3.925 1.780 ;
+      RECT 6.800 2.000 7.435 2.200 ;
+      RECT 1.340 2.710 1.975 2.910 ;
+      RECT 4.025 2.710 4.315 2.910 ;
+      RECT 4.805 2.710 5.095 2.910 ;
+      RECT 5.585 2.710 7.435 2.910 ;
+      RECT 8.705 2.710 8.995 2.910 ;
+      RECT 4.070 2.910 4.270 3.120 ;
+      RECT 5.630 2.910 5.830 3.120 ;
+      RECT 7.190 2.910 7.390 3.120 ;
+      RECT 8.750 2.910 8.950 3.120 ;
+      RECT 4.070 3.120 5.830 3.320 ;
+      RECT 7.190 3.120 8.950 3.320 ;
   END
 END ig_xor2_1
 

@@ -90,6 +90,26 @@ def test_round_trip_of_a_small_library(tmp_path):
     assert pin.complex["rise_capacitance_range"] == [["0.0024", "0.0026"]]
 
 
+def test_two_outputs_keep_their_own_groups(tmp_path):
+    cell = small_cell()
+    second = copy.deepcopy(cell["pins"][0])
+    second.update(name="Z", function="A & B")
+    second["timing"][0].update(timing_sense="positive_unate", cell_rise=table(0.045))
+    cell["pins"].insert(1, second)
+    print("writing and reading lib_nand2_1 with a second output Z")
+    _, library = written([cell], tmp_path)
+    read = library.child("cell", "lib_nand2_1")
+    assert [pin.name for pin in read.children("pin")] == ["Y", "Z", "A"]
+    for name, sense, rise in (("Y", "negative_unate", 0.031), ("Z", "positive_unate", 0.045)):
+        pin = read.child("pin", name)
+        assert pin.value("direction") == "output"
+        timing = pin.child("timing")
+        assert timing.value("timing_sense") == sense and timing.value("when") == "B"
+        assert np.allclose(timing.table("cell_rise")[2], table(rise), rtol=1e-6)
+        assert pin.child("internal_power").value("related_pin") == "A"
+    assert read.child("pin", "Z").value("function") == "(A & B)"
+
+
 def test_header_says_how_it_was_made(tmp_path):
     path, _ = written([small_cell()], tmp_path)
     head = path.read_text().splitlines()[:6]

@@ -13,6 +13,7 @@ from ignis_carry.mac import tree
 from ignis_carry.mac.model import to_signed, wrap
 
 ROOT = Path(__file__).resolve().parent.parent
+WITH_FULL_ADDER = ["ig_xor2_1", "ig_maj3_1", "ig_fa_1"]
 
 CENTRAL_COUNTS = {
     "ig_maj3_1": 7,
@@ -28,6 +29,23 @@ CENTRAL_COUNTS = {
     "sg13g2_tiehi": 15,
     "sg13g2_xnor2_1": 82,
     "sg13g2_xor2_1": 178,
+}
+
+FULL_ADDER_COUNTS = {
+    "ig_fa_1": 65,
+    "ig_maj3_1": 7,
+    "ig_xor2_1": 63,
+    "sg13g2_a21o_1": 52,
+    "sg13g2_a22oi_1": 72,
+    "sg13g2_and2_1": 93,
+    "sg13g2_dfrbp_1": 56,
+    "sg13g2_inv_1": 5,
+    "sg13g2_nand2_1": 6,
+    "sg13g2_nor2_1": 5,
+    "sg13g2_nor2b_1": 33,
+    "sg13g2_tiehi": 15,
+    "sg13g2_xnor2_1": 82,
+    "sg13g2_xor2_1": 48,
 }
 
 KIT_ONLY_COUNTS = {
@@ -132,7 +150,8 @@ def operand_cases(count):
     return cases
 
 
-@pytest.mark.parametrize("drawn, counts", [(["ig_xor2_1", "ig_maj3_1"], CENTRAL_COUNTS), ([], KIT_ONLY_COUNTS)])
+@pytest.mark.parametrize("drawn, counts", [(["ig_xor2_1", "ig_maj3_1"], CENTRAL_COUNTS),
+                                           (WITH_FULL_ADDER, FULL_ADDER_COUNTS), ([], KIT_ONLY_COUNTS)])
 def test_cell_counts(drawn, counts):
     netlist = tree.build(drawn)
     found = dict(netlist.counts())
@@ -140,14 +159,18 @@ def test_cell_counts(drawn, counts):
     assert found == counts
 
 
-@pytest.mark.parametrize("drawn", [None, []])
+@pytest.mark.parametrize("drawn", [None, [], WITH_FULL_ADDER])
 def test_drawn_cells_used_and_undrawn_absent(drawn):
     expected = set(cells.DRAWN if drawn is None else drawn)
-    used = {cell for cell in tree.build(drawn).counts() if cell.startswith("ig_")}
-    assert used == expected
+    counts = tree.build(drawn).counts()
+    print(", ".join(f"{cell} {counts[cell]}" for cell in sorted(counts) if cell.startswith("ig_")) or "no ig_ cell")
+    for cell in expected:
+        assert counts[cell] >= 1, f"drawn cell {cell} is never placed"
+    undrawn = {cell for cell in counts if cell.startswith("ig_")} - expected
+    assert not undrawn, f"undrawn cells placed: {sorted(undrawn)}"
 
 
-@pytest.mark.parametrize("drawn", [None, []])
+@pytest.mark.parametrize("drawn", [None, [], WITH_FULL_ADDER])
 def test_netlist_multiplies_and_accumulates(drawn):
     run = simulator(tree.build(drawn))
     cases = operand_cases(400)

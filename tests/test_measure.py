@@ -180,6 +180,20 @@ def test_arcs_of_the_central_cells():
     assert all(arc.outputs == (("X", "positive"),) for arc in majority)
 
 
+def test_arcs_of_the_full_adder():
+    arcs = decks.arcs(cells.load("ig_fa_1"))
+    print(f"{len(arcs)} arcs of ig_fa_1")
+    assert len(arcs) == 12 and len({(arc.pin, arc.side) for arc in arcs}) == 12
+    pairs = [arc.name for arc in arcs if len(arc.outputs) == 2]
+    assert pairs == ["A_B0CI1", "A_B1CI0", "B_A0CI1", "B_A1CI0", "CI_A0B1", "CI_A1B0"]
+    for arc in arcs:
+        ones = sum(value for _, value in arc.side)
+        if ones == 1:
+            assert arc.outputs == (("S", "negative"), ("CO", "positive")), arc.name
+        else:
+            assert arc.outputs == (("S", "positive"),), arc.name
+
+
 def test_conditions_in_the_kits_form():
     assert decks.when((("B", 0),)) == "!B"
     assert decks.sdf_cond((("B", 0),)) == "(B == 1'b0)"
@@ -236,6 +250,40 @@ def test_rc_inverter_against_hand_values(tmp_path):
     assert pins["A"]["fall_capacitance"] == pytest.approx(0.005, rel=0.005)
     assert cell["leakage"][0] == ("!A", pytest.approx(1200.0, rel=0.005))
     assert cell["leakage"][1] == ("A", pytest.approx(1320.0, rel=0.005))
+
+
+def test_two_outputs_against_hand_values(tmp_path):
+    """char_rcpair_1 drives Y = !A and Z = A from one input edge: each output keeps its own
+    delays and sense, and the inner node's energy of the falling input edge is shared
+    between the two outputs that the edge moves."""
+    corner = decks.find_corner("typ_1p20V_25C")
+    print("characterising char_rcpair_1 at typ_1p20V_25C")
+    library, figures = run.characterise(["char_rcpair_1"], corner, RC_CELLS / "char_rcpair_1",
+                                        {"char_rcpair_1": 1.0}, cells_dir=RC_CELLS, run_dir=tmp_path, count=2)
+    print(f"{figures['transients']} transients in {figures['seconds']:.1f} s")
+    pins = {pin["name"]: pin for pin in library[0]["pins"]}
+    assert [pin["name"] for pin in library[0]["pins"]] == ["Y", "Z", "A"]
+
+    resistances = {"Y": {"rise": 10e3, "fall": 5e3}, "Z": {"rise": 4e3, "fall": 8e3}}
+    senses = {"Y": "negative_unate", "Z": "positive_unate"}
+    for output in ("Y", "Z"):
+        assert len(pins[output]["timing"]) == 1
+        timing = pins[output]["timing"][0]
+        assert timing["related_pin"] == "A" and timing["timing_sense"] == senses[output]
+        for direction, resistance in resistances[output].items():
+            for i, slew in enumerate(SLEWS_NS):
+                for j, load in enumerate(LOADS_PF):
+                    ramp_time, tau = slew / 0.8 * 1e-9, resistance * load * 1e-12
+                    delay = (ramp_response_time(0.5, ramp_time, tau) - ramp_time / 2) * 1e9
+                    where = (output, direction, i, j)
+                    assert timing[f"cell_{direction}"][i, j] == pytest.approx(delay, rel=0.01, abs=0.5e-3), where
+
+    half = 3e-15 * VDD * VDD * 1e12 / 2
+    assert np.allclose(pins["Y"]["internal_power"][0]["rise_power"], half, rtol=0.02)
+    assert np.allclose(pins["Z"]["internal_power"][0]["fall_power"], half, rtol=0.02)
+    assert np.all(np.abs(pins["Y"]["internal_power"][0]["fall_power"]) < 0.02 * half)
+    assert np.all(np.abs(pins["Z"]["internal_power"][0]["rise_power"]) < 0.02 * half)
+    assert pins["A"]["capacitance"] == pytest.approx(0.005, rel=0.005)
 
 
 def test_area_from_the_lef_size(tmp_path):

@@ -11,7 +11,7 @@ from ignis_carry import cells, kit
 from ignis_carry.characterise.decks import find_corner, schematic_netlist
 from ignis_carry.study import POINTS, StudyError, decks, report, scale
 from ignis_carry.study.choose import Row, choose, margins, predict
-from ignis_carry.study.run import finger_widths, sizing
+from ignis_carry.study.run import finger_widths, sizing, study_schematic
 from ignis_carry.upset.bench import corner_header
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -101,8 +101,9 @@ def test_row_diffusion_from_the_kit():
 def test_every_point_family_fits_every_central_cell():
     limits = scale.row_diffusion()
     for name in ("ig_xor2_1", "ig_maj3_1", "ig_fa_1", "ig_cmp42_1"):
-        data = sizing(cells.load(name))
-        text = (cells.CELLS_DIR / name / f"{name}.cdl").read_text()
+        cell = cells.load(name)
+        data = sizing(cell)
+        text = study_schematic(cell).read_text()
         for fingers, nmos in POINTS[data["points"]]:
             scale.scale_cdl(text, scale.make_point(fingers, nmos, limits), data["fingers"], limits)
 
@@ -131,9 +132,12 @@ def drawn_sites(name):
     return round(width / kit.row_geometry()["site_width"])
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the drawn cells use the 0.68 um gate pitch and a spare "
-                   "routing column at each side, so they are wider than the denser route's estimate")
-@pytest.mark.parametrize("name", ["ig_xor2_1", "ig_maj3_1"])
+WIDER_THAN_ESTIMATE = pytest.mark.xfail(strict=True, reason=(
+    "listed miss: at 0.74 and 1.12 um fingers the band between the diffusions holds one row of gate "
+    "contacts, and the route closes only with every column step widened by 0.135 um"))
+
+
+@pytest.mark.parametrize("name", [pytest.param("ig_xor2_1", marks=WIDER_THAN_ESTIMATE), "ig_maj3_1"])
 def test_estimate_within_one_site_of_drawn(name):
     found = scale.devices((cells.CELLS_DIR / name / f"{name}.cdl").read_text())
     estimate = scale.estimated_sites(scale.gate_columns(found), kit.row_geometry()["site_width"])
@@ -142,10 +146,20 @@ def test_estimate_within_one_site_of_drawn(name):
     assert abs(estimate - drawn) <= 1
 
 
+def test_study_schematic_from_the_sizing_block():
+    print("reading [sizing] schematic of ig_fa_1 and ig_xor2_1")
+    assert study_schematic(cells.load("ig_fa_1")) == cells.CELLS_DIR / "ig_fa_1" / "ig_fa_1_study.cdl"
+    assert study_schematic(cells.load("ig_xor2_1")) == cells.CELLS_DIR / "ig_xor2_1" / "ig_xor2_1.cdl"
+    cell = cells.load("ig_fa_1")
+    cell["sizing"] = {**cell["sizing"], "schematic": "none.cdl"}
+    with pytest.raises(StudyError, match="no study schematic"):
+        study_schematic(cell)
+
+
 def test_drawn_finger_widths():
     found = scale.devices((cells.CELLS_DIR / "ig_xor2_1" / "ig_xor2_1.cdl").read_text())
-    assert finger_widths(found) == {"nmos": 0.56, "pmos": 0.9}
-    mixed = found + [("MN9", "nmos", "A", 1, 0.74)]
+    assert finger_widths(found) == {"nmos": 0.74, "pmos": 1.12}
+    mixed = found + [("MN9", "nmos", "A", 1, 0.56)]
     assert finger_widths(mixed)["nmos"] is None
 
 
@@ -237,12 +251,22 @@ def test_schematic_holds_its_function(name, typical):
     assert count == 2 ** len(cells.load(name)["inputs"])
 
 
+def test_study_schematic_holds_its_function(typical):
+    corner, header, folder = typical
+    cell = cells.load("ig_fa_1")
+    netlist = folder / "ig_fa_1_study.spice"
+    netlist.write_text(schematic_netlist(study_schematic(cell)))
+    count = decks.check_function(cell, netlist, header, corner.vdd, folder / "ig_fa_1_study")
+    print(f"ig_fa_1 study schematic: {count} vectors hold")
+    assert count == 2 ** len(cell["inputs"])
+
+
 def test_cut_inner_carry_fails_its_function(typical):
     corner, header, folder = typical
     copy = folder / "cut"
     copy.mkdir()
-    shutil.copy(cells.CELLS_DIR / "ig_fa_1" / "ig_fa_1.cdl", copy / "ig_fa_1.cdl")
-    print("applying the deliberate test bug study_fa_carry_cut.patch to a copy")
+    shutil.copy(study_schematic(cells.load("ig_fa_1")), copy / "ig_fa_1.cdl")
+    print("applying the deliberate test bug study_fa_carry_cut.patch to a copy of the study's schematic")
     subprocess.run(["patch", "-s", "-p0", "-i", str(CASES / "study_fa_carry_cut.patch")], cwd=copy, check=True)
     netlist = copy / "ig_fa_1.spice"
     netlist.write_text(schematic_netlist(copy / "ig_fa_1.cdl"))

@@ -119,6 +119,22 @@ def test_step_and_pulse():
     assert "meas tran o0 MIN v(Y)" in text and "meas tran nx MIN v(Y)" in text
 
 
+def test_either_output_upsets():
+    print("search deck and run lines of a cell with outputs S and CO")
+    plan = [(1, (0, 0, 1), UP, (True, False))]
+    b = deck.Bench("c", "c__struck", ("S", "CO", "A", "B", "CI", "VDD", "VSS"), ("A", "B", "CI"), ("S", "CO"),
+                   (), VDD, "h", "n")
+    text = deck.search_deck(b, netlist.Node("CO", "CO", "np", 1.0), plan)
+    assert "Cload_S S 0 4e-15" in text and "Cload_CO CO 0 4e-15" in text
+    assert "meas tran o0 MIN v(S)" in text and "meas tran o1 MAX v(CO)" in text
+    assert "if o0 < vhalf" in text and "if o1 > vhalf" in text
+    assert re.search(r'echo "RUN .* \$&o0 \$&o1"', text)
+    line = "RUN 1 0 500 1 0 1.1 5e-13 1.19 0.9\nSEARCH done\n"
+    assert search.parse_runs(line, "stand-in", 2)[0].outs == (1.19, 0.9)
+    with pytest.raises(UpsetError, match="garbled"):
+        search.parse_runs(line, "stand-in", 1)
+
+
 # The search, against a stand-in for ngspice that follows the search deck
 
 def fake_log(plan, qtrue, move=0.9, charge=1.0, failing_checks=0, vdd=VDD):
@@ -339,6 +355,7 @@ def test_kit_cell_written_and_refused(tmp_path):
 def test_pins_of_kit_and_ig_cells():
     assert bench.pins("sg13g2_xor2_1") == (("A", "B"), ("X",))
     assert bench.pins("ig_maj3_1") == (("A", "B", "C"), ("X",))
+    assert bench.pins("ig_fa_1") == (("A", "B", "CI"), ("S", "CO"))
     with pytest.raises(UpsetError, match="neither"):
         bench.pins("upset_rc_cell")
 

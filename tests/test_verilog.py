@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from ignis_carry import verilog
+from ignis_carry import cells, liberty, verilog
+from ignis_carry.characterise import decks
 from ignis_carry.verilog import VerilogError
 
 CASES = Path(__file__).parent / "cases"
@@ -96,6 +97,45 @@ def test_arc_missing_at_a_corner_fails(tmp_path):
     path.write_text(text)
     with pytest.raises(VerilogError):
         write(tmp_path, path)
+
+
+def full_adder_library(folder, corner, offset):
+    """A library of ig_fa_1 with one timing group per arc and output, each table a ramp from its base."""
+    cell = cells.load("ig_fa_1")
+    steps = [[0.0, 0.1, 0.2], [0.05, 0.15, 0.25], [0.3, 0.4, 0.5]]
+    outputs = {name: [] for name in cell["outputs"]}
+    for number, arc in enumerate(decks.arcs(cell)):
+        for output, sense in arc.outputs:
+            base = 0.2 + 0.01 * number + (0.05 if output == "CO" else 0.0) + offset
+            tables = {kind: [[base + step for step in row] for row in steps] for kind in liberty.TIMING_TABLES}
+            outputs[output].append({"related_pin": arc.pin, "when": decks.when(arc.side),
+                                    "sdf_cond": decks.sdf_cond(arc.side), "timing_sense": f"{sense}_unate",
+                                    **tables})
+    pins = [{"name": name, "direction": "output", "function": cell["function"][name], "max_capacitance": 0.3,
+             "timing": outputs[name]} for name in cell["outputs"]]
+    pins += [{"name": name, "direction": "input", "capacitance": 0.002, "rise_capacitance": 0.002,
+              "fall_capacitance": 0.002, "max_transition": 3.3432} for name in cell["inputs"]]
+    data = {"name": "ig_fa_1", "area": 48.9888, "cell_leakage_power": 800.0, "pins": pins,
+            "leakage": [(decks.state_when(cell["inputs"], state), 800.0) for state in decks.input_states(cell)]}
+    path = folder / f"{liberty.library_name(corner.name)}.lib"
+    return liberty.write_library(path, corner, [data], (0.0248, 0.4392, 3.3432), (0.001, 0.0648, 0.3), "test")
+
+
+def test_two_output_model(tmp_path):
+    print("writing ig_fa_1's model from two made-up corners")
+    corners = [decks.find_corner(name) for name in ("typ_1p20V_25C", "slow_1p08V_125C")]
+    libraries = {corner.name: full_adder_library(tmp_path, corner, offset)
+                 for corner, offset in zip(corners, (0.0, 0.1))}
+    target = verilog.write_models(["ig_fa_1"], libraries, "typ_1p20V_25C", tmp_path / "verilog")[0]
+    model = target.read_text()
+    assert "module ig_fa_1 (S, CO, A, B, CI);" in model and "  output S, CO;" in model
+    assert "assign S = A ^ B ^ CI;" in model and "assign CO = (A & B) | (A & CI) | (B & CI);" in model
+    paths = re.findall(r"^\s+if \((.*)\) \((\w+) => (\w+)\) = \(([\d.]+), ([\d.]+)\);$", model, re.MULTILINE)
+    assert len(paths) == 18
+    assert sum(1 for path in paths if path[2] == "S") == 12
+    assert ("B == 1'b0 && CI == 1'b1", "A", "CO", "0.410", "0.410") in paths
+    print("compiling the model in Icarus")
+    subprocess.run(["iverilog", "-gspecify", "-o", str(tmp_path / "model.vvp"), str(target)], check=True)
 
 
 def test_conditions_keep_one_pair_of_brackets():

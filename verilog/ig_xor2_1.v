@@ -10,10 +10,10 @@ module ig_xor2_1 (X, A, B);
   assign X = A ^ B;
 
   specify
-    if (B == 1'b0) (A => X) = (0.384, 0.265);
-    if (B == 1'b1) (A => X) = (0.383, 0.340);
-    if (A == 1'b0) (B => X) = (0.374, 0.267);
-    if (A == 1'b1) (B => X) = (0.375, 0.343);
+    if (B == 1'b0) (A => X) = (0.333, 0.239);
+    if (B == 1'b1) (A => X) = (0.338, 0.289);
+    if (A == 1'b0) (B => X) = (0.323, 0.241);
+    if (A == 1'b1) (B => X) = (0.330, 0.294);
   endspecify
 endmodule
 `endcelldefine

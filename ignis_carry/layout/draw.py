@@ -3,7 +3,9 @@ import argparse
 import heapq
 import json
 import math
+import random
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
@@ -20,30 +22,81 @@ ROW_HEIGHT = ROW["row_height"]
 SITE_WIDTH = ROW["site_width"]
 RAIL_HALF = ROW["rail_width"] / 2
 
-# Cell grid: slots and gate columns alternate every HALF_PITCH
-HALF_PITCH = 0.34
-FIRST_SLOT_X = 0.48 + 0.34
+# The block's router reaches pins on this grid (um)
+TRACK_X = SITE_WIDTH
+TRACK_Y = kit.routing_pitches()["Metal1"][1]
+GRID = rule("grid")
 
-# Row levels of the routing grid (um)
-N_ACTIV_BOTTOM = 0.48
-P_ACTIV_TOP = 3.30
-TRACK_Y = {1: 1.18, 2: 1.68, 3: 2.10}
-N_ROW, T1, T2, T3, P_ROW = 0, 1, 2, 3, 4
-CONTACT_ROWS = (T2, T3)
-PIN_ROWS = (T2, T3)
-ACCESS_Y = {T2: 1.68, T3: 2.10}
+WIRE = rule("M1_a")
+VIA = rule("V1_a")
+WIDE_WIRE = VIA + 2 * rule("V1_c")
+VIA_END = VIA / 2 + rule("V1_c1")
+M2_WIDTH = rule("Mn_a")
 
-WIRE = 0.16
-WIDE_WIRE = 0.21
-VIA = 0.19
-M2_WIDTH = 0.20
+# Straps enclose their contacts at the sides, so that they end at the contacts'
+# own ends and leave the band between the rows to the routing rows
+STRAP_HALF = rule("Cnt_a") / 2 + rule("M1_c1")
 
 
 class LayoutError(RuntimeError):
     pass
 
 
+def snap(value):
+    """Round up to the drawing grid."""
+    return math.ceil(value / GRID - 1e-6) * GRID
+
+
+# Pitches of the gate columns (um)
+# A contact between two gates sets the contacted pitch, Gat.a + 2 Cnt.f + Cnt.a,
+# and a shared diffusion with no contact the closer pitch at which the contact
+# pads of both gates keep Gat.b from each other on any two routing rows.
+GATE_TO_CONTACT = snap(rule("Gat_a") / 2 + rule("Cnt_f") + rule("Cnt_a") / 2)
+CONTACTED_PITCH = 2 * GATE_TO_CONTACT
+PAD_HALF = rule("Cnt_a") / 2 + rule("Cnt_d")
+CLOSE_HALF = snap(max(rule("Gat_a") + rule("Gat_b"), 2 * PAD_HALF + rule("Gat_b")) / 2)
+BREAK_HALF = snap((rule("Cnt_a") + 2 * rule("Cnt_c") + rule("Act_b")) / 2)
+EDGE = snap(rule("Act_b") / 2) + rule("Cnt_c") + rule("Cnt_a") / 2
+
+# Half widths in x of what a node holds on each layer, and the spacing between nets
+HALF = {1: {"wire": WIRE / 2, "contact": rule("Cnt_a") / 2 + rule("M1_c1"), "via": VIA_END},
+        2: {"wire": M2_WIDTH / 2, "via": VIA_END}}
+SPACE = {1: rule("M1_b"), 2: rule("Mn_b")}
+
+
+def reach(layer, first="wire", second="wire"):
+    """Least centre distance of two nets' nodes on one row."""
+    return round(HALF[layer][first] + HALF[layer][second] + SPACE[layer], 4)
+
+
+# Widening of every column step, tried in turn until the cell routes (um)
+SPREADS = tuple(snap(max(0.0, distance - GATE_TO_CONTACT)) for distance in (
+    0.0, reach(1), reach(1, "contact"), reach(2)))
+
+
+def width_target_sites(columns):
+    """Sites that a cell of this many gate columns may take: 0.55 um a column plus 0.48 um."""
+    if columns < 1:
+        raise LayoutError(f"a cell needs at least one gate column, not {columns}")
+    return math.ceil((columns * 0.55 + 0.48) / SITE_WIDTH - 1e-9)
+
+
 # Schematic and placement
+
+def route_attempts(cell):
+    """Widenings and net orders to try: the cell's [route] table, or the whole search."""
+    settings = cell.get("route")
+    if settings is None:
+        return [(spread, order) for spread in SPREADS for order in ORDERS]
+    if not isinstance(settings, dict) or set(settings) != {"spread_um", "order"}:
+        raise LayoutError(f"{cell['name']}: [route] needs exactly spread_um and order, not {settings!r}")
+    spread, order = settings["spread_um"], settings["order"]
+    if isinstance(spread, bool) or not isinstance(spread, (int, float)) or not 0 <= spread <= 1:
+        raise LayoutError(f"{cell['name']}: [route] spread_um must be a length from 0 to 1 um, not {spread!r}")
+    if isinstance(order, bool) or not isinstance(order, int) or order < 0:
+        raise LayoutError(f"{cell['name']}: [route] order must be a whole number from 0, not {order!r}")
+    return [(float(spread), order)]
+
 
 def fingers(netlist):
     """Every finger of every device, named DEVICE or DEVICE.N."""
@@ -140,31 +193,217 @@ def positions(rows):
     return gates, slots, position
 
 
-# Routing grid: nodes are (position, row, layer); one spare column each side
+# Cell frame: diffusion rows, routing rows and column positions
 
-M2_ROW = P_ROW
-M2_ROWS = (N_ROW, T1, T2, T3, M2_ROW)
-M2_Y = {N_ROW: 0.72, T1: 1.18, T2: 1.68, T3: 2.10, M2_ROW: 2.72}
+N_ROW = 0
 
+# Keys of Metal2 rows that have no Metal1 row under them
+M2_ONLY = 100
+TRACE = False
+
+# Step costs against one Metal1 step: Metal2 only where Metal1 cannot close a net
+VIA_COST = 5.0
+METAL2_COST = 2.0
+METAL2_ABOVE = False
+METAL2_BELOW = False
+
+# Negotiation passes a routing attempt may take, and the net orders a search tries
+ROUTE_PASSES = 250
+ORDERS = (0, 1, 2, 3)
+GROWTH = 1.05
+
+# Least height between an access point and Metal2 that the access check accepts
+ACCESS_CLEAR = 0.415
+
+
+@dataclass
+class Row:
+    y: float
+    half: float
+    pin: bool = False
+    contact: bool = False
+    via: bool = False
+
+
+@dataclass
+class Frame:
+    rows: list          # N_ROW, the routing rows bottom up, then the PMOS row
+    m2_y: dict          # row index: Metal2 y of its vias
+    n_activ: tuple
+    p_activ: tuple
+    n_contacts: tuple   # (bottom of the first contact, count)
+    p_contacts: tuple
+    xs: list
+    width: float
+    kinds: dict         # (kind, position): "contact", "open" (uncontacted) or "fill"
+
+    @property
+    def p_row(self):
+        return len(self.rows) - 1
+
+    def mid_rows(self):
+        return range(1, len(self.rows) - 1)
+
+    def x(self, position):
+        return self.xs[position]
+
+
+def contact_count(width):
+    size, space, enclosure = rule("Cnt_a"), rule("Cnt_b"), rule("Cnt_c")
+    return int((width - 2 * enclosure + space) // (size + space) + 1e-9)
+
+
+def contact_span(count):
+    return count * rule("Cnt_a") + (count - 1) * rule("Cnt_b")
+
+
+def rows_for(wn, wp):
+    """Diffusion rows and the routing rows between them, for fingers of wn and wp um."""
+    n_bottom = snap(ROW["psd_tap"][3] + rule("pSD_j"))
+    p_top = ROW["psd_pmos"][3] - rule("pSD_i")
+    n_top, p_bottom = n_bottom + wn, p_top - wp
+    nwell = ROW["nwell"][1]
+    if n_top > nwell - rule("NW_d") + 1e-9:
+        raise LayoutError(f"NMOS finger of {wn} um reaches within NW.d of the NWell")
+    if p_bottom < nwell + rule("NW_c") - 1e-9:
+        raise LayoutError(f"PMOS finger of {wp} um reaches within NW.c of the NWell edge")
+
+    # Place the contacts toward the rails to open the band between the rows
+    endcap, space = rule("M1_c"), rule("M1_b")
+    n_count, p_count = contact_count(wn), contact_count(wp)
+    n_first = n_bottom + rule("Cnt_c")
+    p_first = p_top - rule("Cnt_c") - contact_span(p_count)
+    low = n_first + contact_span(n_count) + endcap + space
+    high = p_first - endcap - space
+
+    # Routing rows: grid rows that hold a via landing, then narrow rows in what is left
+    rows = []
+    for index in range(1, int(ROW_HEIGHT / TRACK_Y)):
+        y = round(index * TRACK_Y, 3)
+        if y - WIDE_WIRE / 2 >= low - 1e-9 and y + WIDE_WIRE / 2 <= high + 1e-9:
+            rows.append(Row(y, WIDE_WIRE / 2, pin=True, via=True))
+    if not rows:
+        raise LayoutError(f"fingers of {wn} and {wp} um leave no routing row on the {TRACK_Y} um grid")
+    below = math.floor((rows[0].y - WIDE_WIRE / 2 - space - WIRE / 2) / GRID + 1e-6) * GRID
+    if below >= snap(low + WIRE / 2) - 1e-9:
+        rows.insert(0, Row(round(below, 3), WIRE / 2))
+    above = snap(rows[-1].y + WIDE_WIRE / 2 + space + WIRE / 2)
+    if above <= high - WIRE / 2 + 1e-9:
+        rows.append(Row(round(above, 3), WIRE / 2))
+
+    # Gate contacts where the pad keeps Gat.d and the cut keeps Cnt.e from both rows
+    for row in rows:
+        reach = max(rule("Cnt_a") / 2 + rule("Cnt_e"), PAD_HALF + rule("Gat_d"))
+        row.contact = row.y - reach >= n_top - 1e-9 and row.y + reach <= p_bottom + 1e-9
+    if not any(row.contact for row in rows):
+        raise LayoutError(f"fingers of {wn} and {wp} um leave no row for a gate contact")
+
+    # Metal2 rows: vias on the routing rows that hold a landing and on the
+    # straps, and rows of Metal2 alone where they fit between and above them.
+    # With metal2_above, Metal2 stays ACCESS_CLEAR above the lowest pin row, so
+    # that every access point on that row keeps its track free down to the edge.
+    floor = min(row.y for row in rows if row.pin) + ACCESS_CLEAR if METAL2_ABOVE else -ROW_HEIGHT
+    ceiling = max(row.y for row in rows if row.pin) - ACCESS_CLEAR if METAL2_BELOW else 2 * ROW_HEIGHT
+    m2_pitch = M2_WIDTH + rule("Mn_b")
+    m2_y = {index + 1: row.y for index, row in enumerate(rows)
+            if row.via and floor - 1e-9 <= row.y <= ceiling + 1e-9}
+    p_via = round(p_first + contact_span(p_count) / 2, 3)
+    if p_via <= ceiling + 1e-9 and p_via + VIA_END <= ROW_HEIGHT - RAIL_HALF - space + 1e-9:
+        m2_y[len(rows) + 1] = p_via
+    n_via = round(n_first + contact_span(n_count) / 2, 3)
+    if n_via >= floor - 1e-9 and n_via - VIA_END >= RAIL_HALF + space - 1e-9:
+        m2_y[N_ROW] = n_via
+    levels = sorted(m2_y.values())
+    extra = M2_ONLY
+    for low_y, high_y in zip(levels, levels[1:]):
+        y = round(math.ceil((low_y + m2_pitch) / TRACK_Y - 1e-6) * TRACK_Y, 3)
+        if y + m2_pitch <= high_y + 1e-9:
+            m2_y[extra] = y
+            extra += 1
+    if levels:
+        y = round(levels[-1] + m2_pitch, 3)
+        if y <= ceiling + 1e-9 and y + M2_WIDTH / 2 <= ROW_HEIGHT - rule("Mn_b") / 2 + 1e-9:
+            m2_y[extra] = y
+    if not m2_y:
+        raise LayoutError(f"fingers of {wn} and {wp} um leave no row for Metal2")
+    table = [Row(None, WIRE / 2)] + rows + [Row(None, WIRE / 2)]
+    return table, m2_y, (n_bottom, n_top), (p_bottom, p_top), (n_first, n_count), (p_first, p_count)
+
+
+def slot_kinds(gates, slots, pins):
+    """Which slots get contacts: every one but the fill of a break and a lone series node."""
+    gate_positions = {position for position, _, _ in gates}
+    gate_nets = {net for _, net, _ in gates}
+    count = {}
+    for kind in slots:
+        for net in slots[kind].values():
+            count[net] = count.get(net, 0) + 1
+    kinds = {}
+    for kind in slots:
+        for position, net in slots[kind].items():
+            if position % 2:
+                kinds[(kind, position)] = "fill"
+            elif (position - 1 in gate_positions and position + 1 in gate_positions
+                  and count[net] == 1 and net not in gate_nets and net not in pins
+                  and net not in ("VDD", "VSS")):
+                kinds[(kind, position)] = "open"
+            else:
+                kinds[(kind, position)] = "contact"
+    return kinds
+
+
+def column_xs(gates, slots, last, kinds, spread=0.0):
+    """x of every position, from the left side, before centring."""
+    gate_positions = {position for position, _, _ in gates}
+    xs = [EDGE]
+    for position in range(1, last + 1):
+        pair = (position - 1, position)
+        if any(item % 2 and item not in gate_positions for item in pair):
+            step = BREAK_HALF
+        else:
+            slot = pair[0] if pair[0] % 2 == 0 else pair[1]
+            found = [kinds[(kind, slot)] for kind in slots if slot in slots[kind]]
+            step = CLOSE_HALF if found and all(item == "open" for item in found) else GATE_TO_CONTACT
+        xs.append(round(xs[-1] + step + spread, 3))
+    return xs
+
+
+def frame_for(rows, gates, slots, last, pins, spread=0.0):
+    wn = rows["nmos"][0]["w"] * 1e6
+    wp = rows["pmos"][0]["w"] * 1e6
+    table, m2_y, n_activ, p_activ, n_contacts, p_contacts = rows_for(wn, wp)
+    kinds = slot_kinds(gates, slots, pins)
+    xs = column_xs(gates, slots, last, kinds, spread)
+    content = xs[-1] + EDGE
+    width = math.ceil(content / SITE_WIDTH - 1e-9) * SITE_WIDTH
+    shift = math.floor((width - content) / 2 / GRID + 1e-6) * GRID
+    xs = [round(x + shift, 3) for x in xs]
+    return Frame(table, m2_y, n_activ, p_activ, n_contacts, p_contacts, xs, round(width, 3), kinds)
+
+
+# Routing grid: nodes are (position, row, layer)
 
 class Grid:
-    def __init__(self, last, slots, gates):
-        self.first, self.last = -1, last + 1
+    def __init__(self, frame, slots, gates):
+        self.frame = frame
+        self.first, self.last = 0, len(frame.xs) - 1
         self.fixed = {}
         self.blocked = set()
         self.terminals = {}
-        for kind, row in (("nmos", N_ROW), ("pmos", P_ROW)):
+        self.joined = {}
+        for kind, row in (("nmos", N_ROW), ("pmos", frame.p_row)):
             for position in range(self.first, self.last + 1):
                 net = slots[kind].get(position)
-                if net is None:
+                if net is None or frame.kinds[(kind, position)] != "contact":
                     self.blocked.add((position, row, 1))
-                else:
-                    self.fixed[(position, row, 1)] = net
-                    self.terminals.setdefault(net, set()).add((position, row, 1))
-        for position in range(self.first, self.last + 1):
-            if position in (self.first, self.last):
-                for row in (N_ROW, M2_ROW):
-                    self.blocked.add((position, row, 2))
+                    continue
+                self.fixed[(position, row, 1)] = net
+                self.terminals.setdefault(net, set()).add((position, row, 1))
+
+                # Join contacts of one net that a break's fill connects in diffusion
+                if (frame.kinds.get((kind, position - 1)) == "fill"
+                        and slots[kind].get(position - 1) == net and slots[kind].get(position - 2) == net):
+                    self.joined[(position, row, 1)] = (position - 2, row, 1)
         self.gate_groups = {}
         for position, net, _ in gates:
             groups = self.gate_groups.setdefault(net, [])
@@ -172,97 +411,121 @@ class Grid:
                 groups[-1].append(position)
             else:
                 groups.append([position])
+        self.contact_rows = [row for row in frame.mid_rows() if frame.rows[row].contact]
+        self.gate_nets = {position: net for position, net, _ in gates}
+        self.pin_rows = [row for row in frame.mid_rows() if frame.rows[row].pin]
+        # Neighbours of each column that a via landing can reach, with their distance
+        self.near = {layer: {} for layer in (1, 2)}
+        for layer in (1, 2):
+            widest = 2 * max(HALF[layer].values()) + SPACE[layer]
+            for position in range(self.first, self.last + 1):
+                self.near[layer][position] = [
+                    (other, round(abs(frame.xs[other] - frame.xs[position]), 4))
+                    for other in range(self.first, self.last + 1)
+                    if other != position and abs(frame.xs[other] - frame.xs[position]) < widest - 1e-9]
 
     def inside(self, position):
         return self.first <= position <= self.last
 
+    def held(self, node, net):
+        """A gate node on a contact row holds the net's contact, any other node a wire."""
+        position, row, layer = node
+        if layer == 1 and row in self.contact_rows and position in self.gate_nets and self.gate_nets[position] == net:
+            return "contact"
+        return "wire"
+
+    def exists(self, node):
+        position, row, layer = node
+        if not self.inside(position) or node in self.blocked:
+            return False
+        if layer == 1:
+            return 0 <= row <= self.frame.p_row
+        return row in self.frame.m2_y
+
     def neighbours(self, node):
         position, row, layer = node
+        frame = self.frame
         steps = []
         if layer == 1:
-            if row in (T1, T2, T3):
+            if row in frame.mid_rows():
                 for step in (-1, 1):
-                    if self.inside(position + step):
-                        steps.append(((position + step, row, 1), 1.0))
-            vertical = {N_ROW: [T1], T1: [N_ROW, T2], T2: [T1, T3], T3: [T2, P_ROW],
-                        P_ROW: [T3]}[row]
-            for other in vertical:
-                if (position, other, 1) not in self.blocked:
-                    cost = 1.5 if {row, other} <= {T1, T2, T3} else 1.0
+                    steps.append(((position + step, row, 1), 1.0))
+            for other in (row - 1, row + 1):
+                if 0 <= other <= frame.p_row:
+                    cost = 1.5 if other in frame.mid_rows() and row in frame.mid_rows() else 1.0
                     steps.append(((position, other, 1), cost))
-            if (position, row, 1) not in self.blocked:
-                steps.append(((position, row, 2), 5.0))
+            steps.append(((position, row, 2), VIA_COST))
         else:
-            index = M2_ROWS.index(row)
-            for other in M2_ROWS[max(0, index - 1):index + 2]:
+            m2_rows = sorted(frame.m2_y, key=frame.m2_y.get)
+            index = m2_rows.index(row)
+            for other in m2_rows[max(0, index - 1):index + 2]:
                 if other != row:
-                    steps.append(((position, other, 2), 2.0))
+                    steps.append(((position, other, 2), METAL2_COST))
             for step in (-1, 1):
-                if self.inside(position + step):
-                    steps.append(((position + step, row, 2), 2.0))
-            if (position, row, 1) not in self.blocked:
-                steps.append(((position, row, 1), 5.0))
-        return [(target, cost) for target, cost in steps if target not in self.blocked]
+                steps.append(((position + step, row, 2), METAL2_COST))
+            if row < M2_ONLY:
+                steps.append(((position, row, 1), VIA_COST))
+        return [(target, cost) for target, cost in steps if self.exists(target)]
 
 
 def terminal_sets(grid, net):
     sets = []
-    diffusion = grid.terminals.get(net, set())
-    for kind_row in (N_ROW, P_ROW):
-        for node in sorted(diffusion):
-            if node[1] != kind_row:
-                continue
-            if sets and any(other[1] == kind_row and node[0] - other[0] == 1 for other in sets[-1]):
-                sets[-1].add(node)
-            else:
-                sets.append({node})
+    for node in sorted(grid.terminals.get(net, set())):
+        partner = grid.joined.get(node)
+        joined = next((item for item in sets if partner in item), None) if partner else None
+        if joined is not None:
+            joined.add(node)
+        else:
+            sets.append({node})
     for group in grid.gate_groups.get(net, []):
-        sets.append({(position, row, 1) for position in group for row in CONTACT_ROWS})
+        sets.append({(position, row, 1) for position in group for row in grid.contact_rows})
     return sets
 
 
 def gate_set_ids(grid, net, sets):
     gate_nodes = {(position, row, 1) for group in grid.gate_groups.get(net, [])
-                  for position in group for row in CONTACT_ROWS}
+                  for position in group for row in grid.contact_rows}
     return {id(item) for item in sets if item <= gate_nodes}
 
 
-def run_points(row, start, end, width, metal2_nodes=()):
+def run_points(grid, row, start, end, metal2_nodes=()):
     """Access points of a wire on a pin row from one column to another."""
-    left = x_of(start) - WIRE / 2
-    right = x_of(end) + WIRE / 2
+    frame = grid.frame
+    y = frame.rows[row].y
+    left = frame.x(start) - WIRE / 2
+    right = frame.x(end) + WIRE / 2
     points = []
-    for index in range(int(width / SITE_WIDTH) + 1):
-        x = index * SITE_WIDTH
-        if not (left <= x - 0.145 and x + 0.145 <= right):
+    for index in range(int(frame.width / TRACK_X + 1e-9) + 1):
+        x = index * TRACK_X
+        if not (left <= x - VIA_END + 1e-9 and x + VIA_END <= right + 1e-9):
             continue
 
         # Keep the point, and one way along its x track to the cell's edge, clear of Metal2
-        near = [M2_Y[node[1]] - ACCESS_Y[row] for node in metal2_nodes
-                if abs(x_of(node[0]) - x) < 0.56]
-        if any(abs(offset) < 0.415 for offset in near):
+        near = [frame.m2_y[node[1]] - y for node in metal2_nodes
+                if abs(frame.x(node[0]) - x) < 0.56]
+        if any(abs(offset) < ACCESS_CLEAR - 1e-9 for offset in near):
             continue
         if any(offset > 0 for offset in near) and any(offset < 0 for offset in near):
             continue
-        points.append((round(x, 3), ACCESS_Y[row]))
+        points.append((round(x, 3), y))
     return points
 
 
-def pin_windows(grid, width):
+def pin_windows(grid):
     """Shortest runs on a pin row that give two access points."""
     windows = []
-    for row in PIN_ROWS:
+    for row in grid.pin_rows:
         for start in range(grid.first, grid.last + 1):
             for end in range(start, grid.last + 1):
-                if len(run_points(row, start, end, width)) >= 2:
+                if len(run_points(grid, row, start, end)) >= 2:
                     windows.append((row, start, end))
                     break
     return windows
 
 
-def access_points(net, edges, width, metal2_nodes):
+def access_points(grid, net, edges, metal2_nodes):
     points = []
-    for row in PIN_ROWS:
+    for row in grid.pin_rows:
         columns = sorted({node[0] for edge in edges for node in edge
                           if node[1] == row and node[2] == 1})
         runs = []
@@ -274,22 +537,34 @@ def access_points(net, edges, width, metal2_nodes):
             else:
                 runs.append([position, position])
         for start, end in runs:
-            points += run_points(row, start, end, width, metal2_nodes)
+            points += run_points(grid, row, start, end, metal2_nodes)
     return points
+
+
+def track_nodes(grid, x, y, upward):
+    """Metal2 nodes that would block an access point's x track on one side."""
+    frame = grid.frame
+    nodes = set()
+    for position in range(grid.first, grid.last + 1):
+        if abs(frame.x(position) - x) < 0.56:
+            for row, level in frame.m2_y.items():
+                if (level > y - ACCESS_CLEAR + 1e-9) if upward else (level < y + ACCESS_CLEAR - 1e-9):
+                    nodes.add((position, row, 2))
+    return nodes
 
 
 class Router:
     """Negotiated congestion routing: nets share nodes at a rising price until none do."""
 
-    def __init__(self, grid, nets, pins, width):
+    def __init__(self, grid, nets, pins):
         self.grid = grid
         self.nets = nets
         self.pins = pins
-        self.width = width
         self.history = {}
         self.usage = {}
         self.routes = {}
-        self.windows = pin_windows(grid, width)
+        self.windows = pin_windows(grid)
+        self.chosen = {}
 
     def users(self, node, net):
         return [other for other in self.usage.get(node, ()) if other != net]
@@ -300,18 +575,22 @@ class Router:
         cost = 1.0 + self.history.get(node, 0.0)
         crowd = len(self.users(node, net))
         position, row, layer = node
-        if layer == 2:
-            for step in (-1, 1):
-                crowd += len(self.users((position + step, row, 2), net))
+        mine = self.grid.held(node, net)
+        for other, distance in self.grid.near[layer][position]:
+            neighbour = (other, row, layer)
+            for stranger in self.users(neighbour, net):
+                if distance < reach(layer, mine, self.grid.held(neighbour, stranger)) - 1e-9:
+                    crowd += 1
         return cost * (1.0 + present * crowd)
 
-    def via_price(self, position, row, net, present):
+    def via_price(self, node, net, present):
+        """Crowd that a via's landings meet on both layers."""
+        position, row, _ = node
         crowd = 0
-        for step in (-1, 1):
-            neighbour = (position + step, row, 1)
-            crowd += len(self.users(neighbour, net))
-            if neighbour in self.grid.fixed and self.grid.fixed[neighbour] != net:
-                crowd += 1
+        for layer in (1, 2):
+            for other, distance in self.grid.near[layer][position]:
+                if distance < reach(layer, "via") - 1e-9:
+                    crowd += len(self.users((other, row, layer), net))
         return present * crowd * 4.0
 
     def connect(self, net, sets, present, gate_sets=()):
@@ -342,10 +621,7 @@ class Router:
                     price = self.price(target, net, present)
                     if price is None:
                         continue
-                    extra = 0.0
-                    if target[2] != node[2]:
-                        extra = self.via_price(node[0], node[1], net, present) + 1e3 * (
-                            node[0] in (self.grid.first, self.grid.last))
+                    extra = self.via_price(node, net, present) if target[2] != node[2] else 0.0
                     new = distance + step * price + extra
                     if new < cost.get(target, math.inf):
                         cost[target] = new
@@ -379,7 +655,6 @@ class Router:
         gates = gate_set_ids(self.grid, net, sets)
         if net not in self.pins:
             return self.connect(net, sets, present, gates) if len(sets) >= 2 else []
-        best = None
         base = self.connect(net, sets, present, gates) if len(sets) >= 2 else []
         if base is None:
             return None
@@ -391,11 +666,15 @@ class Router:
                 tree = set(sets[0])
         others = [node for node, users in self.usage.items()
                   if node[2] == 2 and any(user != net for user in users)]
+
+        # Price each run by its wire, its way from the tree and the Metal2 that
+        # stands on its access tracks, so that pins spread out rather than crowd
         options = []
-        clear = [window for window in self.windows
-                 if len(run_points(window[0], window[1], window[2], self.width, others)) >= 2]
-        for window in clear or self.windows:
+        for window in self.windows:
             row, start, end = window
+            if any(other != net and other_row == row and start - 2 <= other_end and other_start <= end + 2
+                   for other, (other_row, other_start, other_end) in self.chosen.items()):
+                continue
             claim = self.window_price(net, window, present)
             if claim is None:
                 continue
@@ -405,18 +684,53 @@ class Router:
                 continue
             total = claim + sum(self.price(node, net, present) or 0.0
                                 for edge in extra for node in edge)
+            total += 2.0 * (1.0 + present) * len(self.track_users(window, net))
             options.append((total, window, extra))
         options.sort(key=lambda item: (item[0], item[1]))
-        for _, (row, start, end), extra in options:
+        first = None
+        for _, (row, start, end), extra in options[:8]:
             edges = base + extra
             for position in range(start, end):
                 edge = ((position, row, 1), (position + 1, row, 1))
                 if edge not in edges and edge[::-1] not in edges:
                     edges.append(edge)
             own = [node for edge in edges for node in edge if node[2] == 2]
-            if len(access_points(net, edges, self.width, others + own)) >= 2:
+            if len(access_points(self.grid, net, edges, others + own)) >= 2:
+                self.chosen[net] = (row, start, end)
                 return edges
-        return base + options[0][2] if options else None
+            if first is None:
+                first = edges
+                self.chosen[net] = (row, start, end)
+        return first
+
+    def track_users(self, window, net):
+        """Other nets' Metal2 on the less used side of a run's two access tracks."""
+        row, start, end = window
+        used = set()
+        for x, y in run_points(self.grid, row, start, end)[:2]:
+            sides = [{node for node in track_nodes(self.grid, x, y, upward) if self.users(node, net)}
+                     for upward in (False, True)]
+            used |= min(sides, key=len)
+        return used
+
+    def track_blockers(self):
+        """Metal2 on the less used side of the access tracks of each short pin's runs."""
+        grid = self.grid
+        metal2 = [node for node, users in self.usage.items() if node[2] == 2 and users]
+        blockers = set()
+        for net in sorted(self.pins):
+            edges = self.routes.get(net, [])
+            if len(access_points(grid, net, edges, metal2)) >= 2:
+                continue
+            for row in grid.pin_rows:
+                columns = sorted({node[0] for edge in edges for node in edge if node[1] == row and node[2] == 1})
+                if not columns:
+                    continue
+                for x, y in run_points(grid, row, columns[0], columns[-1])[:2]:
+                    sides = [{node for node in track_nodes(grid, x, y, upward) if self.usage.get(node)}
+                             for upward in (False, True)]
+                    blockers |= min(sides, key=len)
+        return blockers
 
     def occupy(self, net, edges, sign):
         for node in {node for edge in edges for node in edge}:
@@ -426,29 +740,40 @@ class Router:
             else:
                 users.remove(net)
 
-    def conflicts(self):
-        bad = set()
-        for node, users in self.usage.items():
-            if len(set(users)) > 1:
-                bad.add(node)
-            if node[2] == 2 and users:
-                for step in (-1, 1):
-                    other = set(self.usage.get((node[0] + step, node[1], 2), ())) - set(users)
-                    if other:
-                        bad.add(node)
+    def shapes(self):
+        """What each used node holds: a via landing, a gate contact or a wire."""
+        held = {}
+        contacts = contacts_of(self.grid, self.routes)
+        for (net, _), (position, row) in contacts.items():
+            held[((position, row, 1), net)] = "contact"
         for net, edges in self.routes.items():
             for first, second in edges:
                 if first[2] != second[2]:
-                    for step in (-1, 1):
-                        neighbour = (first[0] + step, first[1], 1)
-                        others = set(self.usage.get(neighbour, ())) - {net}
-                        if neighbour in self.grid.fixed and self.grid.fixed[neighbour] != net:
-                            others.add(self.grid.fixed[neighbour])
-                        if others:
-                            bad.add(first)
+                    held[((first[0], first[1], 1), net)] = "via"
+                    held[((first[0], first[1], 2), net)] = "via"
+        return held
+
+    def conflicts(self):
+        bad = set()
+        held = self.shapes()
+        for node, users in self.usage.items():
+            if not users:
+                continue
+            if len(set(users)) > 1:
+                bad.add(node)
+            position, row, layer = node
+            for net in set(users):
+                mine = held.get((node, net), "wire")
+                for other, distance in self.grid.near[layer][position]:
+                    neighbour = (other, row, layer)
+                    for stranger in set(self.usage.get(neighbour, ())) - {net}:
+                        theirs = held.get((neighbour, stranger), "wire")
+                        if distance < reach(layer, mine, theirs) - 1e-9:
+                            bad.add(node)
         return bad
 
     def run(self, iterations):
+        """Negotiate until no two nets clash and every pin has its access points."""
         present = 0.3
         for iteration in range(iterations):
             for net in self.nets:
@@ -460,20 +785,18 @@ class Router:
                 self.routes[net] = edges
                 self.occupy(net, edges, 1)
             bad = self.conflicts()
-            metal2 = [node for node, users in self.usage.items() if node[2] == 2 and users]
-            short = [net for net in self.pins
-                     if len(access_points(net, self.routes[net], self.width, metal2)) < 2]
-            if not bad and not short:
-                return iteration + 1
+            blockers = self.track_blockers()
+            if TRACE:
+                print(iteration, len(bad), round(present, 2), len(blockers))
+            if not bad and not blockers:
+                metal2 = [node for node, users in self.usage.items() if node[2] == 2 and users]
+                if all(len(access_points(self.grid, net, self.routes[net], metal2)) >= 2 for net in self.pins):
+                    return iteration + 1
             for node in bad:
                 self.history[node] = self.history.get(node, 0.0) + 1.0
-            for net in short:
-                columns = {node[0] for edge in self.routes[net] for node in edge
-                           if node[1] in PIN_ROWS and node[2] == 1}
-                for node in metal2:
-                    if any(abs(node[0] - column) <= 2 for column in columns):
-                        self.history[node] = self.history.get(node, 0.0) + 0.5
-            present = min(present * 1.05, 10.0)
+            for node in blockers:
+                self.history[node] = self.history.get(node, 0.0) + 0.5
+            present = min(present * GROWTH, 1e4)
         raise LayoutError(f"routing did not converge in {iterations} iterations")
 
 
@@ -483,35 +806,46 @@ def contacts_of(grid, routes):
         used = {node for edge in edges for node in edge}
         for index, group in enumerate(grid.gate_groups.get(net, [])):
             for position in group:
-                for row in CONTACT_ROWS:
+                for row in grid.contact_rows:
                     if (position, row, 1) in used and (net, index) not in contacts:
                         contacts[(net, index)] = (position, row)
     return contacts
 
 
-def route(gates, slots, last, cell, width, iterations=300):
-    """Route every net, stopping at the first clean pass or after a set count of passes."""
-    nets = sorted({net for kind in slots for net in slots[kind].values()} |
+def route(frame, gates, slots, cell, iterations=300, order=0):
+    """Route every net, stopping at the first clean pass or after a set count of passes.
+
+    Order 0 routes the nets by name, and any other order shuffles them with that seed.
+    """
+    grid = Grid(frame, slots, gates)
+    nets = sorted({net for (position, _, _), net in grid.fixed.items()} |
                   {net for _, net, _ in gates})
     nets = [net for net in nets if net not in ("VDD", "VSS")]
-    grid = Grid(last, slots, gates)
+    if order:
+        random.Random(order).shuffle(nets)
     pins = set(cell["inputs"]) | set(cell["outputs"])
-    router = Router(grid, nets, pins, width)
+    router = Router(grid, nets, pins)
     count = router.run(iterations)
     grid.contacts = contacts_of(grid, router.routes)
     return grid, router.routes, count
 
 
+def pitch_counts(frame, gates):
+    """Gaps between neighbouring gate columns, by the pitch that each takes."""
+    positions = [position for position, _, _ in gates]
+    counts = {"contacted": 0, "close": 0, "break": 0}
+    for first, second in zip(positions, positions[1:]):
+        gap = round(frame.x(second) - frame.x(first), 3)
+        if second - first > 2:
+            counts["break"] += 1
+        elif gap < CONTACTED_PITCH - 1e-9:
+            counts["close"] += 1
+        else:
+            counts["contacted"] += 1
+    return counts
+
+
 # Geometry
-
-def x_of(position):
-    return FIRST_SLOT_X + HALF_PITCH * position
-
-
-def contact_count(width):
-    size, space, enclosure = rule("Cnt_a"), rule("Cnt_b"), rule("Cnt_c")
-    return int((width - 2 * enclosure + space) // (size + space) + 1e-9)
-
 
 def draw(cell_name, cells_dir=None):
     cell = cells.load(cell_name, cells_dir)
@@ -519,8 +853,23 @@ def draw(cell_name, cells_dir=None):
     netlist = cells.read_cdl(base / cell_name / f"{cell_name}.cdl")
     rows = build_columns(cell, netlist)
     gates, slots, last = positions(rows)
-    width = math.ceil((x_of(last + 1) + WIRE / 2 + 0.1 - 1e-9) / SITE_WIDTH) * SITE_WIDTH
-    grid, routes, iterations = route(gates, slots, last, cell, width)
+    pins = set(cell["inputs"]) | set(cell["outputs"])
+
+    # Route with the cell's recorded widening and net order, or else search them:
+    # the densest pitch first, each widening with every net order in turn
+    failures = []
+    for spread, order in route_attempts(cell):
+        frame = frame_for(rows, gates, slots, last, pins, spread)
+        try:
+            grid, routes, iterations = route(frame, gates, slots, cell, ROUTE_PASSES, order)
+            break
+        except LayoutError as error:
+            print(f"{cell_name}: no route with the column steps widened by {spread:.3f} um "
+                  f"and net order {order} ({error})")
+            failures.append({"spread_um": spread, "order": order, "error": str(error)})
+    else:
+        raise LayoutError(f"{cell_name}: no route at any widening and net order tried")
+    width = frame.width
 
     layout = db.Layout()
     layout.dbu = 0.001
@@ -530,19 +879,18 @@ def draw(cell_name, cells_dir=None):
     def add(name, shape):
         top.shapes(layer[name]).insert(shape)
 
-    wn = rows["nmos"][0]["w"] * 1e6
-    wp = rows["pmos"][0]["w"] * 1e6
-    n_bottom, n_top = N_ACTIV_BOTTOM, N_ACTIV_BOTTOM + wn
-    p_bottom, p_top = P_ACTIV_TOP - wp, P_ACTIV_TOP
-    enclosure, size = rule("Cnt_c"), rule("Cnt_a")
-    pitch = size + rule("Cnt_b")
+    size, space = rule("Cnt_a"), rule("Cnt_b")
+    enclosure = rule("Cnt_c")
     endcap = rule("M1_c1")
+    x_of = frame.x
     strap = {}
 
     # Diffusion, contacts and straps
-    for kind, (bottom, top_edge) in (("nmos", (n_bottom, n_top)), ("pmos", (p_bottom, p_top))):
+    gate_positions = {gate[0] for gate in gates}
+    diffusion = (("nmos", N_ROW, frame.n_activ, frame.n_contacts),
+                 ("pmos", frame.p_row, frame.p_activ, frame.p_contacts))
+    for kind, row, (bottom, top_edge), (first, count) in diffusion:
         present = sorted(slots[kind])
-        gate_positions = {gate[0] for gate in gates}
         runs = []
         for position in present:
             if runs and (position - runs[-1][-1] == 1 or (
@@ -553,118 +901,119 @@ def draw(cell_name, cells_dir=None):
         for run in runs:
             add("Activ", box(x_of(run[0]) - size / 2 - enclosure, bottom,
                              x_of(run[-1]) + size / 2 + enclosure, top_edge))
-        count = contact_count(top_edge - bottom)
+        via_y = frame.m2_y.get(row)
         for position in present:
+            if frame.kinds[(kind, position)] != "contact":
+                continue
             x = x_of(position)
-            first = (bottom + top_edge) / 2 - (count * size + (count - 1) * rule("Cnt_b")) / 2
             for index in range(count):
-                y = first + index * pitch
+                y = first + index * (size + space)
                 add("Cont", box(x - size / 2, y, x + size / 2, y + size))
-            low = first - endcap
-            high = first + (count - 1) * pitch + size + endcap
+            low = first - rule("M1_c")
+            high = first + contact_span(count) + rule("M1_c")
             net = slots[kind][position]
-            half = WIRE / 2
+            half = STRAP_HALF
             if net == "VSS":
                 low = 0.0
             elif net == "VDD":
                 high = ROW_HEIGHT
-            elif (high - low) * WIRE < rule("M1_d"):
-                # Grow a short strap toward the rail, and wider, to meet the least Metal1 area
-                if kind == "nmos":
-                    low = RAIL_HALF + rule("M1_b")
-                else:
-                    high = ROW_HEIGHT - RAIL_HALF - rule("M1_b")
-                half = max(half, math.ceil((rule("M1_d") / (high - low) / 2 + 0.001) / 0.005) * 0.005)
+            else:
+                # Reach a via landing on the strap, and grow a short strap toward the rail to the least area
+                if via_y is not None:
+                    low, high = min(low, via_y - VIA_END), max(high, via_y + VIA_END)
+                if (high - low) * WIRE < rule("M1_d"):
+                    if kind == "nmos":
+                        low = RAIL_HALF + rule("M1_b")
+                    else:
+                        high = ROW_HEIGHT - RAIL_HALF - rule("M1_b")
+                    half = max(half, math.ceil((rule("M1_d") / (high - low) / 2 + 0.001) / 0.005) * 0.005)
             add("Metal1", box(x - half, low, x + half, high))
-            strap[(position, N_ROW if kind == "nmos" else P_ROW)] = (low, high)
-        for position in present:
-            if slots[kind].get(position + 1) == slots[kind][position]:
-                low, high = strap[(position, N_ROW if kind == "nmos" else P_ROW)]
-                add("Metal1", box(x_of(position), low, x_of(position + 1), high))
+            strap[(position, row)] = (low, high)
 
     # Gates and poly bridges
-    endcap_poly = rule("Gat_c")
+    poly_end = rule("Gat_c")
     length = rows["nmos"][0]["l"] * 1e6
+    n_bottom, n_top = frame.n_activ
+    p_bottom, p_top = frame.p_activ
+    # Bridge on the lowest contact row, where a pad of the same group merges with it
+    bridge_low = frame.rows[grid.contact_rows[0]].y - rule("Gat_a") / 2
     for position, net, _ in gates:
         x = x_of(position)
-        add("GatPoly", box(x - length / 2, n_bottom - endcap_poly, x + length / 2, p_top + endcap_poly))
+        add("GatPoly", box(x - length / 2, n_bottom - poly_end, x + length / 2, p_top + poly_end))
     for net, groups in grid.gate_groups.items():
         for group in groups:
-            for first, second in zip(group, group[1:]):
-                add("GatPoly", box(x_of(first) - length / 2, 1.43, x_of(second) + length / 2, 1.56))
+            for first_gate, second_gate in zip(group, group[1:]):
+                add("GatPoly", box(x_of(first_gate) - length / 2, bridge_low,
+                                   x_of(second_gate) + length / 2, bridge_low + rule("Gat_a")))
 
     # Gate contacts
-    pad = size / 2 + rule("Cnt_d")
     contact_metal = {}
     for (net, _), (position, row) in sorted(grid.contacts.items()):
-        x, y = x_of(position), TRACK_Y[row]
-        add("GatPoly", box(x - pad, y - pad, x + pad, y + pad))
+        x, y = x_of(position), frame.rows[row].y
+        add("GatPoly", box(x - PAD_HALF, y - PAD_HALF, x + PAD_HALF, y + PAD_HALF))
         add("Cont", box(x - size / 2, y - size / 2, x + size / 2, y + size / 2))
+        half = max(size / 2, frame.rows[row].half)
         contact_metal.setdefault(net, []).append(
-            box(x - WIRE / 2, y - size / 2 - endcap, x + WIRE / 2, y + size / 2 + endcap))
+            box(x - size / 2 - endcap, y - half, x + size / 2 + endcap, y + half))
     for net, groups in grid.gate_groups.items():
         for index in range(len(groups)):
             if (net, index) not in grid.contacts:
                 raise LayoutError(f"{cell_name}: gate group {index} of {net} got no contact")
 
     # Wires on Metal1 and Metal2, and vias between them
-    def strap_end(position, row, toward):
+    def y_of(position, row, toward):
+        if row in frame.mid_rows():
+            return frame.rows[row].y
         low, high = strap[(position, row)]
         return high if toward > (low + high) / 2 else low
 
-    pins = set(cell["inputs"]) | set(cell["outputs"])
     pin_shapes = {}
     net_metal1 = {}
     metal2_nets = []
-    via_half = VIA / 2
     for net, edges in routes.items():
         metal1 = db.Region()
         metal2 = db.Region()
         nodes = {node for edge in edges for node in edge}
         for shape in contact_metal.get(net, []):
             metal1.insert(shape)
-        for first, second in edges:
-            x1, x2 = x_of(first[0]), x_of(second[0])
-            if first[2] != second[2]:
-                x, y = x1, M2_Y[first[1]]
-                add("Via1", box(x - via_half, y - via_half, x + via_half, y + via_half))
-                if first[1] in TRACK_Y:
-                    metal1.insert(box(x - 0.145, y - WIDE_WIRE / 2, x + 0.145, y + WIDE_WIRE / 2))
-                else:
-                    metal1.insert(box(x - WIDE_WIRE / 2, y - 0.145, x + WIDE_WIRE / 2, y + 0.145))
-                metal2.insert(box(x - 0.145, y - M2_WIDTH / 2, x + 0.145, y + M2_WIDTH / 2))
-                for step in (-1, 1):
-                    for layer_index, region, half in ((1, metal1, WIRE / 2), (2, metal2, M2_WIDTH / 2)):
-                        if (first[0] + step, first[1], layer_index) in nodes:
-                            region.insert(box(x, y - half, x_of(first[0] + step), y + half))
-            elif first[2] == 2:
-                y1, y2 = M2_Y[first[1]], M2_Y[second[1]]
+        for first_node, second_node in edges:
+            x1, x2 = x_of(first_node[0]), x_of(second_node[0])
+            if first_node[2] != second_node[2]:
+                continue
+            if first_node[2] == 2:
+                y1, y2 = frame.m2_y[first_node[1]], frame.m2_y[second_node[1]]
                 metal2.insert(box(x1 - M2_WIDTH / 2, y1 - M2_WIDTH / 2, x2 + M2_WIDTH / 2, y2 + M2_WIDTH / 2)
-                              if first[1] == second[1] else
+                              if first_node[1] == second_node[1] else
                               box(x1 - M2_WIDTH / 2, y1, x1 + M2_WIDTH / 2, y2))
-            elif first[0] == second[0]:
-                if first[1] in TRACK_Y and second[1] in TRACK_Y:
-                    y1, y2 = TRACK_Y[first[1]], TRACK_Y[second[1]]
-                elif first[1] in TRACK_Y:
-                    y1 = TRACK_Y[first[1]]
-                    y2 = strap_end(second[0], second[1], y1)
-                else:
-                    y2 = TRACK_Y[second[1]]
-                    y1 = strap_end(first[0], first[1], y2)
+            elif first_node[0] == second_node[0]:
+                middle = (frame.rows[first_node[1]].y if first_node[1] in frame.mid_rows()
+                          else frame.rows[second_node[1]].y)
+                y1 = y_of(first_node[0], first_node[1], middle)
+                y2 = y_of(second_node[0], second_node[1], middle)
                 metal1.insert(box(x1 - WIRE / 2, y1, x1 + WIRE / 2, y2))
             else:
-                half = WIDE_WIRE / 2
-                y = TRACK_Y[first[1]]
+                half = frame.rows[first_node[1]].half
+                y = frame.rows[first_node[1]].y
                 metal1.insert(box(x1 - WIRE / 2, y - half, x2 + WIRE / 2, y + half))
-        for node in {node for edge in edges for node in edge}:
-            if node[2] == 1 and node[1] in TRACK_Y:
-                half = WIDE_WIRE / 2
-                y = TRACK_Y[node[1]]
-                metal1.insert(box(x_of(node[0]) - WIRE / 2, y - half, x_of(node[0]) + WIRE / 2, y + half))
-            if node[2] == 2:
-                y = M2_Y[node[1]]
-                metal2.insert(box(x_of(node[0]) - M2_WIDTH / 2, y - M2_WIDTH / 2,
-                                  x_of(node[0]) + M2_WIDTH / 2, y + M2_WIDTH / 2))
+        for node in nodes:
+            position, row, layer_index = node
+            x = x_of(position)
+            if layer_index == 1 and row in frame.mid_rows():
+                half = frame.rows[row].half
+                y = frame.rows[row].y
+                metal1.insert(box(x - WIRE / 2, y - half, x + WIRE / 2, y + half))
+            if layer_index == 2:
+                y = frame.m2_y[row]
+                metal2.insert(box(x - M2_WIDTH / 2, y - M2_WIDTH / 2, x + M2_WIDTH / 2, y + M2_WIDTH / 2))
+
+                # Via with its landings where the route changes layer here
+                if any((position, row, 1) in edge and node in edge for edge in edges):
+                    add("Via1", box(x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2))
+                    if row in frame.mid_rows():
+                        metal1.insert(box(x - VIA_END, y - WIDE_WIRE / 2, x + VIA_END, y + WIDE_WIRE / 2))
+                    else:
+                        metal1.insert(box(x - WIDE_WIRE / 2, y - VIA_END, x + WIDE_WIRE / 2, y + VIA_END))
+                    metal2.insert(box(x - VIA_END, y - M2_WIDTH / 2, x + VIA_END, y + M2_WIDTH / 2))
         metal1.merge()
         metal2.merge()
         grown = db.Region()
@@ -672,10 +1021,10 @@ def draw(cell_name, cells_dir=None):
         for polygon in metal2.each():
             area = polygon.area() * 1e-6
             if area < least:
-                frame = polygon.bbox()
-                height = frame.height() / 1000
-                extra = um(((least + 0.005) / height - frame.width() / 1000) / 2)
-                grown.insert(db.Box(frame.left - extra, frame.bottom, frame.right + extra, frame.top))
+                frame_box = polygon.bbox()
+                height = frame_box.height() / 1000
+                extra = um(((least + 0.005) / height - frame_box.width() / 1000) / 2)
+                grown.insert(db.Box(frame_box.left - extra, frame_box.bottom, frame_box.right + extra, frame_box.top))
         metal2 = (metal2 + grown).merged()
         net_metal1[net] = metal1
         for polygon in metal2.each():
@@ -698,12 +1047,12 @@ def draw(cell_name, cells_dir=None):
             area = polygon.area() * 1e-6
             if area >= least:
                 continue
-            frame = polygon.bbox()
-            need = int(math.ceil((least * 1e6 / frame.height() - frame.width()) / 5.0)) * 5 + 5
+            frame_box = polygon.bbox()
+            need = int(math.ceil((least * 1e6 / frame_box.height() - frame_box.width()) / 5.0)) * 5 + 5
             half = int(math.ceil(need / 10.0)) * 5
-            for extension in (db.Box(frame.left, frame.bottom, frame.right + need, frame.top),
-                              db.Box(frame.left - need, frame.bottom, frame.right, frame.top),
-                              db.Box(frame.left - half, frame.bottom, frame.right + half, frame.top)):
+            for extension in (db.Box(frame_box.left, frame_box.bottom, frame_box.right + need, frame_box.top),
+                              db.Box(frame_box.left - need, frame_box.bottom, frame_box.right, frame_box.top),
+                              db.Box(frame_box.left - half, frame_box.bottom, frame_box.right + half, frame_box.top)):
                 trial = (db.Region(extension) - metal1).sized(um(space) - 1)
                 if (trial & others).is_empty():
                     grown.insert(extension)
@@ -715,12 +1064,17 @@ def draw(cell_name, cells_dir=None):
         if net in pins:
             pin_shapes[net] = metal1
 
+    columns = len(gates)
     record = {
         "cell": cell_name, "width_um": round(width, 3), "sites": int(round(width / SITE_WIDTH)),
+        "columns": columns, "target_sites": width_target_sites(columns),
+        "pitches": pitch_counts(frame, gates),
+        "rows": [frame.rows[row].y for row in frame.mid_rows()],
+        "spread_um": spread, "order": order, "failed": failures,
         "positions": last + 1, "iterations": iterations, "metal2_nets": metal2_nets,
         "contacts": {f"{net}/{index}": list(node) for (net, index), node in sorted(grid.contacts.items())},
     }
-    return layout, top, layer, width, pin_shapes, record
+    return layout, top, layer, width, pin_shapes, record, [frame.rows[row].y for row in grid.pin_rows]
 
 
 def main(argv=None):
@@ -730,18 +1084,19 @@ def main(argv=None):
     parser.add_argument("--record")
     args = parser.parse_args(argv)
     print(f"drawing {args.cell}")
-    layout, top, layer, width, pin_shapes, record = draw(args.cell)
-    finish.finish(top, layer, width, pin_shapes, cells.load(args.cell), ACCESS_Y.values())
+    layout, top, layer, width, pin_shapes, record, pin_rows = draw(args.cell)
+    finish.finish(top, layer, width, pin_shapes, cells.load(args.cell), pin_rows)
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     layout.write(args.out)
-    print(f"{args.cell}: {record['sites']} sites, routed in {record['iterations']} iterations, "
+    print(f"{args.cell}: {record['sites']} sites for {record['columns']} gate columns "
+          f"(target {record['target_sites']}), routed in {record['iterations']} iterations, "
           f"Metal2 on {record['metal2_nets']}")
     if args.record:
         Path(args.record).write_text(json.dumps(record, indent=2) + "\n")
-        route = {"cell": args.cell, "route": "klayout.db", "sites": record["sites"],
-                 "metal2_nets": record["metal2_nets"],
-                 "reason": "drawn by the klayout.db route from the same placement, every drain fully contacted"}
-        Path(args.record).with_name(f"{args.cell}.route.json").write_text(json.dumps(route, indent=2) + "\n")
+        route_record = {"cell": args.cell, "route": "klayout.db", "sites": record["sites"],
+                        "metal2_nets": record["metal2_nets"],
+                        "reason": "drawn by the klayout.db route from the same placement, every drain fully contacted"}
+        Path(args.record).with_name(f"{args.cell}.route.json").write_text(json.dumps(route_record, indent=2) + "\n")
     return 0
 
 

@@ -32,6 +32,15 @@ def sizing(cell):
     return data
 
 
+def study_schematic(cell):
+    """The schematic that the study scales: [sizing] schematic beside the cell, or the cell's own."""
+    name = cell["name"]
+    path = cells.CELLS_DIR / name / sizing(cell).get("schematic", f"{name}.cdl")
+    if not path.is_file():
+        raise StudyError(f"{name}: no study schematic {path}")
+    return path
+
+
 def kit_schematic(name, out):
     """A kit cell's subcircuit from the kit's CDL, as a SPICE netlist."""
     text = kit.kit_paths().stdcell_cdl.read_text()
@@ -122,13 +131,14 @@ class Study:
         started = time.monotonic()
         cell = cells.load(name)
         data = sizing(cell)
-        source = (cells.CELLS_DIR / name / f"{name}.cdl").read_text()
         rows = []
         if name in cells.DRAWN:
-            found = devices(source)
-            rows.append(self.run_point(cell, "drawn", source, data["fingers"], finger_widths(found)))
+            drawn = (cells.CELLS_DIR / name / f"{name}.cdl").read_text()
+            rows.append(self.run_point(cell, "drawn", drawn, data["fingers"], finger_widths(devices(drawn))))
+        schematic = study_schematic(cell)
+        source = schematic.read_text()
         for point, groups in self.points(cell):
-            text = scale_cdl(source, point, data["fingers"], self.limits, groups, f"{name}.cdl")
+            text = scale_cdl(source, point, data["fingers"], self.limits, groups, schematic.name)
             rows.append(self.run_point(cell, point.name, text, point.fingers,
                                        {"nmos": point.nmos, "pmos": point.pmos}))
         return rows, round(time.monotonic() - started, 1)
