@@ -80,3 +80,106 @@ def test_column_with_two_gate_nets_fails():
     columns[0]["nmos"], columns[1]["nmos"] = columns[1]["nmos"], columns[0]["nmos"]
     with pytest.raises(draw.LayoutError, match="two gate nets"):
         draw.build_columns(description, netlist)
+
+
+# Column pitch
+
+def pitch_case(nmos, pmos):
+    """Rows of fingers from (gate, drain, source) triples."""
+    def row(items, kind):
+        return [{"name": f"{kind}{index}", "gate": gate, "terminals": (drain, source), "w": 0.74e-6}
+                for index, (gate, drain, source) in enumerate(items)]
+    return {"nmos": row(nmos, "N"), "pmos": row(pmos, "P")}
+
+
+def gate_gaps(rows, pins=("A", "B", "Y")):
+    gates, slots, last = draw.positions(rows)
+    kinds = draw.slot_kinds(gates, slots, set(pins))
+    xs = draw.column_xs(gates, slots, last, kinds)
+    positions = [gate[0] for gate in gates]
+    return [round(xs[second] - xs[first], 3) for first, second in zip(positions, positions[1:])], xs
+
+
+def test_pitches_from_the_rules_by_hand():
+    # Gat.a / 2 + Cnt.f + Cnt.a / 2 = 0.065 + 0.11 + 0.08; two pads and Gat.b = 0.30 + 0.18
+    assert draw.CONTACTED_PITCH == pytest.approx(0.51)
+    assert 2 * draw.CLOSE_HALF == pytest.approx(0.48)
+    assert 2 * draw.BREAK_HALF == pytest.approx(0.51)
+    assert draw.EDGE == pytest.approx(0.255)
+
+
+def test_contact_between_gates_takes_the_contacted_pitch():
+    rows = pitch_case([("A", "Y", "VSS"), ("B", "VSS", "Y")], [("A", "Y", "VDD"), ("B", "VDD", "Y")])
+    gaps, xs = gate_gaps(rows)
+    assert gaps == [0.51]
+    assert xs[0] == pytest.approx(draw.EDGE)
+
+
+def test_shared_series_node_takes_the_close_pitch():
+    rows = pitch_case([("A", "Y", "m"), ("B", "m", "VSS")], [("A", "Y", "p"), ("B", "p", "VDD")])
+    assert gate_gaps(rows)[0] == [0.48]
+
+
+def test_series_node_with_a_contact_in_the_other_row_is_contacted():
+    rows = pitch_case([("A", "Y", "m"), ("B", "m", "VSS")], [("A", "Y", "VDD"), ("B", "VDD", "Y")])
+    assert gate_gaps(rows)[0] == [0.51]
+
+
+def test_series_node_that_is_a_pin_keeps_its_contact():
+    rows = pitch_case([("A", "Y", "B"), ("A", "B", "VSS")], [("A", "Y", "Z"), ("A", "Z", "VDD")])
+    assert gate_gaps(rows, pins=("A", "B", "Y"))[0] == [0.51]
+
+
+def test_break_takes_two_contacted_pitches():
+    rows = pitch_case([("A", "Y", "VSS"), ("B", "Z", "W")], [("A", "Y", "VDD"), ("B", "Z", "W")])
+    assert gate_gaps(rows)[0] == [1.02]
+
+
+def test_routing_rows_of_the_chosen_fingers():
+    table, m2_y, *_ = draw.rows_for(0.74, 1.12)
+    contact_rows = [row.y for row in table[1:-1] if row.contact]
+    assert contact_rows == [1.68]
+    table, m2_y, *_ = draw.rows_for(0.56, 0.85)
+    assert [row.y for row in table[1:-1] if row.contact] == [1.26, 1.68, 2.1]
+
+
+def test_finger_past_the_nwell_spacing_fails():
+    # NMOS from 0.48 um may reach NW.d short of the NWell at 1.75 um: 0.96 um, so 0.97 fails
+    draw.rows_for(0.74, 1.12)
+    with pytest.raises(draw.LayoutError, match="NW.d"):
+        draw.rows_for(0.97, 1.12)
+
+
+# Route settings in the cell description
+
+def test_route_settings_are_taken_as_written():
+    assert draw.route_attempts({"name": "ig_test_1", "route": {"spread_um": 0.135, "order": 1}}) == [(0.135, 1)]
+    search = draw.route_attempts({"name": "ig_test_1"})
+    assert search[0] == (0.0, 0) and len(search) == len(draw.SPREADS) * len(draw.ORDERS)
+
+
+@pytest.mark.parametrize("settings", [
+    {"spread_um": -0.005, "order": 0},
+    {"spread_um": 1.005, "order": 0},
+    {"spread_um": "wide", "order": 0},
+    {"spread_um": 0.1, "order": -1},
+    {"spread_um": 0.1, "order": 1.5},
+    {"spread_um": 0.1},
+    {"spread_um": 0.1, "order": 0, "passes": 9},
+    "dense",
+])
+def test_garbled_route_settings_fail(settings):
+    with pytest.raises(draw.LayoutError):
+        draw.route_attempts({"name": "ig_test_1", "route": settings})
+
+
+def test_full_adder_placement_fits_its_target_at_the_densest_pitch():
+    cell = cells.load("ig_fa_1")
+    rows = draw.build_columns(cell, cells.read_cdl(cells.cell_dir("ig_fa_1") / "ig_fa_1.cdl"))
+    gates, slots, last = draw.positions(rows)
+    pins = set(cell["inputs"]) | set(cell["outputs"])
+    frame = draw.frame_for(rows, gates, slots, last, pins)
+    sites = round(frame.width / draw.SITE_WIDTH)
+    print(f"ig_fa_1: {len(gates)} gate columns, {sites} sites at the densest pitch")
+    assert len(gates) == 23
+    assert sites <= draw.width_target_sites(len(gates)) == 28

@@ -1094,6 +1094,8 @@ def main(argv=None):
     if args.record:
         Path(args.record).write_text(json.dumps(record, indent=2) + "\n")
         route_record = {"cell": args.cell, "route": "klayout.db", "sites": record["sites"],
+                        "columns": record["columns"], "target_sites": record["target_sites"],
+                        "spread_um": record["spread_um"], "order": record["order"],
                         "metal2_nets": record["metal2_nets"],
                         "reason": "drawn by the klayout.db route from the same placement, every drain fully contacted"}
         Path(args.record).with_name(f"{args.cell}.route.json").write_text(json.dumps(route_record, indent=2) + "\n")

@@ -66,7 +66,32 @@ def load_route(name, folder=LAYOUT_DIR):
         raise ReportError(f"{path}: record is for {record['cell']}, not {name}")
     if record["route"] not in ROUTES:
         raise ReportError(f"{path}: route {record['route']!r} is not one of {', '.join(ROUTES)}")
+    if record["route"] == "klayout.db":
+        _require(record, ("sites", "columns", "target_sites", "spread_um", "order"), path)
+        for key in ("sites", "columns", "target_sites", "order"):
+            if isinstance(record[key], bool) or not isinstance(record[key], int) or record[key] < 0:
+                raise ReportError(f"{path}: {key} must be a whole number, not {record[key]!r}")
     return record
+
+
+def width_rows(route_records):
+    """Gate columns, target and drawn width of each drawn cell, in sites."""
+    rows = []
+    for name, record in route_records.items():
+        if record["route"] != "klayout.db":
+            continue
+        rows.append({"cell": name, "columns": record["columns"], "target": record["target_sites"],
+                     "sites": record["sites"], "over": record["sites"] - record["target_sites"],
+                     "spread_um": record["spread_um"], "order": record["order"]})
+    return rows
+
+
+def widest_miss(rows):
+    """The row furthest over its target, or None when every cell meets it."""
+    missing = [row for row in rows if row["over"] > 0]
+    if not missing:
+        return None
+    return max(missing, key=lambda row: (row["over"], row["cell"]))
 
 
 def missed(run):
@@ -141,6 +166,25 @@ def render(names, lclayout_records, route_records):
         route, reason = summary(lclayout_records[name], route_records.get(name))
         rows.append([name, route, reason])
     lines += _table(["Cell", "Route", "Reason"], rows)
+
+    widths = width_rows({name: route_records[name] for name in names if name in route_records})
+    if widths:
+        lines += ["## Width", "",
+                  "Each cell may be at most its gate columns times 0.55 um plus 0.48 um wide, rounded up to",
+                  "whole sites. The klayout.db route steps the columns at the contacted pitch, and closer over",
+                  "a shared diffusion with no contact. Where it cannot close the routing, it widens every",
+                  "column step and tries again, and the cell's description records the widening and net",
+                  "order that closed it.", ""]
+        rows = [[row["cell"], row["columns"], row["target"], row["sites"],
+                 f"{row['over']} sites over" if row["over"] > 0 else "met",
+                 f"{row['spread_um']:.3f}", row["order"]] for row in widths]
+        lines += _table(["Cell", "Gate columns", "Target (sites)", "Drawn (sites)", "Target",
+                         "Column steps widened by (um)", "Net order"], rows)
+        worst = widest_miss(widths)
+        if worst is None:
+            lines += ["Every cell meets its width target.", ""]
+        else:
+            lines += [f"The widest miss is {worst['cell']}, {worst['over']} sites over its target.", ""]
 
     for name in names:
         record = lclayout_records[name]

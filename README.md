@@ -1,17 +1,17 @@
 # ignis-carry
 
-ignis-carry is a library of arithmetic standard cells for IHP SG13G2, built to be hardened against single-event transients. The ig\_ cells sit in the kit's 3.78 um rows on the 0.48 um CoreSite, carry their rails and pins on Metal1 and tie their wells under the rails as the sg13g2_stdcell cells do. signoff's abutment check places them beside three kit cells, and the Kit facts section of the cell specification lists the kit cells whose row shapes differ. Each cell has wider devices than its kit counterpart and straight gates, and it comes with LEF, Liberty and Verilog views that are rebuilt from its schematic and the kit. The upset bench measures the critical charge of every node against the kit's sg13g2_xor2_1 (doc/reports/upset.md): ig_maj3_1 meets the specification's 1.5 times at both corners, and ig_xor2_1 misses it and stays on signoff/pending with its figures. The library is proved in a routed 12x12 signed multiply-accumulate block.
+ignis-carry is a library of arithmetic standard cells for IHP SG13G2, built to be hardened against single-event transients. The ig\_ cells sit in the kit's 3.78 um rows on the 0.48 um CoreSite, carry their rails and pins on Metal1 and tie their wells under the rails as the sg13g2_stdcell cells do. signoff's abutment check places them beside three kit cells, and the Kit facts section of the cell specification lists the kit cells whose row shapes differ. Each cell has wider devices than its kit counterpart and straight gates, and it comes with LEF, Liberty and Verilog views that are rebuilt from its schematic and the kit. The upset bench measures the critical charge of every node against the kit's sg13g2_xor2_1 (doc/reports/upset.md). The library is proved in a routed 12x12 signed multiply-accumulate block.
 
 ## Cells
 
-| Cell | Function | Width | Critical charge against sg13g2_xor2_1 | State |
+| Cell | Function | Width (committed LEF) | Width target | State |
 | --- | --- | --- | --- | --- |
-| ig_xor2_1 | X = A ^ B | 19 sites | 1.47 times (typical), 1.45 times (slow): short of 1.5 | drawn, characterised, routed in the block |
-| ig_maj3_1 | X = maj(A, B, C) | 20 sites | 2.02 times (typical), 1.93 times (slow) | drawn, characterised, routed in the block |
-| ig_fa_1 | S = A ^ B ^ CI, CO = maj(A, B, CI) | 28 sites (estimate) | 1.72 times (typical), 1.82 times (slow), predicted | schematic, sized |
-| ig_cmp42_1 | 4:2 compressor | 54 sites (estimate) | 1.72 times (typical), 1.82 times (slow), predicted | schematic, sized |
+| ig_xor2_1 | X = A ^ B | 19 sites | 13 sites | drawn at its chosen size, characterised, routed in the block |
+| ig_maj3_1 | X = maj(A, B, C) | 14 sites | 15 sites | drawn at its chosen size, characterised, routed in the block |
+| ig_fa_1 | S = A ^ B ^ CI, CO = maj(A, B, CI) | not drawn | 28 sites | schematic at its chosen size |
+| ig_cmp42_1 | 4:2 compressor | not drawn | 54 sites | schematic, sized |
 
-The critical charges of the drawn cells come from the signoff run that doc/reports/upset.md names. The predicted ones come from the sizing study on the schematic (doc/reports/sizing_study.md), and the estimated widths assume the denser layout route. The study chose new sizes for ig_xor2_1 (13 sites estimated, 1.66 and 1.60 times predicted) and ig_maj3_1 (15 sites estimated, 1.81 and 1.78 times predicted), and both are redrawn at them.
+The width target of a cell is its gate columns times 0.55 um plus 0.48 um, rounded up to whole sites (doc/spec.rst, Layout). The critical charge of each drawn cell against the kit's cell is in doc/reports/upset.md, and the sizing study's predictions for the undrawn cells are in doc/reports/sizing_study.md. signoff/pending lists every figure that is not met yet.
 
 The first-release cells of the plan are not drawn yet. signoff/pending lists each of them.
 
@@ -41,8 +41,9 @@ The build writes everything under build/. The committed copies in lef/, lib/ and
 | LEF abstract | build/views/lef/CELL.lef | lef/CELL.lef |
 | Liberty, one file a corner | build/views/lib/ignis_carry_CORNER.lib | lib/ |
 | Verilog model with specify | build/views/verilog/CELL.v | verilog/ |
+| Schematic for LVS (CDL) | none, written by hand | cells/CELL/CELL.cdl |
 
-In an ORFS design on the ihp-sg13g2 platform, add the views through ADDITIONAL_LEFS, ADDITIONAL_GDS and ADDITIONAL_TYP_LIBS (and ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS once CORNERS is set). The platform builds its Liberty list from these and ignores ADDITIONAL_LIBS. Use tracks of 0.48 um in x and 0.42 um in y on Metal1 to Metal5, as block/mac/make_tracks.tcl sets them, because every pin offers its access points on that grid.
+In an ORFS design on the ihp-sg13g2 platform, add the views through ADDITIONAL_LEFS, ADDITIONAL_GDS and ADDITIONAL_TYP_LIBS (and ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS once CORNERS is set). For the flow's CDL netlist step, set CDL_FILE to the platform's sg13g2_stdcell.cdl followed by each cells/CELL/CELL.cdl, because that step (write_cdl -masters) needs a master for every cell in the design. This setting has not been run here. The platform builds its Liberty list from these and ignores ADDITIONAL_LIBS. Use tracks of 0.48 um in x and 0.42 um in y on Metal1 to Metal5, as block/mac/make_tracks.tcl sets them, because every pin offers its access points on that grid.
 
 The Liberty files are characterised at typ_1p20V_25C and slow_1p08V_125C on the netlist that `signoff extract` writes from the layout, with wire resistance (`parasitics = "rc"`). They use a straight input ramp, 10/90 slew thresholds and 50/50 delay thresholds. Note that the kit's own Liberty uses 20/80 slew thresholds, so compare slews with kit cells only through the same characteriser.
 

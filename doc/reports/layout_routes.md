@@ -12,8 +12,23 @@ checked before that pass.
 
 | Cell | Route | Reason |
 | --- | --- | --- |
-| ig_xor2_1 | klayout.db | drawn by the klayout.db route from the same placement, every drain fully contacted; lclayout run `metal2` missed M1.b (3), M1.d (1) and drain contacts (10 short) |
-| ig_maj3_1 | klayout.db | drawn by the klayout.db route from the same placement, every drain fully contacted; lclayout run `metal2` did not finish (UNSAT: Constraints not satisfiable.; Minimum area fixing failed!; LVS check failed!) |
+| ig_xor2_1 | klayout.db | drawn by the klayout.db route from the same placement, every drain fully contacted; lclayout run `metal2` missed M1.b (1), M1.d (1) and drain contacts (30 short) |
+| ig_maj3_1 | klayout.db | drawn by the klayout.db route from the same placement, every drain fully contacted; lclayout run `metal2` missed M1.d (5) and drain contacts (10 short) |
+
+## Width
+
+Each cell may be at most its gate columns times 0.55 um plus 0.48 um wide, rounded up to
+whole sites. The klayout.db route steps the columns at the contacted pitch, and closer over
+a shared diffusion with no contact. Where it cannot close the routing, it widens every
+column step and tries again, and the cell's description records the widening and net
+order that closed it.
+
+| Cell | Gate columns | Target (sites) | Drawn (sites) | Target | Column steps widened by (um) | Net order |
+| --- | --- | --- | --- | --- | --- | --- |
+| ig_xor2_1 | 10 | 13 | 19 | 6 sites over | 0.135 | 1 |
+| ig_maj3_1 | 12 | 15 | 14 | met | 0.000 | 1 |
+
+The widest miss is ig_xor2_1, 6 sites over its target.
 
 ## ig_xor2_1
 
@@ -21,8 +36,8 @@ lclayout placed 20 fingers in 11 gate columns from the cell's placement. Each ru
 
 | Run | Layers | Finished | Device and wiring rules failed | Left to the finishing pass | Contacts placed of required | Nets on Metal2 |
 | --- | --- | --- | --- | --- | --- | --- |
-| `metal1` | GatPoly and Metal1 | no: UNSAT: Constraints not satisfiable.; Minimum area fixing failed!; LVS check failed! |  |  |  |  |
-| `metal2` | GatPoly, Metal1 and Metal2 | yes | M1.b (3), M1.d (1) | LU.b (2) | 20 of 30 | B, VDD, X, net1 |
+| `metal1` | GatPoly and Metal1 | no: Failed to route: reached maximum iterations (200); failed to create layout: Failed to create layout |  |  |  |  |
+| `metal2` | GatPoly, Metal1 and Metal2 | yes | M1.b (1), M1.d (1) | LU.b (2) | 20 of 50 | B, X, net1 |
 
 The runs were made with these commands:
 
@@ -33,20 +48,30 @@ Drains and sources short of contacts in run `metal2`:
 
 | Net | Next to | Width (um) | Placed | Required |
 | --- | --- | --- | --- | --- |
-| VDD | MP0A | 0.9 | 1 | 2 |
-| net1 | MP1A, MP1B | 0.9 | 1 | 2 |
-| VDD | MP0B | 0.9 | 1 | 2 |
-| net5 | MP3.1 | 0.9 | 1 | 2 |
-| X | MP3.1, MP3.2 | 0.9 | 1 | 2 |
-| net5 | MP2.1, MP3.2 | 0.9 | 1 | 2 |
-| VDD | MP2.1, MP4.1 | 0.9 | 1 | 2 |
-| net5 | MP4.1, MP4.2 | 0.9 | 1 | 2 |
-| VDD | MP2.2, MP4.2 | 0.9 | 1 | 2 |
-| net5 | MP2.2 | 0.9 | 1 | 2 |
+| net1 | MN0.1 | 0.74 | 1 | 2 |
+| VSS | MN0.1, MN1.1 | 0.74 | 1 | 2 |
+| net1 | MN1.1, MN1.2 | 0.74 | 1 | 2 |
+| VSS | MN0.2, MN1.2 | 0.74 | 1 | 2 |
+| net1 | MN0.2 | 0.74 | 1 | 2 |
+| VSS | MN2.1 | 0.74 | 1 | 2 |
+| X | MN2.1, MN2.2 | 0.74 | 1 | 2 |
+| VSS | MN2.2, MN4A | 0.74 | 1 | 2 |
+| X | MN3A, MN3B | 0.74 | 1 | 2 |
+| VSS | MN4B | 0.74 | 1 | 2 |
+| VDD | MP0A | 1.12 | 1 | 3 |
+| net1 | MP1A, MP1B | 1.12 | 1 | 3 |
+| VDD | MP0B | 1.12 | 1 | 3 |
+| net5 | MP3.1 | 1.12 | 1 | 3 |
+| X | MP3.1, MP3.2 | 1.12 | 1 | 3 |
+| net5 | MP2.1, MP3.2 | 1.12 | 1 | 3 |
+| VDD | MP2.1, MP4.1 | 1.12 | 1 | 3 |
+| net5 | MP4.1, MP4.2 | 1.12 | 1 | 3 |
+| VDD | MP2.2, MP4.2 | 1.12 | 1 | 3 |
+| net5 | MP2.2 | 1.12 | 1 | 3 |
 
 The route record says klayout.db: drawn by the klayout.db route from the same placement, every drain fully contacted.
 
-Nets on Metal2 in the klayout.db layout: B, X, net1, net5.
+Nets on Metal2 in the klayout.db layout: X, net1, net5.
 
 ## ig_maj3_1
 
@@ -55,13 +80,28 @@ lclayout placed 24 fingers in 12 gate columns from the cell's placement. Each ru
 | Run | Layers | Finished | Device and wiring rules failed | Left to the finishing pass | Contacts placed of required | Nets on Metal2 |
 | --- | --- | --- | --- | --- | --- | --- |
 | `metal1` | GatPoly and Metal1 | no: Failed to route: reached maximum iterations (200); failed to create layout: Failed to create layout |  |  |  |  |
-| `metal2` | GatPoly, Metal1 and Metal2 | no: UNSAT: Constraints not satisfiable.; Minimum area fixing failed!; LVS check failed! |  |  |  |  |
+| `metal2` | GatPoly, Metal1 and Metal2 | yes | M1.d (5) | LU.b (1) | 23 of 33 | net2, yb |
 
 The runs were made with these commands:
 
 - `metal1`: `IGNIS_LCLAYOUT_METAL2=no PYTHONHASHSEED=0 setarch x86_64 -R .venv/bin/python -m ignis_carry.layout.lclayout_run --as-lclayout --cell ig_maj3_1 --netlist build/lclayout/ig_maj3_1.sp --tech tech/sg13g2_lclayout.py --output-dir build/lclayout/runs/ig_maj3_1/metal1 --placement-file build/lclayout/ig_maj3_1.placement.json --placer flat --signal-router dijkstra --route-max-iter 200 --place-max-candidates 1 --log build/lclayout/runs/ig_maj3_1/metal1/ig_maj3_1.log`
 - `metal2`: `IGNIS_LCLAYOUT_METAL2=yes PYTHONHASHSEED=0 setarch x86_64 -R .venv/bin/python -m ignis_carry.layout.lclayout_run --as-lclayout --cell ig_maj3_1 --netlist build/lclayout/ig_maj3_1.sp --tech tech/sg13g2_lclayout.py --output-dir build/lclayout/runs/ig_maj3_1/metal2 --placement-file build/lclayout/ig_maj3_1.placement.json --placer flat --signal-router dijkstra --route-max-iter 200 --place-max-candidates 1 --log build/lclayout/runs/ig_maj3_1/metal2/ig_maj3_1.log`
 
+Drains and sources short of contacts in run `metal2`:
+
+| Net | Next to | Width (um) | Placed | Required |
+| --- | --- | --- | --- | --- |
+| VDD | MP0A | 0.85 | 1 | 2 |
+| yb | MP1A, MP1B | 0.85 | 1 | 2 |
+| VDD | MP0B, MP3.1 | 0.85 | 1 | 2 |
+| net4 | MP2.1, MP3.1 | 0.85 | 1 | 2 |
+| yb | MP2.1, MP2.2 | 0.85 | 1 | 2 |
+| net4 | MP2.2, MP3.2 | 0.85 | 1 | 2 |
+| VDD | MP3.2, MP4.1 | 0.85 | 1 | 2 |
+| net4 | MP4.1, MP4.2 | 0.85 | 1 | 2 |
+| X | MP5.1, MP5.2 | 0.85 | 1 | 2 |
+| VDD | MP5.2 | 0.85 | 1 | 2 |
+
 The route record says klayout.db: drawn by the klayout.db route from the same placement, every drain fully contacted.
 
-Nets on Metal2 in the klayout.db layout: A, B, net2, net4, yb.
+Nets on Metal2 in the klayout.db layout: yb, net2.
