@@ -3,7 +3,7 @@
 
 # Critical charge
 
-The upset benches (`python -m ignis_carry.upset CELL`, run by `signoff run` at each corner on the extracted netlist) made these figures at commit 032746a. The reference cell is the kit's sg13g2_xor2_1, extracted from the kit's layout by `make kit-anchor` and measured by the same search at the same corner and load.
+The upset benches (`python -m ignis_carry.upset CELL`, run by `signoff run` at each corner on the extracted netlist) made these figures at commit 59aef53, a3b31e3+changes. The reference cell is the kit's sg13g2_xor2_1, extracted from the kit's layout by `make kit-anchor` and measured by the same search at the same corner and load.
 
 ## Bench
 
@@ -23,12 +23,12 @@ Qcrit/area divides the worst node's charge by the cell's area (ig_ cells from le
 
 | Cell | Corner | Worst node | Vector | Qcrit (fC) | vs kit | Target | Area (um2) | Qcrit/area (fC/um2) | Unmoved | Nonmonotonic | Charge error (%) | Searches | Transients | Seconds (workers) |
 | --- | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| ig_xor2_1 | typ_1p20V_25C | X | A1B0 | 19.36 | 1.472 | 1.5 | 34.47 | 0.562 | 0 | 0 | 0.095 | 9 | 168 | 54.7 (2) |
-| ig_xor2_1 | slow_1p08V_125C | X | A1B0 | 13.88 | 1.453 | 1.5 | 34.47 | 0.403 | 0 | 0 | 0.095 | 9 | 168 | 57.2 (2) |
-| ig_maj3_1 | typ_1p20V_25C | yb | A0B1C0 | 26.53 | 2.017 | 1.5 | 36.29 | 0.731 | 0 | 0 | 0.095 | 12 | 230 | 112.3 (2) |
-| ig_maj3_1 | slow_1p08V_125C | X | A1B1C1 | 18.45 | 1.931 | 1.5 | 36.29 | 0.508 | 0 | 0 | 0.095 | 12 | 230 | 111.1 (2) |
-| sg13g2_xor2_1 | typ_1p20V_25C | X | A1B0 | 13.15 | - | - | 14.52 | 0.906 | 0 | 0 | 0.095 | 7 | 132 | 25.5 (2) |
-| sg13g2_xor2_1 | slow_1p08V_125C | X | A1B0 | 9.55 | - | - | 14.52 | 0.658 | 0 | 0 | 0.095 | 7 | 132 | 29.5 (2) |
+| ig_xor2_1 | typ_1p20V_25C | X | A1B0 | 23.16 | 1.761 | 1.5 | 34.47 | 0.672 | 0 | 0 | 0.095 | 9 | 168 | 21.3 (8) |
+| ig_xor2_1 | slow_1p08V_125C | X | A1B0 | 16.56 | 1.733 | 1.5 | 34.47 | 0.480 | 0 | 0 | 0.095 | 9 | 168 | 32.3 (8) |
+| ig_maj3_1 | typ_1p20V_25C | net_0_65_0_48 | A0B1C0 | 24.41 | 1.856 | 1.5 | 25.40 | 0.961 | 1 | 0 | 0.095 | 12 | 230 | 39.1 (8) |
+| ig_maj3_1 | slow_1p08V_125C | X | A1B1C1 | 17.77 | 1.860 | 1.5 | 25.40 | 0.699 | 0 | 0 | 0.095 | 12 | 230 | 34 (8) |
+| sg13g2_xor2_1 | typ_1p20V_25C | X | A1B0 | 13.15 | - | - | 14.52 | 0.906 | 0 | 0 | 0.095 | 7 | 132 | 7.7 (8) |
+| sg13g2_xor2_1 | slow_1p08V_125C | X | A1B0 | 9.55 | - | - | 14.52 | 0.658 | 0 | 0 | 0.095 | 7 | 132 | 10.8 (8) |
 
 ## Nodes
 
@@ -38,51 +38,51 @@ Each node's least critical charge over the vectors that strike it, and the vecto
 
 | Node | Diffusions | Qcrit (fC) | Vector | Searched | Screened | No upset | Not struck |
 | --- | --- | ---: | --- | ---: | ---: | ---: | ---: |
-| X | np | 19.36 | A1B0 | 3 | 1 | 0 | 0 |
-| net1 | np | 23.93 | A0B0 | 1 | 3 | 0 | 0 |
-| net5 | p | 25.76 | A1B1 | 1 | 0 | 0 | 3 |
-| net_1_225_2_4 | p | 49.19 | A1B0 | 1 | 0 | 0 | 3 |
-| net_2_585_2_4 | p | 49.19 | A1B0 | 1 | 0 | 0 | 3 |
-| net_5_985_0_48 | n | 20.26 | A0B1 | 1 | 0 | 0 | 3 |
-| net_7_345_0_48 | n | 20.20 | A0B1 | 1 | 0 | 0 | 3 |
+| X | np | 23.16 | A1B0 | 3 | 1 | 0 | 0 |
+| net1 | np | 29.42 | A0B0 | 1 | 3 | 0 | 0 |
+| net5 | p | 33.33 | A1B1 | 1 | 0 | 0 | 3 |
+| net_0_725_2_18 | p | 65.80 | A1B0 | 1 | 0 | 0 | 3 |
+| net_2_285_2_18 | p | 65.80 | A1B0 | 1 | 0 | 0 | 3 |
+| net_6_185_0_48 | n | 24.29 | A0B1 | 1 | 0 | 0 | 3 |
+| net_7_745_0_48 | n | 24.29 | A0B1 | 1 | 0 | 0 | 3 |
 
 ### ig_xor2_1 at slow_1p08V_125C
 
 | Node | Diffusions | Qcrit (fC) | Vector | Searched | Screened | No upset | Not struck |
 | --- | --- | ---: | --- | ---: | ---: | ---: | ---: |
-| X | np | 13.88 | A1B0 | 3 | 1 | 0 | 0 |
-| net1 | np | 17.82 | A0B0 | 1 | 3 | 0 | 0 |
-| net5 | p | 18.13 | A1B1 | 1 | 0 | 0 | 3 |
-| net_1_225_2_4 | p | 33.33 | A1B0 | 1 | 0 | 0 | 3 |
-| net_2_585_2_4 | p | 33.39 | A1B0 | 1 | 0 | 0 | 3 |
-| net_5_985_0_48 | n | 14.65 | A0B1 | 1 | 0 | 0 | 3 |
-| net_7_345_0_48 | n | 14.59 | A0B1 | 1 | 0 | 0 | 3 |
+| X | np | 16.56 | A1B0 | 3 | 1 | 0 | 0 |
+| net1 | np | 21.97 | A0B0 | 1 | 3 | 0 | 0 |
+| net5 | p | 23.38 | A1B1 | 1 | 0 | 0 | 3 |
+| net_0_725_2_18 | p | 44.98 | A1B0 | 1 | 0 | 0 | 3 |
+| net_2_285_2_18 | p | 44.98 | A1B0 | 1 | 0 | 0 | 3 |
+| net_6_185_0_48 | n | 17.52 | A0B1 | 1 | 0 | 0 | 3 |
+| net_7_745_0_48 | n | 17.52 | A0B1 | 1 | 0 | 0 | 3 |
 
 ### ig_maj3_1 at typ_1p20V_25C
 
 | Node | Diffusions | Qcrit (fC) | Vector | Searched | Screened | No upset | Not struck |
 | --- | --- | ---: | --- | ---: | ---: | ---: | ---: |
-| X | np | 27.60 | A1B1C1 | 3 | 5 | 0 | 0 |
-| net2 | n | 27.16 | A0B0C1 | 1 | 0 | 0 | 7 |
-| net4 | p | 32.59 | A1B1C0 | 1 | 0 | 0 | 7 |
-| net_1_225_0_48 | n | 26.61 | A0B1C0 | 1 | 0 | 0 | 7 |
-| net_1_225_2_4 | p | 31.80 | A1B0C1 | 1 | 0 | 0 | 7 |
-| net_2_585_0_48 | n | 26.61 | A0B1C0 | 1 | 0 | 0 | 7 |
-| net_2_585_2_4 | p | 31.80 | A1B0C1 | 1 | 0 | 0 | 7 |
-| yb | np | 26.53 | A0B1C0 | 3 | 5 | 0 | 0 |
+| X | np | 26.51 | A1B1C1 | 3 | 5 | 0 | 0 |
+| net2 | n | 24.96 | A0B0C1 | 1 | 0 | 0 | 7 |
+| net4 | p | 31.07 | A1B1C0 | 1 | 0 | 0 | 7 |
+| net_0_65_0_48 | n | 24.41 | A0B1C0 | 1 | 0 | 0 | 7 |
+| net_0_65_2_45 | p | 29.85 | A1B0C1 | 1 | 0 | 0 | 7 |
+| net_1_64_0_48 | n | 24.41 | A0B1C0 | 1 | 0 | 0 | 7 |
+| net_1_64_2_45 | p | 29.85 | A1B0C1 | 1 | 0 | 0 | 7 |
+| yb | np | 24.44 | A0B1C0 | 3 | 5 | 0 | 0 |
 
 ### ig_maj3_1 at slow_1p08V_125C
 
 | Node | Diffusions | Qcrit (fC) | Vector | Searched | Screened | No upset | Not struck |
 | --- | --- | ---: | --- | ---: | ---: | ---: | ---: |
-| X | np | 18.45 | A1B1C1 | 3 | 5 | 0 | 0 |
-| net2 | n | 21.00 | A0B0C1 | 1 | 0 | 0 | 7 |
-| net4 | p | 23.99 | A1B1C0 | 1 | 0 | 0 | 7 |
-| net_1_225_0_48 | n | 20.39 | A0B1C0 | 1 | 0 | 0 | 7 |
-| net_1_225_2_4 | p | 23.19 | A1B0C1 | 1 | 0 | 0 | 7 |
-| net_2_585_0_48 | n | 20.39 | A0B1C0 | 1 | 0 | 0 | 7 |
-| net_2_585_2_4 | p | 23.19 | A1B0C1 | 1 | 0 | 0 | 7 |
-| yb | np | 20.19 | A0B1C0 | 3 | 5 | 0 | 0 |
+| X | np | 17.77 | A1B1C1 | 3 | 5 | 0 | 0 |
+| net2 | n | 19.10 | A0B0C1 | 1 | 0 | 0 | 7 |
+| net4 | p | 22.52 | A1B1C0 | 1 | 0 | 0 | 7 |
+| net_0_65_0_48 | n | 18.49 | A0B1C0 | 1 | 0 | 0 | 7 |
+| net_0_65_2_45 | p | 21.36 | A1B0C1 | 1 | 0 | 0 | 7 |
+| net_1_64_0_48 | n | 18.49 | A0B1C0 | 1 | 0 | 0 | 7 |
+| net_1_64_2_45 | p | 21.36 | A1B0C1 | 1 | 0 | 0 | 7 |
+| yb | np | 18.41 | A0B1C0 | 3 | 5 | 0 | 0 |
 
 ### sg13g2_xor2_1 at typ_1p20V_25C
 
