@@ -199,15 +199,13 @@ N_ROW = 0
 
 # Keys of Metal2 rows that have no Metal1 row under them
 M2_ONLY = 100
-TRACE = False
 
-# Step costs against one Metal1 step: Metal2 only where Metal1 cannot close a net
+# Step costs against one Metal1 step
 VIA_COST = 5.0
 METAL2_COST = 2.0
-METAL2_ABOVE = False
-METAL2_BELOW = False
 
-# Negotiation passes a routing attempt may take, and the net orders a search tries
+# Negotiation: passes an attempt may take, net orders a search tries, and the
+# growth of the price of sharing a node from pass to pass
 ROUTE_PASSES = 250
 ORDERS = (0, 1, 2, 3)
 GROWTH = 1.05
@@ -299,19 +297,14 @@ def rows_for(wn, wp):
         raise LayoutError(f"fingers of {wn} and {wp} um leave no row for a gate contact")
 
     # Metal2 rows: vias on the routing rows that hold a landing and on the
-    # straps, and rows of Metal2 alone where they fit between and above them.
-    # With metal2_above, Metal2 stays ACCESS_CLEAR above the lowest pin row, so
-    # that every access point on that row keeps its track free down to the edge.
-    floor = min(row.y for row in rows if row.pin) + ACCESS_CLEAR if METAL2_ABOVE else -ROW_HEIGHT
-    ceiling = max(row.y for row in rows if row.pin) - ACCESS_CLEAR if METAL2_BELOW else 2 * ROW_HEIGHT
+    # straps, and rows of Metal2 alone where they fit between and above them
     m2_pitch = M2_WIDTH + rule("Mn_b")
-    m2_y = {index + 1: row.y for index, row in enumerate(rows)
-            if row.via and floor - 1e-9 <= row.y <= ceiling + 1e-9}
+    m2_y = {index + 1: row.y for index, row in enumerate(rows) if row.via}
     p_via = round(p_first + contact_span(p_count) / 2, 3)
-    if p_via <= ceiling + 1e-9 and p_via + VIA_END <= ROW_HEIGHT - RAIL_HALF - space + 1e-9:
+    if p_via + VIA_END <= ROW_HEIGHT - RAIL_HALF - space + 1e-9:
         m2_y[len(rows) + 1] = p_via
     n_via = round(n_first + contact_span(n_count) / 2, 3)
-    if n_via >= floor - 1e-9 and n_via - VIA_END >= RAIL_HALF + space - 1e-9:
+    if n_via - VIA_END >= RAIL_HALF + space - 1e-9:
         m2_y[N_ROW] = n_via
     levels = sorted(m2_y.values())
     extra = M2_ONLY
@@ -322,7 +315,7 @@ def rows_for(wn, wp):
             extra += 1
     if levels:
         y = round(levels[-1] + m2_pitch, 3)
-        if y <= ceiling + 1e-9 and y + M2_WIDTH / 2 <= ROW_HEIGHT - rule("Mn_b") / 2 + 1e-9:
+        if y + M2_WIDTH / 2 <= ROW_HEIGHT - rule("Mn_b") / 2 + 1e-9:
             m2_y[extra] = y
     if not m2_y:
         raise LayoutError(f"fingers of {wn} and {wp} um leave no row for Metal2")
@@ -786,8 +779,6 @@ class Router:
                 self.occupy(net, edges, 1)
             bad = self.conflicts()
             blockers = self.track_blockers()
-            if TRACE:
-                print(iteration, len(bad), round(present, 2), len(blockers))
             if not bad and not blockers:
                 metal2 = [node for node, users in self.usage.items() if node[2] == 2 and users]
                 if all(len(access_points(self.grid, net, self.routes[net], metal2)) >= 2 for net in self.pins):
