@@ -4,14 +4,14 @@ ignis-carry is a library of arithmetic standard cells for IHP SG13G2, built to b
 
 ## Cells
 
-| Cell | Function | Width (committed LEF) | Width target | State |
-| --- | --- | --- | --- | --- |
-| ig_xor2_1 | X = A ^ B | 19 sites | 13 sites | drawn at its chosen size, characterised, routed in the block |
-| ig_maj3_1 | X = maj(A, B, C) | 14 sites | 15 sites | drawn at its chosen size, characterised, routed in the block |
-| ig_fa_1 | S = A ^ B ^ CI, CO = maj(A, B, CI) | not drawn | 28 sites | schematic at its chosen size |
-| ig_cmp42_1 | 4:2 compressor | not drawn | 54 sites | schematic, sized |
+| Cell | Function | Width (committed LEF) | Width target | Critical charge against sg13g2_xor2_1, typ / slow | State |
+| --- | --- | --- | --- | --- | --- |
+| ig_xor2_1 | X = A ^ B | 19 sites | 13 sites | 1.76 / 1.73 times | drawn at its chosen size, characterised, routed in the block |
+| ig_maj3_1 | X = maj(A, B, C) | 14 sites | 15 sites | 1.86 / 1.86 times | drawn at its chosen size, characterised, routed in the block |
+| ig_fa_1 | S = A ^ B ^ CI, CO = maj(A, B, CI) | not drawn | 28 sites | 1.72 / 1.82 times, predicted | schematic at its chosen size |
+| ig_cmp42_1 | 4:2 compressor | not drawn | 54 sites | 1.72 / 1.82 times, predicted | schematic, sized |
 
-The width target of a cell is its gate columns times 0.55 um plus 0.48 um, rounded up to whole sites (doc/spec.rst, Layout). The critical charge of each drawn cell against the kit's cell is in doc/reports/upset.md, and the sizing study's predictions for the undrawn cells are in doc/reports/sizing_study.md. signoff/pending lists every figure that is not met yet.
+The width target of a cell is its gate columns times 0.55 um plus 0.48 um, rounded up to whole sites (doc/spec.rst, Layout). The measured critical charges come from the signoff run that doc/reports/upset.md names, and the predicted ones from the sizing study on the schematics (doc/reports/sizing_study.md). The target is 1.5 times. signoff/pending lists every figure that is not met yet.
 
 The first-release cells of the plan are not drawn yet. signoff/pending lists each of them.
 
