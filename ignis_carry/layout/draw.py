@@ -696,12 +696,13 @@ class Router:
                 self.chosen[net] = (row, start, end)
         return first
 
-    def track_users(self, window, net):
-        """Other nets' Metal2 on the less used side of a run's two access tracks."""
+    def track_users(self, window, net, own=False):
+        """Metal2 on the less used side of a run's two access tracks: other nets', or anyone's with own."""
         row, start, end = window
         used = set()
         for x, y in run_points(self.grid, row, start, end)[:2]:
-            sides = [{node for node in track_nodes(self.grid, x, y, upward) if self.users(node, net)}
+            sides = [{node for node in track_nodes(self.grid, x, y, upward)
+                      if (self.usage.get(node) if own else self.users(node, net))}
                      for upward in (False, True)]
             used |= min(sides, key=len)
         return used
@@ -717,12 +718,8 @@ class Router:
                 continue
             for row in grid.pin_rows:
                 columns = sorted({node[0] for edge in edges for node in edge if node[1] == row and node[2] == 1})
-                if not columns:
-                    continue
-                for x, y in run_points(grid, row, columns[0], columns[-1])[:2]:
-                    sides = [{node for node in track_nodes(grid, x, y, upward) if self.usage.get(node)}
-                             for upward in (False, True)]
-                    blockers |= min(sides, key=len)
+                if columns:
+                    blockers |= self.track_users((row, columns[0], columns[-1]), net, own=True)
         return blockers
 
     def occupy(self, net, edges, sign):
