@@ -82,13 +82,17 @@ Findings of the first review
        missing or refused, and prints its checks as figures.
      - The faults upset_half_charge and upset_supply_strike in signoff's
        faults check, caught by the rows charge_error_ig_xor2_1 and
-       unmoved_ig_xor2_1.
+       unmoved_ig_maj3_1. The second watched unmoved_ig_xor2_1 until the
+       redrawn ig_xor2_1 gave that row one threshold search of its own
+       (finding 18), and a fault cannot be caught by a row that already fails.
    * - 7
      - Cutting ig_fa_1's inner carry node only in the schematic fails lvs,
        not logic.
      - serious
      - The fault's build remakes the layout from the patched schematic.
-     - Not built yet: ig_fa_1 and its fault (plan:fault:fa_inner_carry_cut).
+     - The fault fa_inner_carry_cut in signoff's faults check: its patch moves
+       the gates of MN8 and MP8 from cob to CO, and its build (make layout
+       lef) redraws the layout, so lvs passes and the logic check fails.
    * - 8
      - Striking every node toward the rail opposite its level pushes a
        PMOS-only node toward ground and gives a false upset.

@@ -7,10 +7,10 @@ ROOT = Path(__file__).resolve().parent.parent
 CELLS_DIR = ROOT / "cells"
 
 # Cells drawn so far, in build order
-DRAWN = ["ig_xor2_1", "ig_maj3_1"]
+DRAWN = ["ig_xor2_1", "ig_maj3_1", "ig_fa_1"]
 
 # Cells with a schematic, drawn or not
-SCHEMATICS = DRAWN + ["ig_fa_1", "ig_cmp42_1"]
+SCHEMATICS = DRAWN + ["ig_cmp42_1"]
 
 
 class CellError(ValueError):

@@ -143,6 +143,28 @@ def test_routing_rows_of_the_chosen_fingers():
     assert [row.y for row in table[1:-1] if row.contact] == [1.26, 1.68, 2.1]
 
 
+def test_metal2_rows_by_hand():
+    # Rows 0.41 um apart (Mn.a + Mn.b). The block's power grid lands a via pad reaching
+    # 0.145 um from each rail's middle, so a row keeps 0.145 + 0.21 + 0.10 = 0.455 um from the
+    # cell's edges. The strap vias sit at the middle of the NMOS contacts (0.80 um) and at the
+    # first pitch above the routing rows that lies on the PMOS contacts (2.92 um), with Metal2
+    # alone on the 0.42 um grid between the NMOS via and the routing rows (1.26) and at 2.51.
+    table, m2_y, *_ = draw.rows_for(0.74, 1.12)
+    assert sorted(m2_y.values()) == pytest.approx([0.8, 1.26, 1.68, 2.1, 2.51, 2.92])
+    assert m2_y[draw.N_ROW] == pytest.approx(0.8)
+    assert m2_y[len(table) - 1] == pytest.approx(2.92)
+    levels = sorted(m2_y.values())
+    assert min(high - low for low, high in zip(levels, levels[1:])) >= 0.41 - 1e-9
+    assert levels[0] >= 0.455 - 1e-9 and levels[-1] <= draw.ROW_HEIGHT - 0.455 + 1e-9
+
+
+def test_metal2_row_just_past_the_rail_pad_is_left_out():
+    # One more pitch above the PMOS via would stand at 3.33 um, 5 nm past 3.78 - 0.455 = 3.325
+    table, m2_y, *_ = draw.rows_for(0.74, 1.12)
+    assert round(max(m2_y.values()) + 0.41, 3) == pytest.approx(3.33)
+    assert 3.33 > draw.ROW_HEIGHT - (draw.VIA_END + rule("Mn_b") + draw.M2_WIDTH / 2)
+
+
 def test_finger_past_the_nwell_spacing_fails():
     # NMOS from 0.48 um may reach NW.d short of the NWell at 1.75 um: 0.96 um, so 0.97 fails
     draw.rows_for(0.74, 1.12)
@@ -183,3 +205,88 @@ def test_full_adder_placement_fits_its_target_at_the_densest_pitch():
     print(f"ig_fa_1: {len(gates)} gate columns, {sites} sites at the densest pitch")
     assert len(gates) == 23
     assert sites <= draw.width_target_sites(len(gates)) == 28
+
+
+# Routing grid and pin corridors
+
+def one_row_grid(nmos, pmos, spread=0.0):
+    """Grid of fingers of 0.74 and 1.12 um, whose band holds one row of gate contacts."""
+    rows = pitch_case(nmos, pmos)
+    for finger in rows["pmos"]:
+        finger["w"] = 1.12e-6
+    gates, slots, last = draw.positions(rows)
+    frame = draw.frame_for(rows, gates, slots, last, {"A", "B", "C", "Y"}, spread)
+    return draw.Grid(frame, slots, gates), gates
+
+
+def test_single_column_contact_closes_its_neighbours():
+    # Gates A, B, C at positions 1, 3, 5 on one contact row: each contact's neighbours are its own,
+    # and a slot between two contacts of different nets is closed to every net
+    grid, gates = one_row_grid([("A", "Y", "VSS"), ("B", "VSS", "m"), ("C", "m", "Z")],
+                               [("A", "Y", "VDD"), ("B", "VDD", "n"), ("C", "n", "Z")])
+    row = grid.contact_rows[0]
+    assert [position for position, _, _ in gates] == [1, 3, 5]
+    assert grid.fixed[(0, row, 1)] == grid.fixed[(1, row, 1)] == "A"
+    assert grid.fixed[(5, row, 1)] == grid.fixed[(6, row, 1)] == "C"
+    assert (2, row, 1) in grid.blocked and (4, row, 1) in grid.blocked
+
+
+def test_group_of_two_columns_keeps_its_neighbours_open():
+    grid, _ = one_row_grid([("A", "Y", "VSS"), ("A", "VSS", "Y")], [("A", "Y", "VDD"), ("A", "VDD", "Y")])
+    row = grid.contact_rows[0]
+    assert not any((position, row, 1) in grid.fixed or (position, row, 1) in grid.blocked
+                   for position in range(grid.first, grid.last + 1))
+
+
+def test_contact_just_out_of_reach_leaves_its_neighbour_open():
+    # At 0.135 um of widening, a neighbour stands 0.39 um from the contact, which is just the
+    # reach of a contact pad and a wire (0.13 + 0.08 + 0.18 um): open; at 0.13 um it is closed
+    assert draw.reach(1, "contact") == pytest.approx(0.39)
+    nmos = [("A", "Y", "VSS"), ("B", "VSS", "Z")]
+    pmos = [("A", "Y", "VDD"), ("B", "VDD", "Z")]
+    grid, _ = one_row_grid(nmos, pmos, 0.135)
+    row = grid.contact_rows[0]
+    assert (0, row, 1) not in grid.fixed and (2, row, 1) not in grid.blocked
+    grid, _ = one_row_grid(nmos, pmos, 0.13)
+    assert grid.fixed[(0, grid.contact_rows[0], 1)] == "A"
+
+
+def corridor_case():
+    grid, _ = one_row_grid([("A", "Y", "VSS"), ("B", "VSS", "Y"), ("A", "Y", "VSS"), ("B", "VSS", "Y")],
+                           [("A", "Y", "VDD"), ("B", "VDD", "Y"), ("A", "Y", "VDD"), ("B", "VDD", "Y")])
+    return grid, draw.Router(grid, ["A", "B", "Y"], {"A", "B", "Y"})
+
+
+def test_corridor_holds_metal2_on_its_side_only():
+    grid, router = corridor_case()
+    row = grid.pin_rows[-1]
+    window = next(window for window in router.windows if window[0] == row)
+    y = grid.frame.rows[row].y
+    points = draw.run_points(grid, row, window[1], window[2])[:2]
+    for upward in (False, True):
+        nodes = router.corridor_nodes(window, upward)
+        levels = {grid.frame.m2_y[node[1]] for node in nodes}
+        assert nodes
+        if upward:
+            assert min(levels) > y - draw.ACCESS_CLEAR
+        else:
+            assert max(levels) < y + draw.ACCESS_CLEAR
+        for position, _, _ in nodes:
+            assert min(abs(grid.frame.x(position) - x) for x, _ in points) < 0.56
+
+
+def test_metal2_in_a_corridor_clashes_and_out_of_it_does_not():
+    grid, router = corridor_case()
+    row = grid.pin_rows[-1]
+    window = next(window for window in router.windows if window[0] == row)
+    router.set_corridor("A", router.corridor_nodes(window, True))
+    inside = sorted(router.corridor_nodes(window, True))[0]
+    outside = next((position, key, 2) for position in range(grid.first, grid.last + 1) for key in grid.frame.m2_y
+                   if not any((other, key, 2) in router.holders and router.holders[(other, key, 2)]
+                              for other in range(position - 3, position + 4)))
+    router.occupy("B", [(outside, outside)], 1)
+    assert router.conflicts() == set()
+    router.occupy("B", [(inside, inside)], 1)
+    assert inside in router.conflicts()
+    router.set_corridor("A", ())
+    assert router.conflicts() == set()

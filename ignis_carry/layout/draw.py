@@ -206,9 +206,13 @@ METAL2_COST = 2.0
 
 # Negotiation: passes an attempt may take, net orders a search tries, and the
 # growth of the price of sharing a node from pass to pass
-ROUTE_PASSES = 250
-ORDERS = (0, 1, 2, 3)
+ROUTE_PASSES = 300
+ORDERS = tuple(range(8))
 GROWTH = 1.05
+
+# Repair: tried once a pass leaves this many clashing nodes or fewer, from this pass on
+REPAIR_AT = 12
+REPAIR_AFTER = 20
 
 # Least height between an access point and Metal2 that the access check accepts
 ACCESS_CLEAR = 0.415
@@ -296,27 +300,45 @@ def rows_for(wn, wp):
     if not any(row.contact for row in rows):
         raise LayoutError(f"fingers of {wn} and {wp} um leave no row for a gate contact")
 
-    # Metal2 rows: vias on the routing rows that hold a landing and on the
-    # straps, and rows of Metal2 alone where they fit between and above them
-    m2_pitch = M2_WIDTH + rule("Mn_b")
+    # Metal2 rows at the Metal2 pitch: vias on the routing rows that hold a landing,
+    # a via on each strap, and rows of Metal2 alone wherever they fit. The block's
+    # power grid stacks vias on the rails, whose Metal2 pads reach VIA_END from the
+    # rail's middle, so every row keeps Mn.b from such a pad.
+    m2_pitch = round(M2_WIDTH + rule("Mn_b"), 3)
+    floor = VIA_END + rule("Mn_b") + M2_WIDTH / 2
+    ceiling = ROW_HEIGHT - floor
     m2_y = {index + 1: row.y for index, row in enumerate(rows) if row.via}
-    p_via = round(p_first + contact_span(p_count) / 2, 3)
-    if p_via + VIA_END <= ROW_HEIGHT - RAIL_HALF - space + 1e-9:
-        m2_y[len(rows) + 1] = p_via
-    n_via = round(n_first + contact_span(n_count) / 2, 3)
-    if n_via - VIA_END >= RAIL_HALF + space - 1e-9:
-        m2_y[N_ROW] = n_via
     levels = sorted(m2_y.values())
+    n_via = round(n_first + contact_span(n_count) / 2, 3)
+    if levels and n_via - VIA_END >= RAIL_HALF + space - 1e-9 and n_via + m2_pitch <= levels[0] + 1e-9:
+        m2_y[N_ROW] = n_via
+    p_low, p_high = p_first + VIA_END, p_first + contact_span(p_count) - VIA_END
+    y = round((levels[-1] if levels else p_low) + m2_pitch, 3)
+    while y <= p_high + 1e-9:
+        if y >= p_low - 1e-9:
+            m2_y[len(rows) + 1] = y
+            break
+        y = round(y + m2_pitch, 3)
     extra = M2_ONLY
-    for low_y, high_y in zip(levels, levels[1:]):
-        y = round(math.ceil((low_y + m2_pitch) / TRACK_Y - 1e-6) * TRACK_Y, 3)
-        if y + m2_pitch <= high_y + 1e-9:
-            m2_y[extra] = y
+    filled = sorted(m2_y.values())
+    gaps = [(floor, filled[0] - m2_pitch, True)] if filled else []
+    gaps += [(low + m2_pitch, high - m2_pitch, False) for low, high in zip(filled, filled[1:])]
+    gaps += [(filled[-1] + m2_pitch, ceiling, False)] if filled else []
+    for low, high, downward in gaps:
+        # Rows of Metal2 alone: on the routing grid where one fits, else at the pitch
+        if low > high + 1e-9:
+            continue
+        span = []
+        y = high if downward else low
+        while low - 1e-9 <= y <= high + 1e-9:
+            span.append(round(y, 3))
+            y = y - m2_pitch if downward else y + m2_pitch
+        for y in span:
+            on_grid = round(math.ceil((y - 1e-6) / TRACK_Y) * TRACK_Y, 3)
+            if not downward and on_grid <= high + 1e-9 and on_grid - y < m2_pitch and len(span) == 1:
+                y = on_grid
+            m2_y[extra] = round(y, 3)
             extra += 1
-    if levels:
-        y = round(levels[-1] + m2_pitch, 3)
-        if y + M2_WIDTH / 2 <= ROW_HEIGHT - rule("Mn_b") / 2 + 1e-9:
-            m2_y[extra] = y
     if not m2_y:
         raise LayoutError(f"fingers of {wn} and {wp} um leave no row for Metal2")
     table = [Row(None, WIRE / 2)] + rows + [Row(None, WIRE / 2)]
@@ -416,6 +438,26 @@ class Grid:
                     (other, round(abs(frame.xs[other] - frame.xs[position]), 4))
                     for other in range(self.first, self.last + 1)
                     if other != position and abs(frame.xs[other] - frame.xs[position]) < widest - 1e-9]
+
+        # With one row of gate contacts, a gate group of one column has its contact at
+        # that column: the node is the group's, and its neighbours within reach of the
+        # contact are closed to every other net
+        if len(self.contact_rows) == 1:
+            row = self.contact_rows[0]
+            owners = {}
+            for net, groups in self.gate_groups.items():
+                for group in groups:
+                    if len(group) > 1:
+                        continue
+                    owners.setdefault(group[0], set()).add(net)
+                    for other, distance in self.near[1][group[0]]:
+                        if distance < reach(1, "contact") - 1e-9:
+                            owners.setdefault(other, set()).add(net)
+            for position, nets in sorted(owners.items()):
+                if len(nets) == 1:
+                    self.fixed.setdefault((position, row, 1), next(iter(nets)))
+                else:
+                    self.blocked.add((position, row, 1))
 
     def inside(self, position):
         return self.first <= position <= self.last
@@ -547,7 +589,14 @@ def track_nodes(grid, x, y, upward):
 
 
 class Router:
-    """Negotiated congestion routing: nets share nodes at a rising price until none do."""
+    """Negotiated congestion routing: nets share nodes at a rising price until none do.
+
+    Each pin holds a run on a pin row and a corridor, the Metal2 nodes on one side
+    of its two access tracks. Corridors are negotiated like nodes: Metal2 of any net
+    in a corridor is a clash. Once few clashes are left, each clashing net, and then
+    each pair with it, is routed again with every other net and corridor as a hard
+    block, and kept where the clashes fall.
+    """
 
     def __init__(self, grid, nets, pins):
         self.grid = grid
@@ -558,13 +607,50 @@ class Router:
         self.routes = {}
         self.windows = pin_windows(grid)
         self.chosen = {}
+        self.corridor = {}
+        self.holders = {}
+        self.corridors = {}
+        self.hard = False
 
     def users(self, node, net):
         return [other for other in self.usage.get(node, ()) if other != net]
 
+    def corridor_nodes(self, window, upward):
+        key = (window, upward)
+        if key not in self.corridors:
+            row, start, end = window
+            nodes = set()
+            for x, y in run_points(self.grid, row, start, end)[:2]:
+                nodes |= track_nodes(self.grid, x, y, upward)
+            self.corridors[key] = frozenset(nodes)
+        return self.corridors[key]
+
+    def set_corridor(self, net, nodes):
+        for node in self.corridor.get(net, ()):
+            self.holders[node].discard(net)
+        self.corridor[net] = set(nodes)
+        for node in nodes:
+            self.holders.setdefault(node, set()).add(net)
+
+    def blocked_hard(self, node, net):
+        """A node that another net holds or reaches, or Metal2 in any corridor."""
+        grid = self.grid
+        if self.users(node, net) or (node[2] == 2 and self.holders.get(node)):
+            return True
+        position, row, layer = node
+        mine = grid.held(node, net)
+        for other, distance in grid.near[layer][position]:
+            neighbour = (other, row, layer)
+            for stranger in self.users(neighbour, net):
+                if distance < reach(layer, mine, grid.held(neighbour, stranger)) - 1e-9:
+                    return True
+        return False
+
     def price(self, node, net, present):
         if node in self.grid.fixed and self.grid.fixed[node] != net:
             return None
+        if self.hard:
+            return None if self.blocked_hard(node, net) else 1.0
         cost = 1.0 + self.history.get(node, 0.0)
         crowd = len(self.users(node, net))
         position, row, layer = node
@@ -574,6 +660,8 @@ class Router:
             for stranger in self.users(neighbour, net):
                 if distance < reach(layer, mine, self.grid.held(neighbour, stranger)) - 1e-9:
                     crowd += 1
+        if layer == 2:
+            crowd += len(self.holders.get(node, ()))
         return cost * (1.0 + present * crowd)
 
     def via_price(self, node, net, present):
@@ -584,6 +672,8 @@ class Router:
             for other, distance in self.grid.near[layer][position]:
                 if distance < reach(layer, "via") - 1e-9:
                     crowd += len(self.users((other, row, layer), net))
+        if self.hard:
+            return 1e6 * crowd
         return present * crowd * 4.0
 
     def connect(self, net, sets, present, gate_sets=()):
@@ -651,17 +741,14 @@ class Router:
         base = self.connect(net, sets, present, gates) if len(sets) >= 2 else []
         if base is None:
             return None
+        self.set_corridor(net, ())
+        own = {node for edge in base for node in edge if node[2] == 2}
         tree = {node for edge in base for node in edge}
         if not tree:
-            if id(sets[0]) in gates:
-                tree = {sorted(sets[0])[0]}
-            else:
-                tree = set(sets[0])
-        others = [node for node, users in self.usage.items()
-                  if node[2] == 2 and any(user != net for user in users)]
+            tree = {sorted(sets[0])[0]} if id(sets[0]) in gates else set(sets[0])
 
-        # Price each run by its wire, its way from the tree and the Metal2 that
-        # stands on its access tracks, so that pins spread out rather than crowd
+        # Price each run by its wire and the Metal2 that stands in its corridor, on
+        # either side; the net's own Metal2 there counts twice
         options = []
         for window in self.windows:
             row, start, end = window
@@ -671,56 +758,39 @@ class Router:
             claim = self.window_price(net, window, present)
             if claim is None:
                 continue
+            for upward in (False, True):
+                nodes = self.corridor_nodes(window, upward)
+                if self.hard and any(self.usage.get(node) or node in own for node in nodes):
+                    continue
+                corridor = 0.0
+                for node in nodes:
+                    crowd = len(self.usage.get(node, ())) + (2 if node in own else 0)
+                    if crowd:
+                        corridor += (1.0 + self.history.get(node, 0.0)) * (1.0 + present * crowd)
+                options.append((claim + corridor, window, upward))
+        options.sort(key=lambda item: (item[0], item[1], item[2]))
+        best = None
+        for cost, window, upward in options[:6]:
+            row, start, end = window
             nodes = {(position, row, 1) for position in range(start, end + 1)}
             extra = self.connect(net, [tree, nodes], present)
             if extra is None:
                 continue
-            total = claim + sum(self.price(node, net, present) or 0.0
-                                for edge in extra for node in edge)
-            total += 2.0 * (1.0 + present) * len(self.track_users(window, net))
-            options.append((total, window, extra))
-        options.sort(key=lambda item: (item[0], item[1]))
-        first = None
-        for _, (row, start, end), extra in options[:8]:
-            edges = base + extra
-            for position in range(start, end):
-                edge = ((position, row, 1), (position + 1, row, 1))
-                if edge not in edges and edge[::-1] not in edges:
-                    edges.append(edge)
-            own = [node for edge in edges for node in edge if node[2] == 2]
-            if len(access_points(self.grid, net, edges, others + own)) >= 2:
-                self.chosen[net] = (row, start, end)
-                return edges
-            if first is None:
-                first = edges
-                self.chosen[net] = (row, start, end)
-        return first
-
-    def track_users(self, window, net, own=False):
-        """Metal2 on the less used side of a run's two access tracks: other nets', or anyone's with own."""
+            total = cost + sum(self.price(node, net, present) or 0.0 for edge in extra for node in edge)
+            if best is None or total < best[0]:
+                best = (total, window, upward, extra)
+        if best is None:
+            return None
+        _, window, upward, extra = best
         row, start, end = window
-        used = set()
-        for x, y in run_points(self.grid, row, start, end)[:2]:
-            sides = [{node for node in track_nodes(self.grid, x, y, upward)
-                      if (self.usage.get(node) if own else self.users(node, net))}
-                     for upward in (False, True)]
-            used |= min(sides, key=len)
-        return used
-
-    def track_blockers(self):
-        """Metal2 on the less used side of the access tracks of each short pin's runs."""
-        grid = self.grid
-        metal2 = [node for node, users in self.usage.items() if node[2] == 2 and users]
-        blockers = set()
-        for net in sorted(self.pins):
-            edges = self.routes.get(net, [])
-            if len(access_points(grid, net, edges, metal2)) >= 2:
-                continue
-            for row in grid.pin_rows:
-                columns = sorted({node[0] for edge in edges for node in edge if node[1] == row and node[2] == 1})
-                if columns:
-                    blockers |= self.track_users((row, columns[0], columns[-1]), net, own=True)
-        return blockers
+        edges = base + extra
+        for position in range(start, end):
+            edge = ((position, row, 1), (position + 1, row, 1))
+            if edge not in edges and edge[::-1] not in edges:
+                edges.append(edge)
+        self.chosen[net] = window
+        self.set_corridor(net, self.corridor_nodes(window, upward))
+        return edges
 
     def occupy(self, net, edges, sign):
         for node in {node for edge in edges for node in edge}:
@@ -749,7 +819,7 @@ class Router:
         for node, users in self.usage.items():
             if not users:
                 continue
-            if len(set(users)) > 1:
+            if len(set(users)) > 1 or (node[2] == 2 and self.holders.get(node)):
                 bad.add(node)
             position, row, layer = node
             for net in set(users):
@@ -762,8 +832,69 @@ class Router:
                             bad.add(node)
         return bad
 
+    def culprits(self, bad):
+        """Nets on a clashing node or next to one, and pins whose corridor holds it."""
+        found = set()
+        for position, row, layer in bad:
+            found |= set(self.usage.get((position, row, layer), ()))
+            found |= self.holders.get((position, row, layer), set())
+            for other, _ in self.grid.near[layer][position]:
+                found |= set(self.usage.get((other, row, layer), ()))
+        return sorted(found)
+
+    def state(self, net):
+        return self.routes[net], set(self.corridor.get(net, ())), self.chosen.get(net)
+
+    def restore(self, net, state):
+        edges, corridor, chosen = state
+        self.set_corridor(net, corridor)
+        if chosen is not None:
+            self.chosen[net] = chosen
+        self.routes[net] = edges
+        self.occupy(net, edges, 1)
+
+    def reroute_hard(self, group, bad, present):
+        """Route the nets of a group again in turn with everything else as a hard block;
+        keep the result where it leaves fewer clashes."""
+        states = {net: self.state(net) for net in group}
+        for net in group:
+            self.occupy(net, self.routes[net], -1)
+            self.set_corridor(net, ())
+        placed = {}
+        self.hard = True
+        try:
+            for net in group:
+                edges = self.route_one(net, present)
+                if edges is None:
+                    break
+                placed[net] = edges
+                self.routes[net] = edges
+                self.occupy(net, edges, 1)
+        finally:
+            self.hard = False
+        if len(placed) == len(group):
+            after = self.conflicts()
+            if len(after) < len(bad):
+                return after
+        for net, edges in placed.items():
+            self.occupy(net, edges, -1)
+        for net in group:
+            self.restore(net, states[net])
+        return None
+
+    def repair(self, bad, present):
+        for net in self.culprits(bad):
+            if bad:
+                bad = self.reroute_hard([net], bad, present) or bad
+        for first in self.culprits(bad):
+            for second in self.nets:
+                if bad and second != first:
+                    bad = (self.reroute_hard([first, second], bad, present)
+                           or self.reroute_hard([second, first], bad, present) or bad)
+        return bad
+
     def run(self, iterations):
-        """Negotiate until no two nets clash and every pin has its access points."""
+        """Negotiate, repairing once few clashes are left, until none is left and every pin has its access points."""
         present = 0.3
         for iteration in range(iterations):
             for net in self.nets:
@@ -775,15 +906,14 @@ class Router:
                 self.routes[net] = edges
                 self.occupy(net, edges, 1)
             bad = self.conflicts()
-            blockers = self.track_blockers()
-            if not bad and not blockers:
+            if bad and len(bad) <= REPAIR_AT and iteration + 1 >= REPAIR_AFTER:
+                bad = self.repair(bad, present)
+            if not bad:
                 metal2 = [node for node, users in self.usage.items() if node[2] == 2 and users]
                 if all(len(access_points(self.grid, net, self.routes[net], metal2)) >= 2 for net in self.pins):
                     return iteration + 1
             for node in bad:
                 self.history[node] = self.history.get(node, 0.0) + 1.0
-            for node in blockers:
-                self.history[node] = self.history.get(node, 0.0) + 0.5
             present = min(present * GROWTH, 1e4)
         raise LayoutError(f"routing did not converge in {iterations} iterations")
 

@@ -14,6 +14,7 @@ checked before that pass.
 | --- | --- | --- |
 | ig_xor2_1 | klayout.db | drawn by the klayout.db route from the same placement, every drain fully contacted; lclayout run `metal2` missed M1.b (1), M1.d (1) and drain contacts (30 short) |
 | ig_maj3_1 | klayout.db | drawn by the klayout.db route from the same placement, every drain fully contacted; lclayout run `metal2` missed M1.d (5) and drain contacts (10 short) |
+| ig_fa_1 | klayout.db | drawn by the klayout.db route from the same placement, every drain fully contacted; lclayout run `metal2` missed Cnt.b (1), M1.b (2), M1.d (12) and drain contacts (59 short) |
 
 ## Width
 
@@ -25,10 +26,11 @@ order that closed it.
 
 | Cell | Gate columns | Target (sites) | Drawn (sites) | Target | Column steps widened by (um) | Net order |
 | --- | --- | --- | --- | --- | --- | --- |
-| ig_xor2_1 | 10 | 13 | 19 | 6 sites over | 0.135 | 1 |
+| ig_xor2_1 | 10 | 13 | 17 | 4 sites over | 0.085 | 0 |
 | ig_maj3_1 | 12 | 15 | 14 | met | 0.000 | 1 |
+| ig_fa_1 | 23 | 28 | 42 | 14 sites over | 0.155 | 4 |
 
-The widest miss is ig_xor2_1, 6 sites over its target.
+The widest miss is ig_fa_1, 14 sites over its target.
 
 ## ig_xor2_1
 
@@ -71,7 +73,7 @@ Drains and sources short of contacts in run `metal2`:
 
 The route record says klayout.db: drawn by the klayout.db route from the same placement, every drain fully contacted.
 
-Nets on Metal2 in the klayout.db layout: X, net1, net5.
+Nets on Metal2 in the klayout.db layout: B, X, net1, net5.
 
 ## ig_maj3_1
 
@@ -104,4 +106,66 @@ Drains and sources short of contacts in run `metal2`:
 
 The route record says klayout.db: drawn by the klayout.db route from the same placement, every drain fully contacted.
 
-Nets on Metal2 in the klayout.db layout: yb, net2.
+Nets on Metal2 in the klayout.db layout: X, yb, net2.
+
+## ig_fa_1
+
+lclayout placed 46 fingers in 24 gate columns from the cell's placement. Each run was limited to 200 routing iterations and one placement.
+
+| Run | Layers | Finished | Device and wiring rules failed | Left to the finishing pass | Contacts placed of required | Nets on Metal2 |
+| --- | --- | --- | --- | --- | --- | --- |
+| `metal1` | GatPoly and Metal1 | no: Failed to route: reached maximum iterations (200); failed to create layout: Failed to create layout |  |  |  |  |
+| `metal2` | GatPoly, Metal1 and Metal2 | yes | Cnt.b (1), M1.b (2), M1.d (12) | LU.b (2) | 41 of 100 | A, S, cob, net1, net5, net8, sb |
+
+The runs were made with these commands:
+
+- `metal1`: `IGNIS_LCLAYOUT_METAL2=no PYTHONHASHSEED=0 setarch x86_64 -R .venv/bin/python -m ignis_carry.layout.lclayout_run --as-lclayout --cell ig_fa_1 --netlist build/lclayout/ig_fa_1.sp --tech tech/sg13g2_lclayout.py --output-dir build/lclayout/runs/ig_fa_1/metal1 --placement-file build/lclayout/ig_fa_1.placement.json --placer flat --signal-router dijkstra --route-max-iter 200 --place-max-candidates 1 --log build/lclayout/runs/ig_fa_1/metal1/ig_fa_1.log`
+- `metal2`: `IGNIS_LCLAYOUT_METAL2=yes PYTHONHASHSEED=0 setarch x86_64 -R .venv/bin/python -m ignis_carry.layout.lclayout_run --as-lclayout --cell ig_fa_1 --netlist build/lclayout/ig_fa_1.sp --tech tech/sg13g2_lclayout.py --output-dir build/lclayout/runs/ig_fa_1/metal2 --placement-file build/lclayout/ig_fa_1.placement.json --placer flat --signal-router dijkstra --route-max-iter 200 --place-max-candidates 1 --log build/lclayout/runs/ig_fa_1/metal2/ig_fa_1.log`
+
+Drains and sources short of contacts in run `metal2`:
+
+| Net | Next to | Width (um) | Placed | Required |
+| --- | --- | --- | --- | --- |
+| VSS | MN13.1 | 0.74 | 1 | 2 |
+| CO | MN13.1, MN13.2 | 0.74 | 1 | 2 |
+| VSS | MN13.2, MN3 | 0.74 | 1 | 2 |
+| cob | MN2, MN4 | 0.74 | 1 | 2 |
+| net1 | MN0, MN2 | 0.74 | 1 | 2 |
+| VSS | MN0, MN1 | 0.74 | 1 | 2 |
+| net1 | MN1 | 0.74 | 1 | 2 |
+| VSS | MN9A | 0.74 | 1 | 2 |
+| sb | MN11A, MN11B | 0.74 | 1 | 2 |
+| VSS | MN5.1, MN9B | 0.74 | 1 | 2 |
+| net5 | MN5.1, MN5.2 | 0.74 | 1 | 2 |
+| VSS | MN5.2, MN6.1 | 0.74 | 1 | 2 |
+| net5 | MN6.1, MN6.2 | 0.74 | 1 | 2 |
+| VSS | MN6.2, MN7.1 | 0.74 | 1 | 2 |
+| sb | MN8.1, MN8.2 | 0.74 | 1 | 2 |
+| net5 | MN7.2, MN8.2 | 0.74 | 1 | 2 |
+| VSS | MN12.1, MN7.2 | 0.74 | 1 | 2 |
+| S | MN12.1, MN12.2 | 0.74 | 1 | 2 |
+| VSS | MN12.2 | 0.74 | 1 | 2 |
+| VDD | MP13.1 | 1.12 | 1 | 3 |
+| CO | MP13.1, MP13.2 | 1.12 | 1 | 3 |
+| VDD | MP13.2, MP3 | 1.12 | 1 | 3 |
+| cob | MP2, MP4 | 1.12 | 1 | 3 |
+| net3 | MP0, MP2 | 1.12 | 1 | 3 |
+| VDD | MP0, MP1 | 1.12 | 1 | 3 |
+| net3 | MP1 | 1.12 | 1 | 3 |
+| VDD | MP9A | 1.12 | 1 | 3 |
+| sb | MP11A, MP11B | 1.12 | 1 | 3 |
+| VDD | MP5.1, MP9B | 1.12 | 1 | 3 |
+| net8 | MP5.1, MP5.2 | 1.12 | 1 | 3 |
+| VDD | MP5.2, MP6.1 | 1.12 | 1 | 3 |
+| net8 | MP6.1, MP6.2 | 1.12 | 1 | 3 |
+| VDD | MP6.2, MP7.1 | 1.12 | 1 | 3 |
+| net8 | MP7.1, MP8.1 | 1.12 | 1 | 3 |
+| sb | MP8.1, MP8.2 | 1.12 | 1 | 3 |
+| net8 | MP7.2, MP8.2 | 1.12 | 1 | 3 |
+| VDD | MP12.1, MP7.2 | 1.12 | 1 | 3 |
+| S | MP12.1, MP12.2 | 1.12 | 1 | 3 |
+| VDD | MP12.2 | 1.12 | 1 | 3 |
+
+The route record says klayout.db: drawn by the klayout.db route from the same placement, every drain fully contacted.
+
+Nets on Metal2 in the klayout.db layout: CI, cob, net3, net8, A, net5, sb, net1, S.
