@@ -3,7 +3,7 @@
 
 # Critical charge
 
-The upset benches (`python -m ignis_carry.upset CELL`, run by `signoff run` at each corner on the extracted netlist) made these figures at commit 59aef53, a3b31e3+changes. The reference cell is the kit's sg13g2_xor2_1, extracted from the kit's layout by `make kit-anchor` and measured by the same search at the same corner and load.
+The upset benches (`python -m ignis_carry.upset CELL`, run by `signoff run` at each corner on the extracted netlist) made these figures at commit 585747c+changes, a3b31e3+changes. The reference cell is the kit's sg13g2_xor2_1, extracted from the kit's layout by `make kit-anchor` and measured by the same search at the same corner and load.
 
 ## Bench
 
@@ -23,10 +23,12 @@ Qcrit/area divides the worst node's charge by the cell's area (ig_ cells from le
 
 | Cell | Corner | Worst node | Vector | Qcrit (fC) | vs kit | Target | Area (um2) | Qcrit/area (fC/um2) | Unmoved | Nonmonotonic | Charge error (%) | Searches | Transients | Seconds (workers) |
 | --- | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| ig_xor2_1 | typ_1p20V_25C | X | A1B0 | 23.16 | 1.761 | 1.5 | 34.47 | 0.672 | 0 | 0 | 0.095 | 9 | 168 | 21.3 (8) |
-| ig_xor2_1 | slow_1p08V_125C | X | A1B0 | 16.56 | 1.733 | 1.5 | 34.47 | 0.480 | 0 | 0 | 0.095 | 9 | 168 | 32.3 (8) |
-| ig_maj3_1 | typ_1p20V_25C | net_0_65_0_48 | A0B1C0 | 24.41 | 1.856 | 1.5 | 25.40 | 0.961 | 1 | 0 | 0.095 | 12 | 230 | 39.1 (8) |
-| ig_maj3_1 | slow_1p08V_125C | X | A1B1C1 | 17.77 | 1.860 | 1.5 | 25.40 | 0.699 | 0 | 0 | 0.095 | 12 | 230 | 34 (8) |
+| ig_xor2_1 | typ_1p20V_25C | X | A1B0 | 23.46 | 1.784 | 1.5 | 30.84 | 0.761 | 1 | 0 | 0.095 | 9 | 168 | 51.6 (8) |
+| ig_xor2_1 | slow_1p08V_125C | X | A1B0 | 16.77 | 1.755 | 1.5 | 30.84 | 0.544 | 0 | 0 | 0.095 | 9 | 168 | 52.6 (8) |
+| ig_maj3_1 | typ_1p20V_25C | yb | A0B0C1 | 25.47 | 1.937 | 1.5 | 25.40 | 1.003 | 0 | 0 | 0.095 | 11 | 212 | 57.9 (8) |
+| ig_maj3_1 | slow_1p08V_125C | X | A1B1C1 | 17.92 | 1.876 | 1.5 | 25.40 | 0.706 | 0 | 0 | 0.095 | 11 | 212 | 58.7 (8) |
+| ig_fa_1 | typ_1p20V_25C | cob | A0B0CI1 | 25.30 | 1.924 | 1.5 | 76.20 | 0.332 | 0 | 0 | 0.095 | 24 | 464 | 112.6 (8) |
+| ig_fa_1 | slow_1p08V_125C | cob | A0B0CI1 | 20.10 | 2.104 | 1.5 | 76.20 | 0.264 | 1 | 0 | 0.095 | 24 | 464 | 114.1 (8) |
 | sg13g2_xor2_1 | typ_1p20V_25C | X | A1B0 | 13.15 | - | - | 14.52 | 0.906 | 0 | 0 | 0.095 | 7 | 132 | 7.7 (8) |
 | sg13g2_xor2_1 | slow_1p08V_125C | X | A1B0 | 9.55 | - | - | 14.52 | 0.658 | 0 | 0 | 0.095 | 7 | 132 | 10.8 (8) |
 
@@ -38,51 +40,97 @@ Each node's least critical charge over the vectors that strike it, and the vecto
 
 | Node | Diffusions | Qcrit (fC) | Vector | Searched | Screened | No upset | Not struck |
 | --- | --- | ---: | --- | ---: | ---: | ---: | ---: |
-| X | np | 23.16 | A1B0 | 3 | 1 | 0 | 0 |
-| net1 | np | 29.42 | A0B0 | 1 | 3 | 0 | 0 |
-| net5 | p | 33.33 | A1B1 | 1 | 0 | 0 | 3 |
-| net_0_725_2_18 | p | 65.80 | A1B0 | 1 | 0 | 0 | 3 |
-| net_2_285_2_18 | p | 65.80 | A1B0 | 1 | 0 | 0 | 3 |
-| net_6_185_0_48 | n | 24.29 | A0B1 | 1 | 0 | 0 | 3 |
-| net_7_745_0_48 | n | 24.29 | A0B1 | 1 | 0 | 0 | 3 |
+| X | np | 23.46 | A1B0 | 3 | 1 | 0 | 0 |
+| net1 | np | 29.17 | A0B0 | 1 | 3 | 0 | 0 |
+| net5 | p | 33.63 | A1B1 | 1 | 0 | 0 | 3 |
+| net_0_745_2_18 | p | 65.37 | A1B0 | 1 | 0 | 0 | 3 |
+| net_2_105_2_18 | p | 65.37 | A1B0 | 1 | 0 | 0 | 3 |
+| net_5_505_0_48 | n | 24.54 | A0B1 | 1 | 0 | 0 | 3 |
+| net_6_865_0_48 | n | 24.54 | A0B1 | 1 | 0 | 0 | 3 |
 
 ### ig_xor2_1 at slow_1p08V_125C
 
 | Node | Diffusions | Qcrit (fC) | Vector | Searched | Screened | No upset | Not struck |
 | --- | --- | ---: | --- | ---: | ---: | ---: | ---: |
-| X | np | 16.56 | A1B0 | 3 | 1 | 0 | 0 |
-| net1 | np | 21.97 | A0B0 | 1 | 3 | 0 | 0 |
-| net5 | p | 23.38 | A1B1 | 1 | 0 | 0 | 3 |
-| net_0_725_2_18 | p | 44.98 | A1B0 | 1 | 0 | 0 | 3 |
-| net_2_285_2_18 | p | 44.98 | A1B0 | 1 | 0 | 0 | 3 |
-| net_6_185_0_48 | n | 17.52 | A0B1 | 1 | 0 | 0 | 3 |
-| net_7_745_0_48 | n | 17.52 | A0B1 | 1 | 0 | 0 | 3 |
+| X | np | 16.77 | A1B0 | 3 | 1 | 0 | 0 |
+| net1 | np | 21.67 | A0B0 | 1 | 3 | 0 | 0 |
+| net5 | p | 23.56 | A1B1 | 1 | 0 | 0 | 3 |
+| net_0_745_2_18 | p | 44.31 | A1B0 | 1 | 0 | 0 | 3 |
+| net_2_105_2_18 | p | 44.31 | A1B0 | 1 | 0 | 0 | 3 |
+| net_5_505_0_48 | n | 17.70 | A0B1 | 1 | 0 | 0 | 3 |
+| net_6_865_0_48 | n | 17.70 | A0B1 | 1 | 0 | 0 | 3 |
 
 ### ig_maj3_1 at typ_1p20V_25C
 
 | Node | Diffusions | Qcrit (fC) | Vector | Searched | Screened | No upset | Not struck |
 | --- | --- | ---: | --- | ---: | ---: | ---: | ---: |
-| X | np | 26.51 | A1B1C1 | 3 | 5 | 0 | 0 |
-| net2 | n | 24.96 | A0B0C1 | 1 | 0 | 0 | 7 |
-| net4 | p | 31.07 | A1B1C0 | 1 | 0 | 0 | 7 |
-| net_0_65_0_48 | n | 24.41 | A0B1C0 | 1 | 0 | 0 | 7 |
-| net_0_65_2_45 | p | 29.85 | A1B0C1 | 1 | 0 | 0 | 7 |
-| net_1_64_0_48 | n | 24.41 | A0B1C0 | 1 | 0 | 0 | 7 |
-| net_1_64_2_45 | p | 29.85 | A1B0C1 | 1 | 0 | 0 | 7 |
-| yb | np | 24.44 | A0B1C0 | 3 | 5 | 0 | 0 |
+| X | np | 26.72 | A1B1C1 | 3 | 5 | 0 | 0 |
+| net2 | n | 25.70 | A0B0C1 | 1 | 0 | 0 | 7 |
+| net4 | p | 32.41 | A1B1C0 | 1 | 0 | 0 | 7 |
+| net_0_65_0_48 | n | 25.70 | A0B1C0 | 1 | 0 | 0 | 7 |
+| net_0_65_2_45 | p | 30.88 | A1B0C1 | 1 | 0 | 0 | 7 |
+| net_1_64_0_48 | n | 25.70 | A0B1C0 | 1 | 0 | 0 | 7 |
+| net_1_64_2_45 | p | 30.88 | A1B0C1 | 1 | 0 | 0 | 7 |
+| yb | np | 25.47 | A0B0C1 | 2 | 6 | 0 | 0 |
 
 ### ig_maj3_1 at slow_1p08V_125C
 
 | Node | Diffusions | Qcrit (fC) | Vector | Searched | Screened | No upset | Not struck |
 | --- | --- | ---: | --- | ---: | ---: | ---: | ---: |
-| X | np | 17.77 | A1B1C1 | 3 | 5 | 0 | 0 |
-| net2 | n | 19.10 | A0B0C1 | 1 | 0 | 0 | 7 |
-| net4 | p | 22.52 | A1B1C0 | 1 | 0 | 0 | 7 |
-| net_0_65_0_48 | n | 18.49 | A0B1C0 | 1 | 0 | 0 | 7 |
-| net_0_65_2_45 | p | 21.36 | A1B0C1 | 1 | 0 | 0 | 7 |
-| net_1_64_0_48 | n | 18.49 | A0B1C0 | 1 | 0 | 0 | 7 |
-| net_1_64_2_45 | p | 21.36 | A1B0C1 | 1 | 0 | 0 | 7 |
-| yb | np | 18.41 | A0B1C0 | 3 | 5 | 0 | 0 |
+| X | np | 17.92 | A1B1C1 | 3 | 5 | 0 | 0 |
+| net2 | n | 19.71 | A0B0C1 | 1 | 0 | 0 | 7 |
+| net4 | p | 23.74 | A1B1C0 | 1 | 0 | 0 | 7 |
+| net_0_65_0_48 | n | 19.65 | A0B1C0 | 1 | 0 | 0 | 7 |
+| net_0_65_2_45 | p | 22.34 | A1B0C1 | 1 | 0 | 0 | 7 |
+| net_1_64_0_48 | n | 19.65 | A0B1C0 | 1 | 0 | 0 | 7 |
+| net_1_64_2_45 | p | 22.34 | A1B0C1 | 1 | 0 | 0 | 7 |
+| yb | np | 19.31 | A0B0C1 | 2 | 6 | 0 | 0 |
+
+### ig_fa_1 at typ_1p20V_25C
+
+| Node | Diffusions | Qcrit (fC) | Vector | Searched | Screened | No upset | Not struck |
+| --- | --- | ---: | --- | ---: | ---: | ---: | ---: |
+| CO | np | 33.74 | A1B1CI1 | 3 | 5 | 0 | 0 |
+| S | np | 34.14 | A0B0CI1 | 2 | 6 | 0 | 0 |
+| cob | np | 25.30 | A0B0CI1 | 2 | 6 | 0 | 0 |
+| net1 | n | 25.82 | A0B0CI1 | 1 | 0 | 0 | 7 |
+| net2 | n | 25.57 | A0B1CI0 | 1 | 0 | 0 | 7 |
+| net3 | p | 31.31 | A1B1CI0 | 1 | 0 | 0 | 7 |
+| net4 | p | 30.21 | A1B0CI1 | 1 | 0 | 0 | 7 |
+| net5 | n | 30.94 | A0B0CI0 | 1 | 0 | 0 | 7 |
+| net8 | p | 36.99 | A1B1CI1 | 1 | 0 | 0 | 7 |
+| net_10_51_0_48 | n | 37.48 | A0B1CI1 | 1 | 0 | 0 | 7 |
+| net_10_51_2_18 | p | 78.67 | A1B0CI0 | 1 | 0 | 0 | 7 |
+| net_7_32_0_48 | n | 37.48 | A0B1CI1 | 1 | 0 | 0 | 7 |
+| net_7_32_2_18 | p | 78.80 | A1B0CI0 | 1 | 0 | 0 | 7 |
+| net_8_11_0_48 | n | 34.84 | A1B0CI1 | 2 | 0 | 0 | 6 |
+| net_8_11_2_18 | p | 45.72 | A0B1CI0 | 1 | 1 | 0 | 6 |
+| net_9_72_0_48 | n | 34.84 | A1B0CI1 | 2 | 0 | 0 | 6 |
+| net_9_72_2_18 | p | 45.72 | A0B1CI0 | 1 | 1 | 0 | 6 |
+| sb | np | 28.93 | A0B0CI0 | 1 | 7 | 0 | 0 |
+
+### ig_fa_1 at slow_1p08V_125C
+
+| Node | Diffusions | Qcrit (fC) | Vector | Searched | Screened | No upset | Not struck |
+| --- | --- | ---: | --- | ---: | ---: | ---: | ---: |
+| CO | np | 22.41 | A1B1CI1 | 3 | 5 | 0 | 0 |
+| S | np | 22.69 | A0B0CI1 | 2 | 6 | 0 | 0 |
+| cob | np | 20.10 | A0B0CI1 | 2 | 6 | 0 | 0 |
+| net1 | n | 20.75 | A0B0CI1 | 1 | 0 | 0 | 7 |
+| net2 | n | 20.45 | A0B1CI0 | 1 | 0 | 0 | 7 |
+| net3 | p | 24.11 | A1B1CI0 | 1 | 0 | 0 | 7 |
+| net4 | p | 23.07 | A1B0CI1 | 1 | 0 | 0 | 7 |
+| net5 | n | 25.02 | A0B0CI0 | 1 | 0 | 0 | 7 |
+| net8 | p | 28.32 | A1B1CI1 | 1 | 0 | 0 | 7 |
+| net_10_51_0_48 | n | 30.76 | A0B1CI1 | 1 | 0 | 0 | 7 |
+| net_10_51_2_18 | p | 69.76 | A1B0CI0 | 1 | 0 | 0 | 7 |
+| net_7_32_0_48 | n | 30.82 | A0B1CI1 | 1 | 0 | 0 | 7 |
+| net_7_32_2_18 | p | 69.82 | A1B0CI0 | 1 | 0 | 0 | 7 |
+| net_8_11_0_48 | n | 27.06 | A1B0CI1 | 2 | 0 | 0 | 6 |
+| net_8_11_2_18 | p | 33.69 | A0B1CI0 | 1 | 1 | 0 | 6 |
+| net_9_72_0_48 | n | 27.06 | A1B0CI1 | 2 | 0 | 0 | 6 |
+| net_9_72_2_18 | p | 33.69 | A0B1CI0 | 1 | 1 | 0 | 6 |
+| sb | np | 22.77 | A0B0CI0 | 1 | 7 | 0 | 0 |
 
 ### sg13g2_xor2_1 at typ_1p20V_25C
 
