@@ -3,7 +3,7 @@
 
 # Critical charge
 
-The upset benches (`python -m ignis_carry.upset CELL`, run by `signoff run` at each corner on the extracted netlist) made these figures at commit 585747c+changes, a3b31e3+changes. The reference cell is the kit's sg13g2_xor2_1, extracted from the kit's layout by `make kit-anchor` and measured by the same search at the same corner and load.
+The upset benches (`python -m ignis_carry.upset CELL`, run by `signoff run` at each corner on the extracted netlist) made these figures at commit 392a304, a3b31e3+changes. The reference cell is the kit's sg13g2_xor2_1, extracted from the kit's layout by `make kit-anchor` and measured by the same search at the same corner and load.
 
 ## Bench
 
@@ -23,12 +23,12 @@ Qcrit/area divides the worst node's charge by the cell's area (ig_ cells from le
 
 | Cell | Corner | Worst node | Vector | Qcrit (fC) | vs kit | Target | Area (um2) | Qcrit/area (fC/um2) | Unmoved | Nonmonotonic | Charge error (%) | Searches | Transients | Seconds (workers) |
 | --- | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| ig_xor2_1 | typ_1p20V_25C | X | A1B0 | 23.46 | 1.784 | 1.5 | 30.84 | 0.761 | 1 | 0 | 0.095 | 9 | 168 | 51.6 (8) |
-| ig_xor2_1 | slow_1p08V_125C | X | A1B0 | 16.77 | 1.755 | 1.5 | 30.84 | 0.544 | 0 | 0 | 0.095 | 9 | 168 | 52.6 (8) |
-| ig_maj3_1 | typ_1p20V_25C | yb | A0B0C1 | 25.47 | 1.937 | 1.5 | 25.40 | 1.003 | 0 | 0 | 0.095 | 11 | 212 | 57.9 (8) |
-| ig_maj3_1 | slow_1p08V_125C | X | A1B1C1 | 17.92 | 1.876 | 1.5 | 25.40 | 0.706 | 0 | 0 | 0.095 | 11 | 212 | 58.7 (8) |
-| ig_fa_1 | typ_1p20V_25C | cob | A0B0CI1 | 25.30 | 1.924 | 1.5 | 76.20 | 0.332 | 0 | 0 | 0.095 | 24 | 464 | 112.6 (8) |
-| ig_fa_1 | slow_1p08V_125C | cob | A0B0CI1 | 20.10 | 2.104 | 1.5 | 76.20 | 0.264 | 1 | 0 | 0.095 | 24 | 464 | 114.1 (8) |
+| ig_xor2_1 | typ_1p20V_25C | X | A1B0 | 23.46 | 1.784 | 1.5 | 30.84 | 0.761 | 1 | 0 | 0.095 | 9 | 168 | 59.1 (8) |
+| ig_xor2_1 | slow_1p08V_125C | X | A1B0 | 16.77 | 1.755 | 1.5 | 30.84 | 0.544 | 0 | 0 | 0.095 | 9 | 168 | 61.8 (8) |
+| ig_maj3_1 | typ_1p20V_25C | yb | A0B0C1 | 25.47 | 1.937 | 1.5 | 25.40 | 1.003 | 0 | 0 | 0.095 | 11 | 212 | 70.8 (8) |
+| ig_maj3_1 | slow_1p08V_125C | X | A1B1C1 | 17.92 | 1.876 | 1.5 | 25.40 | 0.706 | 0 | 0 | 0.095 | 11 | 212 | 69.6 (8) |
+| ig_fa_1 | typ_1p20V_25C | cob | A0B0CI1 | 25.30 | 1.924 | 1.5 | 76.20 | 0.332 | 0 | 0 | 0.095 | 24 | 464 | 141.2 (8) |
+| ig_fa_1 | slow_1p08V_125C | cob | A0B0CI1 | 20.10 | 2.104 | 1.5 | 76.20 | 0.264 | 1 | 0 | 0.095 | 24 | 464 | 138.8 (8) |
 | sg13g2_xor2_1 | typ_1p20V_25C | X | A1B0 | 13.15 | - | - | 14.52 | 0.906 | 0 | 0 | 0.095 | 7 | 132 | 7.7 (8) |
 | sg13g2_xor2_1 | slow_1p08V_125C | X | A1B0 | 9.55 | - | - | 14.52 | 0.658 | 0 | 0 | 0.095 | 7 | 132 | 10.8 (8) |
 
