@@ -4,29 +4,45 @@
 
 The budget of CI is 60 minutes on a 2-core machine. Each table below is one run of `.ci/run` on a clean clone, timed stage by stage.
 
-## make test on a clean clone of main at 0a0c547, pinned to two cores with taskset (2 cores)
+## make test on a clean clone of main at 6b79770, pinned to two cores with taskset while route trials ran on the other six cores for its first 12 minutes (2 cores)
 
 | Stage | Minutes | Exit |
 | --- | ---: | ---: |
-| install | 0.8 | 0 |
-| layout | 0.7 | 0 |
-| views | 2.0 | 0 |
-| block | 2.4 | 0 |
-| pytest | 0.3 | 0 |
-| signoff | 4.1 | 0 |
+| install | 0.9 | 0 |
+| layout | 1.0 | 0 |
+| views | 9.4 | 0 |
+| block | 2.0 | 0 |
+| pytest | 0.4 | 0 |
+| signoff | 11.2 | 0 |
+| total | 25.0 | |
+
+The total is 25.0 minutes, within the budget of 60 minutes.
+
+## make test on a clean clone of main at 6b79770 (8 cores)
+
+| Stage | Minutes | Exit |
+| --- | ---: | ---: |
+| install | 0.7 | 0 |
+| layout | 0.8 | 0 |
+| views | 3.4 | 0 |
+| block | 1.8 | 0 |
+| pytest | 0.4 | 0 |
+| signoff | 3.2 | 0 |
 | total | 10.3 | |
 
 The total is 10.3 minutes, within the budget of 60 minutes.
 
 ## Upset benches
 
-In the first run above (make test on a clean clone of main at 0a0c547, pinned to two cores with taskset), each upset bench timed itself inside the signoff stage. Its seconds are part of that stage, not added to it, and they are wall time on cores that the benches running beside it shared.
+In the first run above (make test on a clean clone of main at 6b79770, pinned to two cores with taskset while route trials ran on the other six cores for its first 12 minutes), each upset bench timed itself inside the signoff stage. Its seconds are part of that stage, not added to it, and they are wall time on cores that the benches running beside it shared.
 
 | Cell | Corner | Nodes | Vectors | Searches | Transients | Seconds | Workers |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: |
-| ig_maj3_1 | slow_1p08V_125C | 8 | 8 | 12 | 230 | 31.8 | 2 |
-| ig_maj3_1 | typ_1p20V_25C | 8 | 8 | 12 | 230 | 57.6 | 2 |
-| ig_xor2_1 | slow_1p08V_125C | 7 | 4 | 9 | 168 | 37.5 | 2 |
-| ig_xor2_1 | typ_1p20V_25C | 7 | 4 | 9 | 168 | 25.6 | 2 |
-| sg13g2_xor2_1 | slow_1p08V_125C | 5 | 4 | 7 | 132 | 9.6 | 2 |
-| sg13g2_xor2_1 | typ_1p20V_25C | 5 | 4 | 7 | 132 | 9.3 | 2 |
+| ig_fa_1 | slow_1p08V_125C | 18 | 8 | 24 | 464 | 373.8 | 2 |
+| ig_fa_1 | typ_1p20V_25C | 18 | 8 | 24 | 464 | 326.9 | 2 |
+| ig_maj3_1 | slow_1p08V_125C | 8 | 8 | 11 | 212 | 50.1 | 2 |
+| ig_maj3_1 | typ_1p20V_25C | 8 | 8 | 11 | 212 | 54.0 | 2 |
+| ig_xor2_1 | slow_1p08V_125C | 7 | 4 | 9 | 168 | 26.6 | 2 |
+| ig_xor2_1 | typ_1p20V_25C | 7 | 4 | 9 | 168 | 28.2 | 2 |
+| sg13g2_xor2_1 | slow_1p08V_125C | 5 | 4 | 7 | 132 | 14.1 | 2 |
+| sg13g2_xor2_1 | typ_1p20V_25C | 5 | 4 | 7 | 132 | 15.0 | 2 |
