@@ -632,37 +632,29 @@ class Router:
         for node in nodes:
             self.holders.setdefault(node, set()).add(net)
 
-    def blocked_hard(self, node, net):
-        """A node that another net holds or reaches, or Metal2 in any corridor."""
+    def crowd(self, node, net):
+        """Other nets on a node or within reach of it, and pins whose corridor holds it."""
         grid = self.grid
-        if self.users(node, net) or (node[2] == 2 and self.holders.get(node)):
-            return True
         position, row, layer = node
+        crowd = len(self.users(node, net))
         mine = grid.held(node, net)
         for other, distance in grid.near[layer][position]:
             neighbour = (other, row, layer)
             for stranger in self.users(neighbour, net):
                 if distance < reach(layer, mine, grid.held(neighbour, stranger)) - 1e-9:
-                    return True
-        return False
-
-    def price(self, node, net, present):
-        if node in self.grid.fixed and self.grid.fixed[node] != net:
-            return None
-        if self.hard:
-            return None if self.blocked_hard(node, net) else 1.0
-        cost = 1.0 + self.history.get(node, 0.0)
-        crowd = len(self.users(node, net))
-        position, row, layer = node
-        mine = self.grid.held(node, net)
-        for other, distance in self.grid.near[layer][position]:
-            neighbour = (other, row, layer)
-            for stranger in self.users(neighbour, net):
-                if distance < reach(layer, mine, self.grid.held(neighbour, stranger)) - 1e-9:
                     crowd += 1
         if layer == 2:
             crowd += len(self.holders.get(node, ()))
-        return cost * (1.0 + present * crowd)
+        return crowd
+
+    def price(self, node, net, present):
+        """Cost of a step onto a node; in a hard route, any crowd blocks it."""
+        if node in self.grid.fixed and self.grid.fixed[node] != net:
+            return None
+        crowd = self.crowd(node, net)
+        if self.hard:
+            return None if crowd else 1.0
+        return (1.0 + self.history.get(node, 0.0)) * (1.0 + present * crowd)
 
     def via_price(self, node, net, present):
         """Crowd that a via's landings meet on both layers."""
