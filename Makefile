@@ -11,9 +11,9 @@ LIBS := $(patsubst %,build/views/lib/ignis_carry_%.lib,$(CORNERS))
 MODELS := $(patsubst %,build/views/verilog/%.v,$(CELLS))
 STAGE = $(PYTHON) -m ignis_carry.stage
 
-.PHONY: all layout lef extract lib verilog views mac spec lclayout views-commit kit-anchor upset-report study test pytest signoff clean
+.PHONY: all layout lef extract lib verilog views mac spec lclayout views-commit kit-anchor upset-report upset-window study test pytest signoff clean
 
-all: views mac
+all: views kit-anchor mac
 
 .SECONDEXPANSION:
 
@@ -61,9 +61,16 @@ build/kit/%.spice: signoff/kit.toml ignis_carry/upset/kit_cell.py
 	signoff extract signoff/kit.toml $*
 	mv build/extracted/$*.spice $@
 
-# The per-node critical-charge report from the upset benches' last run
+# The per-node critical-charge report from the upset benches' last run, with
+# the decision times of ig_cmp42_1's schematic from make upset-window
 upset-report:
-	$(PYTHON) -m ignis_carry.upset.report --out doc/reports/upset.md $(CELLS)
+	$(PYTHON) -m ignis_carry.upset.report --out doc/reports/upset.md --schematic ig_cmp42_1 $(CELLS)
+
+# The upset bench on ig_cmp42_1's schematic at the sizing study's chosen point
+# (doc/reports/sizing_study.md), for the window's decision times
+CMP42_POINT := f1_n0.74_sum2
+upset-window:
+	$(PYTHON) -m ignis_carry.upset.window ig_cmp42_1 --point $(CMP42_POINT)
 
 # Pre-layout sizing study of the central cells on their schematics, with the
 # extracted drawn cells for the extraction margin (not part of make test)

@@ -95,7 +95,9 @@ class Study:
         summary = measure(name, netlist, self.headers[corner.name], folder, corner.name, corner.vdd,
                           jobs=self.jobs, log=self.log)
         worst = summary.worst()
-        failed = summary.unmoved + summary.nonmonotonic + (summary.charge_error_pct > CHARGE_ERROR_MAX_PCT)
+        charge = summary.charge_error_pct
+        failed = (summary.unmoved + summary.nonmonotonic + summary.unsettled
+                  + (charge is None or charge > CHARGE_ERROR_MAX_PCT))
         if worst is None:
             return None, "no upset", failed, summary
         return worst.qcrit, f"{worst.node} under {worst.vector}", failed, summary

@@ -9,7 +9,7 @@ from ..characterise import CharacteriseError
 from ..characterise.decks import find_corner
 from . import ANCHOR, UpsetError
 from .bench import ANCHOR_NETLIST, OUT_DIR, anchor, corner_header, measure, write_record
-from .search import figures, write_csv
+from .search import figures, write_csv, write_runs
 
 
 def arguments(argv):
@@ -56,6 +56,7 @@ def main(argv=None):
                           args.kit, args.jobs)
         write_csv(summary, Path(args.out_dir) / f"{args.cell}_{corner.name}.csv")
         write_record(summary, Path(args.out_dir) / f"{args.cell}_{corner.name}.json")
+        write_runs(summary, Path(args.out_dir) / f"{args.cell}_{corner.name}_runs.csv")
         reference = None
         if not args.no_anchor and args.cell != ANCHOR:
             kept = anchor(args.anchor_netlist, header, workdir / "anchor", corner.name, vdd,

@@ -3,6 +3,7 @@ import hashlib
 import json
 import os
 import re
+import resource
 import shutil
 import subprocess
 import time
@@ -11,18 +12,19 @@ from pathlib import Path
 
 from .. import cells, kit
 from ..characterise.run import ngspice_env, workers
-from . import (ANCHOR, CHECK_FACTORS, FALL_S, HALVINGS, LOAD_F, QMAX_FC, RISE_S, STEP_MAX_S, STOP_S,
-               STRIKE_AT_S, UpsetError)
+from . import (ANCHOR, CHECK_FACTORS, FALL_S, HALVINGS, LOAD_F, MOVE_SHARE, QMAX_FC, RESOLUTION_FC, RISE_S,
+               SETTLE_SHARE, STEP_MAX_S, STOP_S, STRIKE_AT_S, WINDOW_S, UpsetError)
 from . import deck as decks
 from . import netlist as netlists
-from .search import Search, Summary, judge, parse_runs, read_csv, write_csv
+from .search import Search, Summary, judge, parse_runs, read_csv, run_rows, write_csv, write_runs
 
 ROOT = Path(__file__).resolve().parents[2]
 OUT_DIR = ROOT / "build" / "upset"
 ANCHOR_NETLIST = ROOT / "build" / "kit" / f"{ANCHOR}.spice"
 
 # Settings that a cached anchor must share with the run that reads it
-SETTINGS = (RISE_S, FALL_S, STRIKE_AT_S, STOP_S, STEP_MAX_S, LOAD_F, QMAX_FC, HALVINGS, CHECK_FACTORS)
+SETTINGS = (RISE_S, FALL_S, STRIKE_AT_S, STOP_S, WINDOW_S, STEP_MAX_S, LOAD_F, QMAX_FC, HALVINGS, RESOLUTION_FC,
+            CHECK_FACTORS, MOVE_SHARE, SETTLE_SHARE)
 
 
 def _pininfo(text, name):
@@ -80,8 +82,8 @@ def run_ngspice(deck_path, log_path, kit_name):
 
 
 def operating_points(bench, nodes, folder, kit_name):
-    """Each vector's voltage on every node's strike piece and on every output."""
-    pieces = [node.piece for node in nodes if node.piece]
+    """Each vector's voltage on every piece that a node may be struck on, and on every output."""
+    pieces = sorted({piece for node in nodes for piece in node.pieces})
     path = folder / "op.cir"
     path.write_text(decks.op_deck(bench, pieces))
     text = run_ngspice(path, folder / "op.log", kit_name)
@@ -123,6 +125,11 @@ def direction(kinds, level, vdd):
     return 0
 
 
+def strike_kind(way):
+    """The diffusion whose drain collects a strike of this sense: NMOS toward ground, PMOS toward VDD."""
+    return "n" if way == decks.DOWN else "p"
+
+
 def measure(cell, netlist, header, folder, corner, vdd, kit_name=kit.KIT, jobs=None, log=print):
     """Every node's searches on one netlist at one corner."""
     started = time.monotonic()
@@ -137,7 +144,7 @@ def measure(cell, netlist, header, folder, corner, vdd, kit_name=kit.KIT, jobs=N
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     shutil.copy(kit.kit_paths(kit_name).spiceinit, folder / ".spiceinit")
-    extra = tuple(sorted({node.piece for node in nodes if node.piece and node.piece not in parsed.ports}))
+    extra = tuple(sorted({piece for node in nodes for piece in node.pieces if piece not in parsed.ports}))
     struck = f"{cell}__struck"
     (folder / "cell.spice").write_text(netlists.struck_subckt(netlist, parsed, extra, struck))
     (folder / "header.spice").write_text(Path(header).read_text())
@@ -154,32 +161,46 @@ def measure(cell, netlist, header, folder, corner, vdd, kit_name=kit.KIT, jobs=N
         for index, values in enumerate(all_vectors):
             way = direction(node.kinds, points[index][0][node.piece], vdd) if node.piece else 0
             if way:
-                plan.append((index, values, way, highs[index]))
+                piece = node.struck_piece(strike_kind(way))
+                plan.append(decks.Strike(index, values, way, highs[index], piece, points[index][0][piece]))
         jobs_list.append((number, node, plan))
 
     def run(job):
         number, node, plan = job
         if not plan:
-            return []
+            return [], []
         path = folder / f"node{number}_{node.name}.cir"
         path.write_text(decks.search_deck(bench, node, plan))
         text = run_ngspice(path, path.with_suffix(".log"), kit_name)
         runs = parse_runs(text, path, len(outputs))
-        return judge(node.name, node.kinds, [(index, labels[index], way) for index, _, way, _ in plan], runs, path)
+        found = judge(node.name, node.kinds,
+                      [(strike.vec, labels[strike.vec], strike.direction, strike.piece, strike.level)
+                       for strike in plan], runs, path, vdd)
+        sides = {strike.vec: decks.high_side(strike.level, vdd) for strike in plan}
+        rows = []
+        for strike in plan:
+            mine = [item for item in runs if item.vec == strike.vec]
+            rows += run_rows(node.name, labels[strike.vec], mine, vdd, sides[strike.vec])
+        return found, rows
 
     count = jobs or workers()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with ThreadPoolExecutor(max_workers=count) as pool:
         results = list(pool.map(run, jobs_list))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     summary = Summary(cell, corner, vdd)
-    for (number, node, plan), found in zip(jobs_list, results):
+    for (number, node, plan), (found, rows) in zip(jobs_list, results):
         by_vec = {item.vec: item for item in found}
         for index, label in enumerate(labels):
             summary.searches.append(by_vec.get(index) or Search(node.name, node.kinds, label, index, 0, "not struck"))
+        summary.run_rows += rows
+    summary.core_seconds = round(after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime, 1)
     summary.seconds = round(time.monotonic() - started, 1)
     summary.workers = count
     log(f"{cell} at {corner}: {len(nodes)} nodes, {len(labels)} vectors, {summary.search_count} searches, "
-        f"{summary.transients} transients in {summary.seconds} s on {count} workers")
+        f"{summary.transients} transients in {summary.seconds} s on {count} workers, "
+        f"{summary.core_seconds} core-seconds")
     return summary
 
 
@@ -199,7 +220,7 @@ def write_record(summary, path):
     """Timing and counts of one bench run beside its CSV."""
     nodes = sorted({item.node for item in summary.searches})
     record = {"cell": summary.cell, "corner": summary.corner, "seconds": summary.seconds,
-              "workers": summary.workers, "nodes": len(nodes),
+              "workers": summary.workers, "core_seconds": summary.core_seconds, "nodes": len(nodes),
               "vectors": len(summary.searches) // max(1, len(nodes)),
               "searches": summary.search_count, "transients": summary.transients, "commit": commit()}
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -235,6 +256,7 @@ def anchor(netlist, header, folder, corner, vdd, out_dir=OUT_DIR, kit_name=kit.K
     write_csv(summary, partial)
     os.replace(partial, csv_path)
     write_record(summary, out_dir / f"{ANCHOR}_{corner}.json")
+    write_runs(summary, out_dir / f"{ANCHOR}_{corner}_runs.csv")
     partial = key_path.with_suffix(f".digest.{os.getpid()}")
     partial.write_text(key + "\n")
     os.replace(partial, key_path)

@@ -1,13 +1,30 @@
 """ngspice decks of the upset bench: the operating points, and one search deck a node"""
 from dataclasses import dataclass
 
-from . import (CHECK_FACTORS, FALL_S, HALVINGS, LOAD_F, QMAX_FC, RISE_S, STEP_MAX_S, STOP_S,
-               STRIKE_AT_S)
+from . import (CHECK_FACTORS, FALL_S, HALVINGS, LOAD_F, QMAX_FC, RISE_S, SETTLE_SHARE, STEP_MAX_S,
+               STOP_S, STRIKE_AT_S)
 
 # Stages of a run, as the search deck prints them
 SCREEN, HALVE, CHECK = 0, 1, 2
 
 DOWN, UP = 1, -1
+
+# What ended a run, as the search deck prints it
+WINDOW, DECIDED = 0, 1
+
+# A run whose last time point lies this far before the window's end was stopped
+STOPPED_BEFORE_S = 1e-13
+
+
+@dataclass(frozen=True)
+class Strike:
+    """One vector of a node's search."""
+    vec: int
+    values: tuple
+    direction: int    # DOWN or UP: the sense of the injected current
+    highs: tuple      # each output high at the operating point
+    piece: str        # the piece struck
+    level: float      # the struck piece at the operating point, V
 
 
 @dataclass(frozen=True)
@@ -75,52 +92,96 @@ def op_deck(bench, pieces):
     return "\n".join(lines) + "\n"
 
 
-def _run(bench, net, direction, highs):
-    """One transient at charge q, and the line that reports it."""
-    start, stop = f"{STRIKE_AT_S:g}", f"{STOP_S:g}"
-    lines = ["alter vcharge dc = $&q",
-             f"tran 1e-12 {stop} 0 {STEP_MAX_S:g}"]
-    outs = []
-    for number, (pin, high) in enumerate(zip(bench.outputs, highs)):
-        kind = "MIN" if high else "MAX"
-        lines.append(f"meas tran o{number} {kind} v({pin}) from={start} to={stop}")
+def high_side(level, vdd):
+    """A node above VDD/2 at its operating point moves toward ground, one below it toward VDD."""
+    return level > vdd / 2
+
+
+def _run(bench, strike):
+    """One transient at charge q, stopped once decided, and the line that reports it.
+
+    The stop is written from the struck piece's level, never from the strike's sense: the
+    run stops once an output has crossed VDD/2 and the piece has moved VDD/2 toward the
+    other rail. ngspice keeps every stop until it is deleted, so the previous run's go first.
+    """
+    net = top_net(bench, strike.piece)
+    high = high_side(strike.level, bench.vdd)
+    half = bench.vdd / 2
+    moved = f"v({net}) < {strike.level - half:.6g}" if high else f"v({net}) > {strike.level + half:.6g}"
+    stop = f"{STOP_S:g}"
+    lines = ["delete all",
+             "alter vcharge dc = $&q"]
+    for pin, out_high in zip(bench.outputs, strike.highs):
+        crossed = f"v({pin}) < {half:g}" if out_high else f"v({pin}) > {half:g}"
+        lines.append(f"stop when {crossed} when {moved}")
+    lines += [f"tran 1e-12 {stop} 0 {STEP_MAX_S:g}",
+              "let npoints = length(time)",
+              "let tend = time[npoints-1]",
+              f"let ended = {WINDOW}",
+              f"if tend < {STOP_S - STOPPED_BEFORE_S:g}", f"let ended = {DECIDED}", "end"]
+    outs, ends, crossing, band = [], [], [], []
+    for number, (pin, out_high) in enumerate(zip(bench.outputs, strike.highs)):
+        kind = "vecmin" if out_high else "vecmax"
+        lines += [f"let o{number} = {kind}(v({pin}))",
+                  f"let e{number} = abs(v({pin})[npoints-1] - v({pin})[0])"]
         outs.append(f"$&o{number}")
-    kind = "MIN" if direction == DOWN else "MAX"
-    lines += [f"meas tran nx {kind} v({net}) from={start} to={stop}",
-              f"meas tran qi INTEG i(vsense) from=0 to={stop}",
+        ends.append(f"$&e{number}")
+        crossing.append(f"(v({pin}) {'lt' if out_high else 'gt'} {half:g})")
+        band.append(f"(abs(v({pin}) - v({pin})[0]) gt {SETTLE_SHARE * bench.vdd:g})")
+    kind = "vecmin" if high else "vecmax"
+    # The charge is integrated only over a run that reached the window's end. The first
+    # time an output is past VDD/2 (1 s where none is), and the last time an output lies
+    # outside its band about the operating point (0 where none does)
+    lines += [f"let nx = {kind}(v({net}))",
+              "let qi = 0",
+              f"if ended = {WINDOW}", f"meas tran qi INTEG i(vsense) from=0 to={stop}", "end",
               f"let n0 = v({net})[0]",
+              f"let nend = v({net})[npoints-1]",
+              f"let crossed = {' + '.join(crossing)}",
+              "let tcross = vecmin(time + (crossed eq 0))",
+              f"let outside = {' + '.join(band)}",
+              "let tband = vecmax(time * (outside gt 0))",
               "set hit = 0"]
-    for number, high in enumerate(highs):
-        sense = "<" if high else ">"
+    for number, out_high in enumerate(strike.highs):
+        sense = "<" if out_high else ">"
         lines += [f"if o{number} {sense} vhalf", "set hit = 1", "end"]
     # Vectors made after the transient belong to its plot, which is dropped here;
     # the outcome lives on in the variable hit
-    lines += [f"echo \"RUN $&vec $&stage $&q $hit $&n0 $&nx $&qi {' '.join(outs)}\"",
+    lines += [f"echo \"RUN $&vec $&stage $&q $hit $&ended $&tend $&n0 $&nx $&nend $&qi $&tcross $&tband "
+              f"{' '.join(outs)} {' '.join(ends)}\"",
               "destroy all"]
     return lines
 
 
 def search_deck(bench, node, plan):
-    """Screen and search of one node over PLAN: [(vector index, values, direction, output highs)]."""
-    net = top_net(bench, node.piece)
+    """Screen and search of one node over PLAN, a list of Strike."""
+    pieces = sorted({strike.piece for strike in plan})
     lines = _circuit(bench, f"upset bench search: {bench.cell} node {node.name}")
     shape = (f"(exp(-max(time-{STRIKE_AT_S:g},0)/{FALL_S:g})"
              f"-exp(-max(time-{STRIKE_AT_S:g},0)/{RISE_S:g}))")
-    # Q in fC on node qn; the peak current is Q / (tf - tr)
+    # Q in fC on node qn, sense on dn; source pick{k} is 1 while piece k is struck.
+    # The peak current is Q / (tf - tr)
     lines += ["Vcharge qn 0 0",
-              "Vsense_dir dn 0 1",
-              f"Bstrike {net} ns I = v(dn)*v(qn)*1e-15/{FALL_S - RISE_S:g}*{shape}",
-              "Vsense ns 0 0",
+              "Vsense_dir dn 0 1"]
+    for number, piece in enumerate(pieces):
+        lines += [f"Vpick{number} pick{number} 0 0",
+                  f"Bstrike{number} {top_net(bench, piece)} ns I = v(pick{number})*v(dn)*v(qn)*1e-15"
+                  f"/{FALL_S - RISE_S:g}*{shape}"]
+    lines += ["Vsense ns 0 0",
               ".control",
               "set noaskquit",
               f"let vhalf = {bench.vdd / 2:g}",
               f"let qmax = {QMAX_FC:g}",
+              # The resolution as the deck's own quotient, so that 13 halvings of the full
+              # bracket meet it exactly
+              f"let res = qmax / {2 ** HALVINGS}",
               "let qleast = 0"]
-    for index, values, direction, highs in plan:
-        run = _run(bench, net, direction, highs)
-        lines += _inputs(bench, values)
-        lines += [f"alter vsense_dir dc = {direction}",
-                  f"let vec = {index}",
+    for strike in plan:
+        run = _run(bench, strike)
+        lines += _inputs(bench, strike.values)
+        lines += [f"alter vpick{number} dc = {int(piece == strike.piece)}" for number, piece in enumerate(pieces)]
+        lines += [f"alter vsense_dir dc = {strike.direction}",
+                  f"let vec = {strike.vec}",
                   "let qtop = qmax",
                   "if qleast > 0", "let qtop = qleast", "end",
                   "let q = qtop",
@@ -129,13 +190,13 @@ def search_deck(bench, node, plan):
                   "if $hit > 0",
                   "let lo = 0",
                   "let hi = q",
-                  "let k = 0",
-                  f"while k < {HALVINGS}",
+                  # Halve down to the resolution: 13 halvings of the full bracket, fewer of a
+                  # later vector's bracket
+                  "while hi - lo > res",
                   "let q = (lo + hi) / 2",
                   f"let stage = {HALVE}",
                   *run,
                   "if $hit > 0", "let hi = q", "else", "let lo = q", "end",
-                  "let k = k + 1",
                   "end",
                   "let qleast = hi",
                   f"let stage = {CHECK}"]

@@ -29,9 +29,22 @@ class Device:
 class Node:
     """One net of the cell that the bench strikes."""
     name: str
-    piece: str       # the piece struck: the one with the largest drain area
+    piece: str       # the piece with the largest drain and source area
     kinds: str       # diffusions on the net: "n", "p" or "np"
     area: float      # drain and source area on that piece, m2
+    n_piece: str = ""   # the piece with the most NMOS diffusion, "" where it has none
+    p_piece: str = ""   # the piece with the most PMOS diffusion, "" where it has none
+
+    def struck_piece(self, kind):
+        """The drain that collects a strike whose current NMOS ("n", toward ground) or PMOS
+        ("p", toward VDD) diffusion carries: the piece with the most of that diffusion, or
+        the largest piece where the net has none of it."""
+        found = {"n": self.n_piece, "p": self.p_piece}[kind]
+        return found or self.piece
+
+    @property
+    def pieces(self):
+        return tuple(sorted({piece for piece in (self.piece, self.n_piece, self.p_piece) if piece}))
 
 
 @dataclass
@@ -143,26 +156,36 @@ def check_inputs(cell, inputs):
                                  f"critical charge behind it")
 
 
+def _most(area):
+    """The key with the largest value, ties to the first name."""
+    if not area:
+        return ""
+    return sorted(area, key=lambda piece: (-area[piece], piece))[0]
+
+
 def nodes(cell, inputs, supplies=SUPPLIES):
-    """Every net that is neither a supply nor an input, with its strike piece."""
+    """Every net that is neither a supply nor an input, with its largest piece and the piece
+    with the most diffusion of each type."""
     skip = set(inputs) | set(supplies)
-    area, kinds = {}, {}
+    area, by_kind, kinds = {}, {"n": {}, "p": {}}, {}
     for device in cell.devices:
         for piece, share in ((device.drain, device.ad or device.w), (device.source, device.as_ or device.w)):
             net = base_net(piece)
             if net in skip:
                 continue
             area[piece] = area.get(piece, 0.0) + share
+            by_kind[device.kind][piece] = by_kind[device.kind].get(piece, 0.0) + share
             kinds.setdefault(net, set()).add(device.kind)
     found = []
     for net in sorted({base_net(piece) for piece in cell.pieces} - skip):
-        candidates = sorted((piece for piece in area if base_net(piece) == net),
-                            key=lambda piece: (-area[piece], piece))
-        if not candidates:
+        mine = {piece: value for piece, value in area.items() if base_net(piece) == net}
+        if not mine:
             found.append(Node(net, "", "", 0.0))
             continue
-        piece = candidates[0]
-        found.append(Node(net, piece, "".join(sorted(kinds[net])), area[piece]))
+        piece = _most(mine)
+        pieces = {kind: _most({key: value for key, value in by_kind[kind].items() if base_net(key) == net})
+                  for kind in ("n", "p")}
+        found.append(Node(net, piece, "".join(sorted(kinds[net])), area[piece], pieces["n"], pieces["p"]))
     return found
 
 
