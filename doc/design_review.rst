@@ -80,11 +80,13 @@ Findings of the first review
      - serious
      - The bench exits non-zero only when ngspice fails or its input is
        missing or refused, and prints its checks as figures.
-     - The faults upset_half_charge and upset_supply_strike in signoff's
-       faults check, caught by the rows charge_error_ig_xor2_1 and
-       unmoved_ig_maj3_1. The second watched unmoved_ig_xor2_1 until the
-       redrawn ig_xor2_1 gave that row one threshold search of its own
-       (finding 18), and a fault cannot be caught by a row that already fails.
+     - The faults upset_half_charge, upset_supply_strike and
+       upset_wrong_polarity in signoff's faults check, caught by the rows
+       charge_error_ig_xor2_1 and unmoved_ig_xor2_1 with the bench exiting 0.
+       upset_supply_strike watched unmoved_ig_maj3_1 while the redrawn
+       ig_xor2_1 held one threshold search of its own (finding 18); with the
+       strike on the collecting drain that row is met again, and the fault is
+       back on ig_xor2_1, the cheapest bench to run again.
    * - 7
      - Cutting ig_fa_1's inner carry node only in the schematic fails lvs,
        not logic.
@@ -169,8 +171,12 @@ Findings of the first review
      - Not built yet: the spacing bench and the fault
        (plan:fault:maj3_drain_contact).
 
-Cases of the second review
---------------------------
+Earlier cases
+-------------
+
+These two cases were raised by an earlier round of the review, which the
+current Design review of the ignis-carry plan no longer lists. The project
+keeps them, numbered E1 and E2.
 
 .. list-table::
    :header-rows: 1
@@ -181,7 +187,7 @@ Cases of the second review
      - Severity
      - Fix
      - Covered by
-   * - 16
+   * - E1
      - A compressor's Liberty that holds only the slowest side state makes
        hold analysis optimistic: a flop, ig_cmp42_1, flop path can capture the
        wrong value in the fastest state while the timing tool reports positive
@@ -195,7 +201,7 @@ Cases of the second review
      - Not built yet: the fastest-side-state group in the Liberty of
        ig_cmp42_1 and ig_pg_1 will cover it, when those cells are drawn
        (plan:cell:ig_cmp42_1, plan:cell:ig_pg_1).
-   * - 17
+   * - E2
      - An input that feeds a pass gate is restored by an ideal source in the
        upset bench, so the bench overstates the critical charge of a node
        behind the pass gate.
@@ -207,3 +213,83 @@ Cases of the second review
        tests/test_upset.py, test_passgate_bench_exits_nonzero, runs the
        bench on tests/cases/cells_passgate.cdl, which must exit non-zero
        with the message.
+
+Findings of the second round: the upset bench that stops once decided
+---------------------------------------------------------------------
+
+The second round (Design review of the ignis-carry plan, Second round) read
+the change that stops each upset run once decided. The bench as built now
+takes every fix; the runs that measured its figures are named in
+doc/reports/upset.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - An unsettled count that holds the struck node to its operating point
+       flags every miss on a stack node, whose level is set by leakage and
+       creeps back over nanoseconds.
+     - serious
+     - A run that reaches the window's end is unsettled only with an output
+       more than 5% of VDD from its operating point, or with the struck piece
+       still past VDD/2 toward the other rail. A miss's decision time is
+       measured on the outputs.
+     - tests/test_upset.py, test_recorded_stack_node_miss_is_settled (the
+       recorded misses of ig_xor2_1's stack node net_5_505_0_48 under A0B1,
+       tests/cases/upset_stack_miss.log, and the same run with its output
+       off by more than 5%) and test_unsettled_just_past_each_limit. The rows
+       unsettled_ig_xor2_1, unsettled_ig_maj3_1 and unsettled_ig_fa_1 in
+       signoff's spec check.
+   * - 17
+     - A struck piece chosen by the strike's diffusion does not exist when a
+       wrong-polarity strike hits a PMOS-only node toward ground, so the
+       bench would raise instead of counting unmoved.
+     - serious
+     - A strike toward ground goes on the piece with the most NMOS
+       diffusion, toward VDD on the most PMOS diffusion, and a net with none
+       of that type on its largest piece.
+     - tests/test_upset.py, test_strike_goes_on_the_collecting_drain and
+       test_wrong_polarity_strike_gives_an_unmoved_figure (net5 of
+       sg13g2_xor2_1 struck toward ground gives a move figure). The fault
+       upset_wrong_polarity, caught by unmoved_ig_xor2_1 with the bench
+       exiting 0.
+   * - 18
+     - A run stopped at a move of VDD/2 and judged again by a moved check at
+       the same VDD/2, from an operating point printed by another deck, can
+       read unmoved at its critical charge.
+     - serious
+     - The deck prints what ended each run, and a run stopped on the move
+       counts as moved. The stop is written from the struck piece's level
+       toward the other rail, never from the strike's sense.
+     - tests/test_upset.py, test_run_stopped_on_the_move_counts_as_moved,
+       test_stop_is_written_from_the_level_not_the_strike and
+       test_move_counts_only_toward_the_other_rail, and the fault
+       upset_wrong_polarity.
+   * - 19
+     - ngspice keeps every stop until it is deleted, so one vector's stop
+       ends the next vector's run before the strike.
+     - serious
+     - Every run deletes the stops before it sets its own, and the reading
+       refuses a run that ends before the strike.
+     - tests/test_upset.py, test_every_run_deletes_the_stops_before_setting_its_own
+       and test_runs_of_opposite_output_levels_get_past_the_strike, which runs
+       sg13g2_inv_1's output under A0 and A1 in ngspice and shows that the
+       same deck without the deletions is refused.
+   * - 20
+     - The whole CI run with the stop still came to 80 to 90 minutes on 2
+       cores on paper, and each upset fault measures its cell and the anchor
+       again at both corners.
+     - serious
+     - Later vectors of a node are halved only to the first search's
+       resolution (500 fC / 2^13, 0.061 fC), and the budget is recomputed
+       over the whole run for the four central cells.
+     - tests/test_upset.py, test_later_vector_halves_only_to_the_resolution.
+       doc/reports/ci_budget.md holds a 2-core clean run and the projection
+       for the four central cells, and signoff/pending carries the budget
+       row (plan:budget:ci_minutes).

@@ -15,13 +15,18 @@ ifneq ($(MAC_KIT_ONLY),1)
 export ADDITIONAL_LEFS = $(wildcard $(MAC_ROOT)/build/views/lef/*.lef)
 export ADDITIONAL_GDS = $(wildcard $(MAC_ROOT)/build/gds/*.gds)
 export ADDITIONAL_TYP_LIBS = $(MAC_ROOT)/build/views/lib/ignis_carry_typ_1p20V_25C.lib
+# The CDL netlist step (6_final.cdl) needs a master for every cell: the
+# platform's CDL, then each drawn cell's schematic
+export CDL_FILE = $(PLATFORM_DIR)/cdl/sg13g2_stdcell.cdl $(foreach cell,$(MAC_DRAWN_CELLS),$(MAC_ROOT)/cells/$(cell)/$(cell).cdl)
 endif
 
 # floorplan and placement
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60
 
-# Use tracks on the cells' 0.48 um by 0.42 um grid, because the platform's own tracks miss it.
+# Tracks on the 0.48 um by 0.42 um grid of the cells' pin access points, which
+# shortens pin access; the platform's own tracks route the block too
+# (doc/spec.rst, Layout)
 export MAKE_TRACKS = $(MAC_ROOT)/block/mac/make_tracks.tcl
 
 # Keep the clock tree's leaves within the Liberty fanout limit of 8.

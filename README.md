@@ -24,7 +24,7 @@ You need a machine with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, OpenROA
 
 Two commands do the rest:
 
-    make          # builds every view under build/ and routes the block
+    make          # builds every view under build/, the kit anchor, and routes the block
     make test     # builds what is missing, runs pytest, runs signoff whole and prints signoff/pending
 
 `signoff` is the project's sign-off command, and the project needs it. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending with its reason. `make test` also writes build/ci_budget.md with the time of each stage.
@@ -33,17 +33,19 @@ A test case that is known to fail is kept as an expected failure with its reason
 
 ## Using the views
 
-The build writes everything under build/. The committed copies in lef/, lib/ and verilog/ are what a user of the library takes.
+The build writes everything under build/. The committed copies in lef/, lib/ and verilog/ are what a user of the library takes. In an ORFS design on the ihp-sg13g2 platform, each view goes to the flow through the variable in the last column.
 
-| View | Built to | Committed copy |
-| --- | --- | --- |
-| Layout | build/gds/CELL.gds | none |
-| LEF abstract | build/views/lef/CELL.lef | lef/CELL.lef |
-| Liberty, one file a corner | build/views/lib/ignis_carry_CORNER.lib | lib/ |
-| Verilog model with specify | build/views/verilog/CELL.v | verilog/ |
-| Schematic for LVS (CDL) | none, written by hand | cells/CELL/CELL.cdl |
+| View | Built to | Committed copy | ORFS variable |
+| --- | --- | --- | --- |
+| Layout | build/gds/CELL.gds | none (build it with `make layout`) | ADDITIONAL_GDS |
+| LEF abstract | build/views/lef/CELL.lef | lef/CELL.lef | ADDITIONAL_LEFS |
+| Liberty, one file a corner | build/views/lib/ignis_carry_CORNER.lib | lib/ | ADDITIONAL_TYP_LIBS for typ_1p20V_25C; ADDITIONAL_SLOW_LIBS for slow_1p08V_125C once CORNERS is set |
+| Verilog model with specify | build/views/verilog/CELL.v | verilog/ | none: for the user's own gate-level simulation, beside the kit's models |
+| Schematic for LVS (CDL) | none, written by hand | cells/CELL/CELL.cdl | CDL_FILE, after the platform's sg13g2_stdcell.cdl |
 
-In an ORFS design on the ihp-sg13g2 platform, add the views through ADDITIONAL_LEFS, ADDITIONAL_GDS and ADDITIONAL_TYP_LIBS (and ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS once CORNERS is set). For the flow's CDL netlist step, set CDL_FILE to the platform's sg13g2_stdcell.cdl followed by each cells/CELL/CELL.cdl, because that step (write_cdl -masters) needs a master for every cell in the design. This setting has not been run here. The platform builds its Liberty list from these and ignores ADDITIONAL_LIBS. Use tracks of 0.48 um in x and 0.42 um in y on Metal1 to Metal5, as block/mac/make_tracks.tcl sets them, because every pin offers its access points on that grid.
+The platform builds its Liberty list from ADDITIONAL_TYP_LIBS (and the slow and fast lists) and ignores ADDITIONAL_LIBS. The flow's CDL netlist step (write_cdl -masters, which writes 6_final.cdl) needs a master for every cell in the design. With CDL_FILE left at the platform's default it stops with `ODB-0287 Master ig_xor2_1 was not in the masters CDL files`. The block sets CDL_FILE to the platform's sg13g2_stdcell.cdl followed by each drawn cell's cells/CELL/CELL.cdl (block/mac/config.mk), and `make mac` runs that step, so a missing master fails the block's build. The flow's KLayout LVS target that reads 6_final.cdl does not run as installed here, so signoff's routed check does the block's LVS.
+
+Tracks of 0.48 um in x and 0.42 um in y on Metal1 to Metal5 (block/mac/make_tracks.tcl, through MAKE_TRACKS) are a recommendation, not a need: every pin offers its access points on that grid, so pin access finds them at once. The platform's own tracks route the block too (doc/spec.rst, Layout, names the run).
 
 The Liberty files are characterised at typ_1p20V_25C and slow_1p08V_125C on the netlist that `signoff extract` writes from the layout, with wire resistance (`parasitics = "rc"`). They use a straight input ramp, 10/90 slew thresholds and 50/50 delay thresholds. Note that the kit's own Liberty uses 20/80 slew thresholds, so compare slews with kit cells only through the same characteriser.
 
@@ -62,7 +64,8 @@ After a change to a cell, run `make views-commit` to copy the built views over t
 | `make spec` | kit facts and the characterisation grid into doc/spec.rst |
 | `make lclayout` | the lclayout attempt on each cell, and doc/reports/layout_routes.md |
 | `make kit-anchor` | the kit's sg13g2_xor2_1 written from the kit's GDS and extracted into build/kit, the upset bench's reference |
-| `make upset-report` | doc/reports/upset.md from the upset benches' last run under build/upset |
+| `make upset-report` | doc/reports/upset.md from the upset benches' last run under build/upset, with the decision times of `make upset-window` |
+| `make upset-window` | the upset bench on ig_cmp42_1's schematic at the sizing study's chosen size, at both corners, for the bench's window (build/upset/schematic) |
 | `make study` | the sizing study of the central cells on their schematics, doc/reports/sizing_study.md and the plot build/study/qcrit_area.png (100 minutes on 8 cores in the run that the report names, not part of `make test`) |
 | `make views-commit` | copies build/views over lef/, lib/ and verilog/ |
 | `make pytest` | the unit tests alone |
