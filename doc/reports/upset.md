@@ -3,7 +3,7 @@
 
 # Critical charge
 
-The upset benches (`python -m ignis_carry.upset CELL`, run by `signoff run` at each corner on the extracted netlist) made these figures at commit 392a304, a3b31e3+changes. The reference cell is the kit's sg13g2_xor2_1, extracted from the kit's layout by `make kit-anchor` and measured by the same search at the same corner and load.
+The upset benches (`python -m ignis_carry.upset CELL`, run by `signoff run` at each corner on the extracted netlist) made these figures at commit df3cfd1. The reference cell is the kit's sg13g2_xor2_1, extracted from the kit's layout by `make kit-anchor` and measured by the same search at the same corner and load.
 
 ## Bench
 
@@ -12,25 +12,47 @@ The upset benches (`python -m ignis_carry.upset CELL`, run by `signoff run` at e
 | Strike | I(t) = Q / (tf - tr) (exp(-t/tf) - exp(-t/tr)), tr = 5 ps, tf = 50 ps, from 20 ps |
 | Load | 4 fF on every output |
 | Polarity | a high node with NMOS diffusion is pulled down, a low node with PMOS diffusion is pulled up |
+| Struck piece | the piece of the net with the most NMOS diffusion for a strike toward ground, the most PMOS diffusion toward VDD; the largest piece where the net has none of that type |
 | Upset | an output crosses VDD/2 after the strike |
-| Search | bracket 0 to 500 fC, 13 halvings; later vectors of a node are screened at its least charge so far |
-| Checks | the struck node moves by VDD/2; 1.25, 1.5, 2, 4 times the critical charge and 500 fC upset too; the integrated charge matches |
-| Window and step | 1 ns from the operating point, at most 2 ps |
+| Search | bracket 0 to 500 fC, 13 halvings (resolution 0.061 fC); a later vector of a node is screened at its least charge so far and, where it upsets there, halved down to the same resolution |
+| Checks | the struck piece moves by VDD/2 toward the other rail; 1.25, 1.5, 2, 4 times the critical charge and 500 fC upset too; the integrated charge matches on the runs that reach the window's end; a run that reaches it has every output within 5% of VDD of its operating point and the struck piece short of VDD/2 toward the other rail (else unsettled) |
+| Window and step | 700 ps from the strike, at most 2 ps; a run stops once an output has crossed VDD/2 and the struck piece has moved VDD/2 toward the other rail from its level, and a run stopped so counts as moved |
 
 ## Worst nodes
 
-Qcrit/area divides the worst node's charge by the cell's area (ig_ cells from lef/, the kit cell from the kit's LEF).
+Qcrit/area divides the worst node's charge by the cell's area (ig_ cells from lef/, the kit cell from the kit's LEF). Core-seconds are the CPU seconds of the bench's ngspice runs.
 
-| Cell | Corner | Worst node | Vector | Qcrit (fC) | vs kit | Target | Area (um2) | Qcrit/area (fC/um2) | Unmoved | Nonmonotonic | Charge error (%) | Searches | Transients | Seconds (workers) |
-| --- | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| ig_xor2_1 | typ_1p20V_25C | X | A1B0 | 23.46 | 1.784 | 1.5 | 30.84 | 0.761 | 1 | 0 | 0.095 | 9 | 168 | 59.1 (8) |
-| ig_xor2_1 | slow_1p08V_125C | X | A1B0 | 16.77 | 1.755 | 1.5 | 30.84 | 0.544 | 0 | 0 | 0.095 | 9 | 168 | 61.8 (8) |
-| ig_maj3_1 | typ_1p20V_25C | yb | A0B0C1 | 25.47 | 1.937 | 1.5 | 25.40 | 1.003 | 0 | 0 | 0.095 | 11 | 212 | 70.8 (8) |
-| ig_maj3_1 | slow_1p08V_125C | X | A1B1C1 | 17.92 | 1.876 | 1.5 | 25.40 | 0.706 | 0 | 0 | 0.095 | 11 | 212 | 69.6 (8) |
-| ig_fa_1 | typ_1p20V_25C | cob | A0B0CI1 | 25.30 | 1.924 | 1.5 | 76.20 | 0.332 | 0 | 0 | 0.095 | 24 | 464 | 141.2 (8) |
-| ig_fa_1 | slow_1p08V_125C | cob | A0B0CI1 | 20.10 | 2.104 | 1.5 | 76.20 | 0.264 | 1 | 0 | 0.095 | 24 | 464 | 138.8 (8) |
-| sg13g2_xor2_1 | typ_1p20V_25C | X | A1B0 | 13.15 | - | - | 14.52 | 0.906 | 0 | 0 | 0.095 | 7 | 132 | 7.7 (8) |
-| sg13g2_xor2_1 | slow_1p08V_125C | X | A1B0 | 9.55 | - | - | 14.52 | 0.658 | 0 | 0 | 0.095 | 7 | 132 | 10.8 (8) |
+| Cell | Corner | Worst node | Vector | Qcrit (fC) | vs kit | Target | Area (um2) | Qcrit/area (fC/um2) | Unmoved | Nonmonotonic | Unsettled | Charge error (%) | Searches | Transients | Seconds (workers) | Core-seconds |
+| --- | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
+| ig_xor2_1 | typ_1p20V_25C | X | A1B0 | 23.40 | 1.777 | 1.5 | 30.84 | 0.759 | 0 | 0 | 0 | 0.095 | 9 | 161 | 18.3 (6) | 16.2 |
+| ig_xor2_1 | slow_1p08V_125C | X | A1B0 | 16.75 | 1.750 | 1.5 | 30.84 | 0.543 | 0 | 0 | 0 | 0.095 | 9 | 160 | 26 (6) | 17.6 |
+| ig_maj3_1 | typ_1p20V_25C | yb | A0B0C1 | 25.45 | 1.933 | 1.5 | 25.40 | 1.002 | 0 | 0 | 0 | 0.095 | 12 | 216 | 38.9 (6) | 29.3 |
+| ig_maj3_1 | slow_1p08V_125C | X | A1B1C1 | 17.83 | 1.862 | 1.5 | 25.40 | 0.702 | 0 | 0 | 0 | 0.095 | 11 | 200 | 33.5 (6) | 26.0 |
+| ig_fa_1 | typ_1p20V_25C | cob | A0B0CI1 | 25.30 | 1.921 | 1.5 | 76.20 | 0.332 | 0 | 0 | 0 | 0.095 | 24 | 446 | 80.2 (6) | 161.1 |
+| ig_fa_1 | slow_1p08V_125C | cob | A0B0CI1 | 20.11 | 2.100 | 1.5 | 76.20 | 0.264 | 0 | 0 | 0 | 0.095 | 24 | 440 | 81.8 (6) | 168.0 |
+| sg13g2_xor2_1 | typ_1p20V_25C | X | A1B0 | 13.17 | - | - | 14.52 | 0.907 | 0 | 0 | 0 | 0.095 | 7 | 123 | 10.1 (6) | 7.3 |
+| sg13g2_xor2_1 | slow_1p08V_125C | X | A1B0 | 9.57 | - | - | 14.52 | 0.660 | 0 | 0 | 0 | 0.095 | 7 | 123 | 8 (6) | 7.0 |
+
+## Decision times
+
+Each run's decision, counted from the strike: for a hit, the first time an output is past VDD/2; for a miss, the time after which every output stays within 5% of VDD of its operating point. Median, 90% and latest are in ps. Stopped counts the runs that ended once decided; the others ran to the window's end.
+
+The rows marked schematic are the bench on ig_cmp42_1's schematic at the sizing study's chosen size (`make upset-window`), at commit df3cfd1.
+
+| Cell | Corner | Runs | Stopped | Unsettled | Hits | Median | 90% | Latest | Misses | Median | 90% | Latest |
+| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
+| ig_xor2_1 | typ_1p20V_25C | 161 | 117 | 0 | 118 | 33 | 59 | 97 | 43 | 153 | 175 | 179 |
+| ig_xor2_1 | slow_1p08V_125C | 160 | 113 | 0 | 114 | 39 | 85 | 125 | 46 | 195 | 213 | 215 |
+| ig_maj3_1 | typ_1p20V_25C | 216 | 140 | 0 | 142 | 37 | 95 | 105 | 74 | 131 | 159 | 165 |
+| ig_maj3_1 | slow_1p08V_125C | 200 | 139 | 0 | 141 | 53 | 121 | 147 | 59 | 147 | 225 | 227 |
+| ig_fa_1 | typ_1p20V_25C | 446 | 298 | 0 | 301 | 51 | 109 | 135 | 145 | 135 | 189 | 211 |
+| ig_fa_1 | slow_1p08V_125C | 440 | 275 | 0 | 279 | 69 | 143 | 187 | 161 | 199 | 271 | 297 |
+| sg13g2_xor2_1 | typ_1p20V_25C | 123 | 83 | 0 | 83 | 27 | 57 | 101 | 40 | 165 | 189 | 199 |
+| sg13g2_xor2_1 | slow_1p08V_125C | 123 | 87 | 0 | 87 | 33 | 79 | 135 | 36 | 207 | 245 | 251 |
+| ig_cmp42_1 (schematic) | typ_1p20V_25C | 2128 | 879 | 0 | 957 | 43 | 137 | 225 | 1171 | 127 | 185 | 273 |
+| ig_cmp42_1 (schematic) | slow_1p08V_125C | 2069 | 857 | 0 | 955 | 59 | 197 | 325 | 1114 | 153 | 253 | 399 |
+
+The latest decision above is 399 ps, and the window of 700 ps is 1.76 times it, against the least margin of 1.25.
 
 ## Nodes
 
@@ -40,8 +62,8 @@ Each node's least critical charge over the vectors that strike it, and the vecto
 
 | Node | Diffusions | Qcrit (fC) | Vector | Searched | Screened | No upset | Not struck |
 | --- | --- | ---: | --- | ---: | ---: | ---: | ---: |
-| X | np | 23.46 | A1B0 | 3 | 1 | 0 | 0 |
-| net1 | np | 29.17 | A0B0 | 1 | 3 | 0 | 0 |
+| X | np | 23.40 | A1B0 | 3 | 1 | 0 | 0 |
+| net1 | np | 29.11 | A0B0 | 1 | 3 | 0 | 0 |
 | net5 | p | 33.63 | A1B1 | 1 | 0 | 0 | 3 |
 | net_0_745_2_18 | p | 65.37 | A1B0 | 1 | 0 | 0 | 3 |
 | net_2_105_2_18 | p | 65.37 | A1B0 | 1 | 0 | 0 | 3 |
@@ -52,7 +74,7 @@ Each node's least critical charge over the vectors that strike it, and the vecto
 
 | Node | Diffusions | Qcrit (fC) | Vector | Searched | Screened | No upset | Not struck |
 | --- | --- | ---: | --- | ---: | ---: | ---: | ---: |
-| X | np | 16.77 | A1B0 | 3 | 1 | 0 | 0 |
+| X | np | 16.75 | A1B0 | 3 | 1 | 0 | 0 |
 | net1 | np | 21.67 | A0B0 | 1 | 3 | 0 | 0 |
 | net5 | p | 23.56 | A1B1 | 1 | 0 | 0 | 3 |
 | net_0_745_2_18 | p | 44.31 | A1B0 | 1 | 0 | 0 | 3 |
@@ -64,20 +86,20 @@ Each node's least critical charge over the vectors that strike it, and the vecto
 
 | Node | Diffusions | Qcrit (fC) | Vector | Searched | Screened | No upset | Not struck |
 | --- | --- | ---: | --- | ---: | ---: | ---: | ---: |
-| X | np | 26.72 | A1B1C1 | 3 | 5 | 0 | 0 |
+| X | np | 26.53 | A1B1C1 | 4 | 4 | 0 | 0 |
 | net2 | n | 25.70 | A0B0C1 | 1 | 0 | 0 | 7 |
 | net4 | p | 32.41 | A1B1C0 | 1 | 0 | 0 | 7 |
 | net_0_65_0_48 | n | 25.70 | A0B1C0 | 1 | 0 | 0 | 7 |
 | net_0_65_2_45 | p | 30.88 | A1B0C1 | 1 | 0 | 0 | 7 |
 | net_1_64_0_48 | n | 25.70 | A0B1C0 | 1 | 0 | 0 | 7 |
 | net_1_64_2_45 | p | 30.88 | A1B0C1 | 1 | 0 | 0 | 7 |
-| yb | np | 25.47 | A0B0C1 | 2 | 6 | 0 | 0 |
+| yb | np | 25.45 | A0B0C1 | 2 | 6 | 0 | 0 |
 
 ### ig_maj3_1 at slow_1p08V_125C
 
 | Node | Diffusions | Qcrit (fC) | Vector | Searched | Screened | No upset | Not struck |
 | --- | --- | ---: | --- | ---: | ---: | ---: | ---: |
-| X | np | 17.92 | A1B1C1 | 3 | 5 | 0 | 0 |
+| X | np | 17.83 | A1B1C1 | 3 | 5 | 0 | 0 |
 | net2 | n | 19.71 | A0B0C1 | 1 | 0 | 0 | 7 |
 | net4 | p | 23.74 | A1B1C0 | 1 | 0 | 0 | 7 |
 | net_0_65_0_48 | n | 19.65 | A0B1C0 | 1 | 0 | 0 | 7 |
@@ -90,8 +112,8 @@ Each node's least critical charge over the vectors that strike it, and the vecto
 
 | Node | Diffusions | Qcrit (fC) | Vector | Searched | Screened | No upset | Not struck |
 | --- | --- | ---: | --- | ---: | ---: | ---: | ---: |
-| CO | np | 33.74 | A1B1CI1 | 3 | 5 | 0 | 0 |
-| S | np | 34.14 | A0B0CI1 | 2 | 6 | 0 | 0 |
+| CO | np | 33.67 | A1B1CI1 | 3 | 5 | 0 | 0 |
+| S | np | 33.83 | A0B0CI1 | 2 | 6 | 0 | 0 |
 | cob | np | 25.30 | A0B0CI1 | 2 | 6 | 0 | 0 |
 | net1 | n | 25.82 | A0B0CI1 | 1 | 0 | 0 | 7 |
 | net2 | n | 25.57 | A0B1CI0 | 1 | 0 | 0 | 7 |
@@ -103,19 +125,19 @@ Each node's least critical charge over the vectors that strike it, and the vecto
 | net_10_51_2_18 | p | 78.67 | A1B0CI0 | 1 | 0 | 0 | 7 |
 | net_7_32_0_48 | n | 37.48 | A0B1CI1 | 1 | 0 | 0 | 7 |
 | net_7_32_2_18 | p | 78.80 | A1B0CI0 | 1 | 0 | 0 | 7 |
-| net_8_11_0_48 | n | 34.84 | A1B0CI1 | 2 | 0 | 0 | 6 |
+| net_8_11_0_48 | n | 34.85 | A1B0CI1 | 2 | 0 | 0 | 6 |
 | net_8_11_2_18 | p | 45.72 | A0B1CI0 | 1 | 1 | 0 | 6 |
-| net_9_72_0_48 | n | 34.84 | A1B0CI1 | 2 | 0 | 0 | 6 |
+| net_9_72_0_48 | n | 34.86 | A1B0CI1 | 2 | 0 | 0 | 6 |
 | net_9_72_2_18 | p | 45.72 | A0B1CI0 | 1 | 1 | 0 | 6 |
-| sb | np | 28.93 | A0B0CI0 | 1 | 7 | 0 | 0 |
+| sb | np | 28.87 | A0B0CI0 | 1 | 7 | 0 | 0 |
 
 ### ig_fa_1 at slow_1p08V_125C
 
 | Node | Diffusions | Qcrit (fC) | Vector | Searched | Screened | No upset | Not struck |
 | --- | --- | ---: | --- | ---: | ---: | ---: | ---: |
-| CO | np | 22.41 | A1B1CI1 | 3 | 5 | 0 | 0 |
-| S | np | 22.69 | A0B0CI1 | 2 | 6 | 0 | 0 |
-| cob | np | 20.10 | A0B0CI1 | 2 | 6 | 0 | 0 |
+| CO | np | 22.39 | A1B1CI1 | 3 | 5 | 0 | 0 |
+| S | np | 22.59 | A0B0CI1 | 2 | 6 | 0 | 0 |
+| cob | np | 20.11 | A0B0CI1 | 2 | 6 | 0 | 0 |
 | net1 | n | 20.75 | A0B0CI1 | 1 | 0 | 0 | 7 |
 | net2 | n | 20.45 | A0B1CI0 | 1 | 0 | 0 | 7 |
 | net3 | p | 24.11 | A1B1CI0 | 1 | 0 | 0 | 7 |
@@ -126,9 +148,9 @@ Each node's least critical charge over the vectors that strike it, and the vecto
 | net_10_51_2_18 | p | 69.76 | A1B0CI0 | 1 | 0 | 0 | 7 |
 | net_7_32_0_48 | n | 30.82 | A0B1CI1 | 1 | 0 | 0 | 7 |
 | net_7_32_2_18 | p | 69.82 | A1B0CI0 | 1 | 0 | 0 | 7 |
-| net_8_11_0_48 | n | 27.06 | A1B0CI1 | 2 | 0 | 0 | 6 |
+| net_8_11_0_48 | n | 27.11 | A1B0CI1 | 2 | 0 | 0 | 6 |
 | net_8_11_2_18 | p | 33.69 | A0B1CI0 | 1 | 1 | 0 | 6 |
-| net_9_72_0_48 | n | 27.06 | A1B0CI1 | 2 | 0 | 0 | 6 |
+| net_9_72_0_48 | n | 27.11 | A1B0CI1 | 2 | 0 | 0 | 6 |
 | net_9_72_2_18 | p | 33.69 | A0B1CI0 | 1 | 1 | 0 | 6 |
 | sb | np | 22.77 | A0B0CI0 | 1 | 7 | 0 | 0 |
 
@@ -136,7 +158,7 @@ Each node's least critical charge over the vectors that strike it, and the vecto
 
 | Node | Diffusions | Qcrit (fC) | Vector | Searched | Screened | No upset | Not struck |
 | --- | --- | ---: | --- | ---: | ---: | ---: | ---: |
-| X | np | 13.15 | A1B0 | 3 | 1 | 0 | 0 |
+| X | np | 13.17 | A1B0 | 3 | 1 | 0 | 0 |
 | net1 | np | 14.34 | A0B0 | 1 | 3 | 0 | 0 |
 | net3 | n | 13.79 | A0B1 | 1 | 0 | 0 | 3 |
 | net5 | p | 18.01 | A1B1 | 1 | 0 | 0 | 3 |
@@ -146,7 +168,7 @@ Each node's least critical charge over the vectors that strike it, and the vecto
 
 | Node | Diffusions | Qcrit (fC) | Vector | Searched | Screened | No upset | Not struck |
 | --- | --- | ---: | --- | ---: | ---: | ---: | ---: |
-| X | np | 9.55 | A1B0 | 3 | 1 | 0 | 0 |
+| X | np | 9.57 | A1B0 | 3 | 1 | 0 | 0 |
 | net1 | np | 10.80 | A0B0 | 1 | 3 | 0 | 0 |
 | net3 | n | 10.13 | A0B1 | 1 | 0 | 0 | 3 |
 | net5 | p | 12.70 | A1B1 | 1 | 0 | 0 | 3 |
