@@ -5,6 +5,7 @@ import os
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 LOG = Path("build/ci_budget.json")
@@ -18,7 +19,7 @@ def record(name, seconds, code, log=None):
     log.write_text(json.dumps(entries, indent=1) + "\n")
 
 
-BENCH_KEYS = ("cell", "corner", "nodes", "vectors", "searches", "transients", "seconds", "workers")
+BENCH_KEYS = ("cell", "corner", "nodes", "vectors", "searches", "transients", "seconds", "workers", "core_seconds")
 
 
 def bench_lines(records, label):
@@ -28,8 +29,8 @@ def bench_lines(records, label):
              "Its seconds are "
              "part of that stage, not added to it, and they are wall time on cores that the benches "
              "running beside it shared.",
-             "", "| Cell | Corner | Nodes | Vectors | Searches | Transients | Seconds | Workers |",
-             "| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: |"]
+             "", "| Cell | Corner | Nodes | Vectors | Searches | Transients | Seconds | Workers | Core-seconds |",
+             "| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |"]
     for record in sorted(records, key=lambda item: (item.get("cell", ""), item.get("corner", ""))):
         missing = [key for key in BENCH_KEYS if key not in record]
         if missing:
@@ -38,7 +39,45 @@ def bench_lines(records, label):
     return lines
 
 
-def report(runs, target_minutes=60, benches=()):
+def read_projection(path):
+    """The projection's added costs: [(item, core-seconds, source)] from a TOML file of [[add]] rows."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"no projection file {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise ValueError(f"{path}: garbled ({error})") from None
+    rows = []
+    for number, row in enumerate(data.get("add", [])):
+        value = row.get("core_seconds")
+        if not isinstance(row.get("item"), str) or not isinstance(row.get("source"), str) \
+                or not isinstance(value, (int, float)) or isinstance(value, bool) or value < 0:
+            raise ValueError(f"{path}: [[add]] row {number + 1} needs item, source and core_seconds >= 0")
+        rows.append((row["item"], float(value), row["source"]))
+    if not rows:
+        raise ValueError(f"{path}: no [[add]] row")
+    return data.get("about", ""), rows
+
+
+def projection_lines(label, cores, measured, about, rows, target_minutes=60):
+    """What the run LABEL, MEASURED seconds on CORES cores, comes to with the added core-seconds."""
+    added = sum(value for _, value, _ in rows)
+    total = measured + added / cores
+    lines = ["", "## Projection for the four central cells", "",
+             f"From the first run above ({label}, {measured / 60:.1f} minutes on {cores} cores), each row adds its "
+             f"core-seconds divided by {cores} cores. {about}".rstrip(),
+             "", "| Added | Core-seconds | Minutes on " + str(cores) + " cores | Source |", "| --- | ---: | ---: | --- |"]
+    for item, value, source in rows:
+        lines.append(f"| {item} | {value:.0f} | {value / cores / 60:.1f} | {source} |")
+    verdict = "within" if total <= target_minutes * 60 else "over"
+    lines += [f"| total added | {added:.0f} | {added / cores / 60:.1f} | |", "",
+              f"The projected whole run is {total / 60:.1f} minutes on {cores} cores, {verdict} the budget of "
+              f"{target_minutes} minutes."]
+    return lines, total
+
+
+def report(runs, target_minutes=60, benches=(), projection=None):
     """Markdown tables of timed runs; each run is (label, cores, entries)."""
     if not runs:
         raise ValueError("no run was timed")
@@ -65,6 +104,12 @@ def report(runs, target_minutes=60, benches=()):
         lines += ["", f"The total is {total / 60:.1f} minutes, {verdict} the budget of {target_minutes} minutes."]
     if benches:
         lines += bench_lines(benches, runs[0][0])
+    if projection is not None:
+        about, rows = projection
+        label, cores, _ = runs[0]
+        more, total = projection_lines(label, cores, totals[0], about, rows, target_minutes)
+        lines += more
+        totals.append(total)
     return "\n".join(lines) + "\n", totals
 
 
@@ -77,6 +122,8 @@ def main(argv=None):
                         help="where the upset benches of the first run wrote their timing records")
     parser.add_argument("--run", action="append", nargs=3, metavar=("LABEL", "CORES", "LOG"),
                         help="a timed run to report (default: this run's build/ci_budget.json)")
+    parser.add_argument("--projection", metavar="TOML",
+                        help="[[add]] rows of core-seconds that the first run would add, for a projected total")
     args = parser.parse_args(argv)
     if args.report:
         runs = args.run or [("make test", str(len(os.sched_getaffinity(0))), str(LOG))]
@@ -94,7 +141,8 @@ def main(argv=None):
                 print(f"garbled upset bench record {path}", file=sys.stderr)
                 return 1
         try:
-            text, totals = report(timed, benches=benches)
+            projection = read_projection(args.projection) if args.projection else None
+            text, totals = report(timed, benches=benches, projection=projection)
         except ValueError as error:
             print(f"CI budget report failed: {error}", file=sys.stderr)
             return 1

@@ -50,9 +50,9 @@ def test_failing_stage_passes_its_exit_code(tmp_path, monkeypatch):
 
 def test_upset_bench_table():
     records = [{"cell": "ig_xor2_1", "corner": "typ", "nodes": 7, "vectors": 4, "searches": 9,
-                "transients": 159, "seconds": 13.0, "workers": 8}]
+                "transients": 159, "seconds": 13.0, "workers": 8, "core_seconds": 15.2}]
     text, totals = stage.report([("run", 2, [{"stage": "signoff", "seconds": 60.0, "exit": 0}])], benches=records)
-    assert "| ig_xor2_1 | typ | 7 | 4 | 9 | 159 | 13.0 | 8 |" in text
+    assert "| ig_xor2_1 | typ | 7 | 4 | 9 | 159 | 13.0 | 8 | 15.2 |" in text
     # The benches lie inside the signoff stage, so the total does not grow
     assert totals == [60.0]
 
@@ -62,3 +62,51 @@ def test_upset_bench_record_without_seconds_fails():
                 "transients": 159, "workers": 8}]
     with pytest.raises(ValueError, match="seconds"):
         stage.report([("run", 2, [{"stage": "signoff", "seconds": 60.0, "exit": 0}])], benches=records)
+
+
+PROJECTION = """about = "Rows of a test."
+[[add]]
+item = "one cell's upset bench"
+core_seconds = 600
+source = "a test"
+[[add]]
+item = "its characterisation"
+core_seconds = 1200.0
+source = "a test"
+"""
+
+
+def test_projection_by_hand(tmp_path):
+    """20 minutes measured on 2 cores, plus 1,800 core-seconds over 2 cores: 35.0 minutes."""
+    path = tmp_path / "p.toml"
+    path.write_text(PROJECTION)
+    projection = stage.read_projection(path)
+    text, totals = stage.report([("run", 2, [{"stage": "a", "seconds": 1200.0, "exit": 0}])],
+                                projection=projection)
+    assert totals == [1200.0, 2100.0]
+    assert "| one cell's upset bench | 600 | 5.0 | a test |" in text
+    assert "The projected whole run is 35.0 minutes on 2 cores, within the budget" in text
+
+
+def test_projection_just_over_the_budget(tmp_path):
+    path = tmp_path / "p.toml"
+    path.write_text(PROJECTION.replace("1200.0", "6001.2"))
+    text, totals = stage.report([("run", 2, [{"stage": "a", "seconds": 300.0, "exit": 0}])],
+                                projection=stage.read_projection(path))
+    assert totals[1] == pytest.approx(3600.6)
+    assert "over the budget of 60 minutes" in text
+
+
+@pytest.mark.parametrize("body, message", [
+    ("[[add]]\nitem = 'x'\nsource = 'y'\n", "core_seconds"),
+    ("[[add]]\nitem = 'x'\ncore_seconds = -1\nsource = 'y'\n", "core_seconds"),
+    ("about = 'none'\n", "no \\[\\[add\\]\\] row"),
+    ("[[add]\nitem = 'x'\n", "garbled"),
+])
+def test_projection_garbled_fails(tmp_path, body, message):
+    path = tmp_path / "p.toml"
+    path.write_text(body)
+    with pytest.raises(ValueError, match=message):
+        stage.read_projection(path)
+    with pytest.raises(ValueError, match="no projection file"):
+        stage.read_projection(tmp_path / "none.toml")

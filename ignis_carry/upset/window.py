@@ -15,19 +15,30 @@ from .bench import OUT_DIR, measure, write_record
 from .search import figures, write_csv, write_runs
 
 
+# The point that stands for a drawn cell's own schematic, as the sizing study names it
+DRAWN = "drawn"
+
+
 def point_netlist(name, point_name, folder, study):
-    """The cell's schematic scaled to the sizing point POINT_NAME, as a SPICE netlist."""
+    """The cell's schematic scaled to the sizing point POINT_NAME, or a drawn cell's own
+    schematic for the point "drawn", as a SPICE netlist."""
     cell = cells.load(name)
-    data = sizing(cell)
-    for point, groups in study.points(cell):
-        if point.name == point_name:
-            break
-    else:
-        raise StudyError(f"{name} has no sizing point {point_name}")
-    schematic = study_schematic(cell)
     folder.mkdir(parents=True, exist_ok=True)
     cdl = folder / f"{name}.cdl"
-    cdl.write_text(scale_cdl(schematic.read_text(), point, data["fingers"], study.limits, groups, schematic.name))
+    if point_name == DRAWN:
+        if name not in cells.DRAWN:
+            raise StudyError(f"{name} is not drawn, so it has no point {DRAWN}")
+        cdl.write_text((cells.CELLS_DIR / name / f"{name}.cdl").read_text())
+    else:
+        data = sizing(cell)
+        for point, groups in study.points(cell):
+            if point.name == point_name:
+                break
+        else:
+            raise StudyError(f"{name} has no sizing point {point_name}")
+        schematic = study_schematic(cell)
+        cdl.write_text(scale_cdl(schematic.read_text(), point, data["fingers"], study.limits, groups,
+                                 schematic.name))
     netlist = folder / f"{name}.spice"
     netlist.write_text(schematic_netlist(cdl))
     return netlist
@@ -36,7 +47,9 @@ def point_netlist(name, point_name, folder, study):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ignis_carry.upset.window", description=__doc__)
     parser.add_argument("cell")
-    parser.add_argument("--point", required=True, help="the sizing point, as the sizing study names it")
+    parser.add_argument("--point", required=True,
+                        help=f"the sizing point, as the sizing study names it, or {DRAWN} for a drawn cell's "
+                             "own schematic")
     parser.add_argument("--out-dir", type=Path, default=OUT_DIR / "schematic")
     parser.add_argument("--jobs", type=int, default=None)
     args = parser.parse_args(argv)

@@ -4,7 +4,21 @@
 
 The budget of CI is 60 minutes on a 2-core machine. Each table below is one run of `.ci/run` on a clean clone, timed stage by stage.
 
-## make test on a clean clone of main at 6b79770, pinned to two cores with taskset while route trials ran on the other six cores for its first 12 minutes (2 cores)
+## make test on a clean clone of main at df3cfd1, pinned to two cores with taskset while other runs used the other six cores (2 cores)
+
+| Stage | Minutes | Exit |
+| --- | ---: | ---: |
+| install | 0.9 | 0 |
+| layout | 1.0 | 0 |
+| views | 10.9 | 0 |
+| block | 2.1 | 0 |
+| pytest | 0.5 | 0 |
+| signoff | 6.7 | 0 |
+| total | 22.2 | |
+
+The total is 22.2 minutes, within the budget of 60 minutes.
+
+## make test on a clean clone of main at 6b79770, before the bench stopped its runs once decided, pinned to two cores with taskset while route trials ran on the other six cores for its first 12 minutes (2 cores)
 
 | Stage | Minutes | Exit |
 | --- | ---: | ---: |
@@ -18,31 +32,31 @@ The budget of CI is 60 minutes on a 2-core machine. Each table below is one run 
 
 The total is 25.0 minutes, within the budget of 60 minutes.
 
-## make test on a clean clone of main at 6b79770 (8 cores)
-
-| Stage | Minutes | Exit |
-| --- | ---: | ---: |
-| install | 0.7 | 0 |
-| layout | 0.8 | 0 |
-| views | 3.4 | 0 |
-| block | 1.8 | 0 |
-| pytest | 0.4 | 0 |
-| signoff | 3.2 | 0 |
-| total | 10.3 | |
-
-The total is 10.3 minutes, within the budget of 60 minutes.
-
 ## Upset benches
 
-In the first run above (make test on a clean clone of main at 6b79770, pinned to two cores with taskset while route trials ran on the other six cores for its first 12 minutes), each upset bench timed itself inside the signoff stage. Its seconds are part of that stage, not added to it, and they are wall time on cores that the benches running beside it shared.
+In the first run above (make test on a clean clone of main at df3cfd1, pinned to two cores with taskset while other runs used the other six cores), each upset bench timed itself inside the signoff stage. Its seconds are part of that stage, not added to it, and they are wall time on cores that the benches running beside it shared.
 
-| Cell | Corner | Nodes | Vectors | Searches | Transients | Seconds | Workers |
-| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: |
-| ig_fa_1 | slow_1p08V_125C | 18 | 8 | 24 | 464 | 373.8 | 2 |
-| ig_fa_1 | typ_1p20V_25C | 18 | 8 | 24 | 464 | 326.9 | 2 |
-| ig_maj3_1 | slow_1p08V_125C | 8 | 8 | 11 | 212 | 50.1 | 2 |
-| ig_maj3_1 | typ_1p20V_25C | 8 | 8 | 11 | 212 | 54.0 | 2 |
-| ig_xor2_1 | slow_1p08V_125C | 7 | 4 | 9 | 168 | 26.6 | 2 |
-| ig_xor2_1 | typ_1p20V_25C | 7 | 4 | 9 | 168 | 28.2 | 2 |
-| sg13g2_xor2_1 | slow_1p08V_125C | 5 | 4 | 7 | 132 | 14.1 | 2 |
-| sg13g2_xor2_1 | typ_1p20V_25C | 5 | 4 | 7 | 132 | 15.0 | 2 |
+| Cell | Corner | Nodes | Vectors | Searches | Transients | Seconds | Workers | Core-seconds |
+| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
+| ig_fa_1 | slow_1p08V_125C | 18 | 8 | 24 | 440 | 117.5 | 2 | 134.6 |
+| ig_fa_1 | typ_1p20V_25C | 18 | 8 | 24 | 446 | 140.4 | 2 | 131.3 |
+| ig_maj3_1 | slow_1p08V_125C | 8 | 8 | 11 | 200 | 25.6 | 2 | 22.0 |
+| ig_maj3_1 | typ_1p20V_25C | 8 | 8 | 12 | 216 | 25.2 | 2 | 22.8 |
+| ig_xor2_1 | slow_1p08V_125C | 7 | 4 | 9 | 160 | 17.8 | 2 | 13.3 |
+| ig_xor2_1 | typ_1p20V_25C | 7 | 4 | 9 | 161 | 10.0 | 2 | 12.5 |
+| sg13g2_xor2_1 | slow_1p08V_125C | 5 | 4 | 7 | 123 | 8.9 | 2 | 5.9 |
+| sg13g2_xor2_1 | typ_1p20V_25C | 5 | 4 | 7 | 123 | 6.1 | 2 | 6.7 |
+
+## Projection for the four central cells
+
+From the first run above (make test on a clean clone of main at df3cfd1, pinned to two cores with taskset while other runs used the other six cores, 22.2 minutes on 2 cores), each row adds its core-seconds divided by 2 cores. ig_cmp42_1's device width (85.56 um at its chosen size) is 2.00 times ig_fa_1's (42.78 um) and 1.09 times the three drawn cells' together (78.30 um); the rows scale measured costs by these ratios. The block's flow at both corners and the upset faults are taken as they are now.
+
+| Added | Core-seconds | Minutes on 2 cores | Source |
+| --- | ---: | ---: | --- |
+| ig_cmp42_1's upset bench on its extracted netlist, both corners | 3071 | 25.6 | its schematic at the chosen size took 678.3 + 726.5 core-seconds (make upset-window at df3cfd1, 6 workers); ig_fa_1 took 2.19 times as much on its extracted netlist as on its schematic (289.2 against 132.3 core-seconds, both corners, 6 workers, the bench at 49f2f8d) |
+| ig_cmp42_1's characterisation, both corners | 8846 | 73.7 | estimate: about 2,760 transients a corner (every side state screened at 5 grid points, 5 inputs x 2 edges x 16 states x 5 = 800, and 49-point tables for about 4 slowest and fastest states of each input edge, 5 x 2 x 4 x 49 = 1,960) at 1.60 core-seconds a transient, twice ig_fa_1's 0.80 (985.6 s for 1,230 transients in the 2-core run at df3cfd1) |
+| ig_cmp42_1's layout, extraction and signoff's drawn and models checks | 434 | 3.6 | 1.09 times the 2-core run's layout stage (60.4 s) and its signoff stage less the upset benches and faults (809.6 - 349.1 - 184.0 core-seconds), both counted as two busy cores |
+| fault cmp42_cin_x1_swap | 74 | 0.6 | twice the mean of the five faults in the 2-core run (92 s on two cores), because its build redraws and its logic check simulates a cell twice ig_fa_1's width |
+| total added | 12425 | 103.5 | |
+
+The projected whole run is 125.7 minutes on 2 cores, over the budget of 60 minutes.
