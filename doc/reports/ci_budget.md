@@ -53,10 +53,10 @@ From the first run above (make test on a clean clone of main at df3cfd1, pinned 
 
 | Added | Core-seconds | Minutes on 2 cores | Source |
 | --- | ---: | ---: | --- |
-| ig_cmp42_1's upset bench on its extracted netlist, both corners | 3071 | 25.6 | its schematic at the chosen size took 678.3 + 726.5 core-seconds (make upset-window at df3cfd1, 6 workers); ig_fa_1 took 2.19 times as much on its extracted netlist as on its schematic (289.2 against 132.3 core-seconds, both corners, 6 workers, the bench at 49f2f8d) |
+| ig_cmp42_1's upset bench on its extracted netlist, both corners | 3166 | 26.4 | its schematic at the chosen size took 678.3 + 726.5 core-seconds (make upset-window at df3cfd1, 6 workers); ig_fa_1 took 2.25 times as much on its extracted netlist as on its schematic (268.0 against 118.9 core-seconds, both corners, 6 workers, at 588984c) |
 | ig_cmp42_1's characterisation, both corners | 8846 | 73.7 | estimate: about 2,760 transients a corner (every side state screened at 5 grid points, 5 inputs x 2 edges x 16 states x 5 = 800, and 49-point tables for about 4 slowest and fastest states of each input edge, 5 x 2 x 4 x 49 = 1,960) at 1.60 core-seconds a transient, twice ig_fa_1's 0.80 (985.6 s for 1,230 transients in the 2-core run at df3cfd1) |
 | ig_cmp42_1's layout, extraction and signoff's drawn and models checks | 434 | 3.6 | 1.09 times the 2-core run's layout stage (60.4 s) and its signoff stage less the upset benches and faults (809.6 - 349.1 - 184.0 core-seconds), both counted as two busy cores |
 | fault cmp42_cin_x1_swap | 74 | 0.6 | twice the mean of the five faults in the 2-core run (92 s on two cores), because its build redraws and its logic check simulates a cell twice ig_fa_1's width |
-| total added | 12425 | 103.5 | |
+| total added | 12520 | 104.3 | |
 
-The projected whole run is 125.7 minutes on 2 cores, over the budget of 60 minutes.
+The projected whole run is 126.5 minutes on 2 cores, over the budget of 60 minutes.
