@@ -1,4 +1,5 @@
 """Upset bench: netlist reading, the search and its checks, the kit anchor, and the hand case"""
+import csv
 import math
 import os
 import re
@@ -268,15 +269,17 @@ def test_later_vector_halves_only_to_the_resolution():
 
 
 def test_halving_past_the_resolution_fails():
-    text = fake_log(PLAN2, {0: 23.0, 1: 20.0})
-    lines = text.splitlines()
-    runs = search.parse_runs(text, "stand-in", 1)
-    # Cut one halving of the later vector: its bracket is then twice the resolution
+    runs = search.parse_runs(fake_log(PLAN2, {0: 23.0, 1: 20.0}), "stand-in", 1)
+    # Cut the last halving of the later vector: its bracket is then twice the resolution
     index = max(number for number, run in enumerate(runs) if run.vec == 1 and run.stage == HALVE)
     cut = runs[:index] + runs[index + 1:]
     with pytest.raises(UpsetError, match="halvings|bisection|checks"):
         search.judge("n1", "np", PLAN2, cut, "stand-in", VDD)
-    assert lines
+    # One halving too many: a run at the midpoint of a bracket already within the resolution
+    extra = search.Run(1, HALVE, runs[index].q, False, deck.WINDOW, STOP_S, VDD, 1.0, 1.1, 0.0, 1.0, 0.0,
+                       (0.1,), (0.0,))
+    with pytest.raises(UpsetError, match="within the resolution|bisection"):
+        search.judge("n1", "np", PLAN2, runs[:index + 1] + [extra] + runs[index + 1:], "stand-in", VDD)
 
 
 @pytest.mark.parametrize("first, second", [(12.0, 10.0), (10.0, 12.0)])
@@ -514,6 +517,17 @@ def test_report_ratio_decisions_and_missing_run(tmp_path):
         report.render(["ig_xor2_1"], tmp_path)
 
 
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_distribution_latest_in_both_orders(order):
+    runs = [[(True, "decided", 40e-12, False), (True, "window", 90e-12, False)],
+            [(False, "window", 250e-12, False), (False, "window", 120e-12, True)]]
+    found = [run for index in order for run in runs[index]]
+    hits, misses, stopped, unsettled = report.distribution(found)
+    assert hits[0] == 2 and hits[3] == pytest.approx(90.0)
+    assert misses[0] == 2 and misses[3] == pytest.approx(250.0) and misses[1] == pytest.approx(120.0)
+    assert stopped == 1 and unsettled == 1
+
+
 def test_runs_file_garbled_fails(tmp_path):
     path = tmp_path / "r.csv"
     path.write_text(",".join(search.RUN_CSV_FIELDS) + "\nn1,A0,screen,500,1,stopped,100,0\n")
@@ -656,7 +670,6 @@ def read_case_csv(path, tmp_path):
     old = tmp_path / "before.csv"
     old.write_text(body)
     with open(old, newline="") as handle:
-        import csv
         return list(csv.DictReader(handle))
 
 
