@@ -54,6 +54,16 @@ def kit_schematic(name, out):
     return Path(out)
 
 
+def write_point(folder, name, text):
+    """A point's schematic text as FOLDER/NAME.cdl, and the SPICE netlist written from it."""
+    folder.mkdir(parents=True, exist_ok=True)
+    cdl = folder / f"{name}.cdl"
+    cdl.write_text(text)
+    netlist = folder / f"{name}.spice"
+    netlist.write_text(schematic_netlist(cdl))
+    return cdl, netlist
+
+
 def finger_widths(found):
     """The one finger width of each type in a schematic, or None where they differ."""
     widths = {}
@@ -102,14 +112,16 @@ class Study:
             return None, "no upset", failed, summary
         return worst.qcrit, f"{worst.node} under {worst.vector}", failed, summary
 
+    def point_text(self, cell, point, groups):
+        """The cell's study schematic scaled to POINT, with GROUPS' own finger counts."""
+        schematic = study_schematic(cell)
+        return scale_cdl(schematic.read_text(), point, sizing(cell)["fingers"], self.limits, groups,
+                         schematic.name)
+
     def run_point(self, cell, label, text, fingers, widths):
         name = cell["name"]
         folder = self.out / name / label
-        folder.mkdir(parents=True, exist_ok=True)
-        cdl = folder / f"{name}.cdl"
-        cdl.write_text(text)
-        netlist = folder / f"{name}.spice"
-        netlist.write_text(schematic_netlist(cdl))
+        cdl, netlist = write_point(folder, name, text)
         found = devices(text, cdl)
         columns = gate_columns(found)
         sites = estimated_sites(columns, self.site)
@@ -137,11 +149,8 @@ class Study:
         if name in cells.DRAWN:
             drawn = (cells.CELLS_DIR / name / f"{name}.cdl").read_text()
             rows.append(self.run_point(cell, "drawn", drawn, data["fingers"], finger_widths(devices(drawn))))
-        schematic = study_schematic(cell)
-        source = schematic.read_text()
         for point, groups in self.points(cell):
-            text = scale_cdl(source, point, data["fingers"], self.limits, groups, schematic.name)
-            rows.append(self.run_point(cell, point.name, text, point.fingers,
+            rows.append(self.run_point(cell, point.name, self.point_text(cell, point, groups), point.fingers,
                                        {"nmos": point.nmos, "pmos": point.pmos}))
         return rows, round(time.monotonic() - started, 1)
 

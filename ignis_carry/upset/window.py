@@ -5,11 +5,9 @@ from pathlib import Path
 
 from .. import cells, kit
 from ..characterise import CharacteriseError
-from ..characterise.decks import schematic_netlist
 from ..characterise.run import workers
 from ..study import StudyError
-from ..study.run import Study, sizing, study_schematic
-from ..study.scale import scale_cdl
+from ..study.run import Study, write_point
 from . import UpsetError
 from .bench import OUT_DIR, measure, write_record
 from .search import figures, write_csv, write_runs
@@ -23,25 +21,18 @@ def point_netlist(name, point_name, folder, study):
     """The cell's schematic scaled to the sizing point POINT_NAME, or a drawn cell's own
     schematic for the point "drawn", as a SPICE netlist."""
     cell = cells.load(name)
-    folder.mkdir(parents=True, exist_ok=True)
-    cdl = folder / f"{name}.cdl"
     if point_name == DRAWN:
         if name not in cells.DRAWN:
             raise StudyError(f"{name} is not drawn, so it has no point {DRAWN}")
-        cdl.write_text((cells.CELLS_DIR / name / f"{name}.cdl").read_text())
+        text = (cells.CELLS_DIR / name / f"{name}.cdl").read_text()
     else:
-        data = sizing(cell)
         for point, groups in study.points(cell):
             if point.name == point_name:
                 break
         else:
             raise StudyError(f"{name} has no sizing point {point_name}")
-        schematic = study_schematic(cell)
-        cdl.write_text(scale_cdl(schematic.read_text(), point, data["fingers"], study.limits, groups,
-                                 schematic.name))
-    netlist = folder / f"{name}.spice"
-    netlist.write_text(schematic_netlist(cdl))
-    return netlist
+        text = study.point_text(cell, point, groups)
+    return write_point(folder, name, text)[1]
 
 
 def main(argv=None):
