@@ -70,7 +70,7 @@ upset-report:
 # (doc/reports/sizing_study.md), for the window's decision times
 CMP42_POINT := f1_n0.74_sum2
 upset-window:
-	$(PYTHON) -m ignis_carry.upset.window ig_cmp42_1 --point $(CMP42_POINT)
+	$(PYTHON) -m ignis_carry.study.window ig_cmp42_1 --point $(CMP42_POINT)
 
 # Pre-layout sizing study of the central cells on their schematics, with the
 # extracted drawn cells for the extraction margin (not part of make test)

@@ -55,6 +55,13 @@ def cycles(graph):
     return found
 
 
+def upward_imports(graph, lower, upper):
+    """Each import by a module of package LOWER of a module of package UPPER."""
+    inside = lambda name, package: name == package or name.startswith(package + ".")
+    return [(name, target) for name, targets in sorted(graph.items()) if inside(name, lower)
+            for target in targets if inside(target, upper)]
+
+
 def write_package(root, modules):
     for name, text in modules.items():
         path = root / name
@@ -67,6 +74,29 @@ def test_package_has_no_import_cycle():
     print(f"{len(graph)} modules, {sum(len(targets) for targets in graph.values())} imports inside the package")
     assert "ignis_carry.layout.finish" in graph["ignis_carry.layout.draw"]
     assert cycles(graph) == []
+
+
+def test_upset_bench_imports_nothing_from_the_study():
+    graph = import_graph(PACKAGE)
+    assert upward_imports(graph, "ignis_carry.study", "ignis_carry.upset") != []
+    assert upward_imports(graph, "ignis_carry.upset", "ignis_carry.study") == []
+
+
+def test_import_back_up_is_found(tmp_path):
+    root = tmp_path / "demo"
+    write_package(root, {
+        "__init__.py": "",
+        "upset/__init__.py": "",
+        "upset/window.py": "def main():\n    from ..study.run import write_point\n",
+        "study/__init__.py": "from demo.upset import window\n",
+        "study/run.py": "def write_point():\n    pass\n",
+        "studying.py": "",
+        "upset/bench.py": "from demo import studying\n",
+    })
+    graph = import_graph(root)
+    assert upward_imports(graph, "demo.upset", "demo.study") == [("demo.upset.window", "demo.study.run")]
+    assert upward_imports(graph, "demo.study", "demo.upset") == [("demo.study", "demo.upset"),
+                                                                ("demo.study", "demo.upset.window")]
 
 
 def test_cycle_through_a_late_import_is_found(tmp_path):

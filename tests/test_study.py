@@ -11,7 +11,9 @@ from ignis_carry import cells, kit
 from ignis_carry.characterise.decks import find_corner, schematic_netlist
 from ignis_carry.study import POINTS, StudyError, decks, report, scale
 from ignis_carry.study.choose import Row, choose, margins, predict
-from ignis_carry.study.run import finger_widths, sizing, study_schematic
+from ignis_carry.study.run import Study, finger_widths, sizing, study_schematic
+from ignis_carry.study.window import DRAWN, point_netlist
+from ignis_carry.upset.netlist import read as read_netlist
 from ignis_carry.upset.bench import corner_header
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -368,3 +370,19 @@ def test_report_marks_the_chosen_point(tmp_path):
     assert text.count("(chosen)") == 1
     # 13.0 fC x 1.52 over 13 sites of 1.8 um2
     assert "| 0.844 | yes (chosen) |" in text
+
+
+# The window's schematic runs
+
+def test_window_points_and_refusals(tmp_path):
+    study = Study(tmp_path / "study", log=lambda _: None)
+    drawn = point_netlist("ig_xor2_1", DRAWN, tmp_path / "xor", study)
+    assert (tmp_path / "xor" / "ig_xor2_1.cdl").read_text() == (ROOT / "cells" / "ig_xor2_1" /
+                                                               "ig_xor2_1.cdl").read_text()
+    assert read_netlist(drawn, "ig_xor2_1").devices
+    chosen = point_netlist("ig_cmp42_1", "f1_n0.74_sum2", tmp_path / "cmp", study)
+    assert len(read_netlist(chosen, "ig_cmp42_1").devices) > 50
+    with pytest.raises(StudyError, match="not drawn"):
+        point_netlist("ig_cmp42_1", DRAWN, tmp_path / "none", study)
+    with pytest.raises(StudyError, match="no sizing point"):
+        point_netlist("ig_cmp42_1", "f9_n9", tmp_path / "none", study)

@@ -768,21 +768,3 @@ def test_inverter_hand_case(tmp_path, capsys):
     # The charge check on the hand case fixes the step
     assert float(figures["charge_error_pct"]) < 1.0
 
-
-# The window's schematic runs
-
-def test_window_points_and_refusals(tmp_path):
-    from ignis_carry.study import StudyError
-    from ignis_carry.study.run import Study
-    from ignis_carry.upset import window
-    study = Study(tmp_path / "study", log=lambda _: None)
-    drawn = window.point_netlist("ig_xor2_1", window.DRAWN, tmp_path / "xor", study)
-    assert (tmp_path / "xor" / "ig_xor2_1.cdl").read_text() == (CASES.parents[1] / "cells" / "ig_xor2_1" /
-                                                               "ig_xor2_1.cdl").read_text()
-    assert netlist.read(drawn, "ig_xor2_1").devices
-    chosen = window.point_netlist("ig_cmp42_1", "f1_n0.74_sum2", tmp_path / "cmp", study)
-    assert len(netlist.read(chosen, "ig_cmp42_1").devices) > 50
-    with pytest.raises(StudyError, match="not drawn"):
-        window.point_netlist("ig_cmp42_1", window.DRAWN, tmp_path / "none", study)
-    with pytest.raises(StudyError, match="no sizing point"):
-        window.point_netlist("ig_cmp42_1", "f9_n9", tmp_path / "none", study)

@@ -6,11 +6,11 @@ from pathlib import Path
 from .. import cells, kit
 from ..characterise import CharacteriseError
 from ..characterise.run import workers
-from ..study import StudyError
-from ..study.run import Study, write_point
-from . import UpsetError
-from .bench import OUT_DIR, measure, write_record
-from .search import figures, write_csv, write_runs
+from ..upset import UpsetError
+from ..upset.bench import OUT_DIR, measure, write_record
+from ..upset.search import figures, write_csv, write_runs
+from . import StudyError
+from .run import Study, write_point
 
 
 # The point that stands for a drawn cell's own schematic, as the sizing study names it
@@ -36,7 +36,7 @@ def point_netlist(name, point_name, folder, study):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m ignis_carry.upset.window", description=__doc__)
+    parser = argparse.ArgumentParser(prog="python -m ignis_carry.study.window", description=__doc__)
     parser.add_argument("cell")
     parser.add_argument("--point", required=True,
                         help=f"the sizing point, as the sizing study names it, or {DRAWN} for a drawn cell's "
