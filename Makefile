@@ -1,8 +1,37 @@
 # ignis-carry build
 
-PYTHON ?= .venv/bin/python
-CELLS := $(shell $(PYTHON) -c 'from ignis_carry.cells import DRAWN; print(*DRAWN)')
+SYSTEM_PYTHON ?= python3
+VENV := .venv
+PYTHON ?= $(VENV)/bin/python
+CELL_LIST ?= build/cells.mk
 CORNERS := typ_1p20V_25C slow_1p08V_125C
+.DEFAULT_GOAL := all
+
+# Python environment, made once from pyproject.toml
+$(VENV)/installed: pyproject.toml
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --upgrade pip
+	$(VENV)/bin/pip install -q -e '.[test]'
+	touch $@
+
+# Drawn cell list, which make remakes and reads before any other target.
+# A Python that fails or prints no cell stops make here, because every rule below is made per cell.
+$(CELL_LIST): ignis_carry/cells.py $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
+	@mkdir -p $(@D)
+	@$(PYTHON) -m ignis_carry.cells > $@.tmp || \
+		{ rm -f $@.tmp; echo "make: cannot read the drawn cell list with $(PYTHON)" >&2; exit 1; }
+	@grep -Eq '^CELLS := [a-z]' $@.tmp || \
+		{ rm -f $@.tmp; echo "make: $(PYTHON) gave an empty drawn cell list" >&2; exit 1; }
+	@mv $@.tmp $@
+
+ifneq ($(MAKECMDGOALS),clean)
+include $(CELL_LIST)
+ifneq ($(wildcard $(CELL_LIST)),)
+ifeq ($(strip $(CELLS)),)
+$(error $(CELL_LIST) names no cell; remove it and run make again)
+endif
+endif
+endif
 
 GDS := $(patsubst %,build/gds/%.gds,$(CELLS))
 LEFS := $(patsubst %,build/views/lef/%.lef,$(CELLS))
@@ -11,9 +40,14 @@ LIBS := $(patsubst %,build/views/lib/ignis_carry_%.lib,$(CORNERS))
 MODELS := $(patsubst %,build/views/verilog/%.v,$(CELLS))
 STAGE = $(PYTHON) -m ignis_carry.stage
 
-.PHONY: all layout lef extract lib verilog views mac spec lclayout views-commit kit-anchor upset-report upset-window study test pytest signoff clean
+.PHONY: all venv cells layout lef extract lib verilog views mac spec lclayout views-commit kit-anchor upset-report upset-window study test pytest signoff clean
 
 all: views kit-anchor mac
+
+venv: $(VENV)/installed
+
+cells:
+	@echo $(CELLS)
 
 .SECONDEXPANSION:
 

@@ -1,5 +1,6 @@
 """Cell descriptions and schematics"""
 import re
+import sys
 import tomllib
 from pathlib import Path
 
@@ -114,3 +115,20 @@ def inputs_on_gates_only(netlist, inputs):
     for pin in inputs:
         if pin not in gates:
             raise CellError(f"{netlist['name']}: input {pin} drives no gate")
+
+
+def main():
+    """Print the drawn cells as a line for make to include."""
+    if not DRAWN:
+        sys.exit("cells: the drawn cell list is empty")
+    try:
+        for name in DRAWN:
+            load(name)
+            read_cdl(cell_dir(name) / f"{name}.cdl")
+    except CellError as error:
+        sys.exit(f"cells: {error}")
+    print(f"CELLS := {' '.join(DRAWN)}")
+
+
+if __name__ == "__main__":
+    main()

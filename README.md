@@ -17,15 +17,12 @@ The first-release cells of the plan are not drawn yet. signoff/pending lists eac
 
 ## Quick start
 
-You need a machine with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, OpenROAD-flow-scripts under `$FLOW_HOME`, and these tools on the PATH: `signoff`, ngspice, KLayout, Magic, Netgen, Yosys, OpenROAD, Icarus Verilog and GNU make. Then set up the Python environment once:
-
-    python3 -m venv .venv
-    .venv/bin/pip install -e '.[test]'
-
-Two commands do the rest:
+You need a machine with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3.11 or newer as `python3`, and these tools on the PATH: `signoff`, ngspice, KLayout, Magic, Netgen, Yosys, OpenROAD, Icarus Verilog and GNU make. Then two commands do everything:
 
     make          # builds every view under build/, the kit anchor, and routes the block
     make test     # builds what is missing, runs pytest, runs signoff whole and prints signoff/pending
+
+The first run of either makes the Python environment in .venv from pyproject.toml (`make venv` does only that), and it is made again after pyproject.toml changes. To use a Python environment of your own instead, give it as `make PYTHON=/path/to/python`. Before anything else, make writes the drawn cell list to build/cells.mk (`make cells` prints it), and it stops with an error when that list is empty or the Python cannot read it.
 
 `signoff` is the project's sign-off command, and the project needs it. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending with its reason. `make test` also writes build/ci_budget.md with the time of each stage.
 
