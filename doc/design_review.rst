@@ -293,3 +293,83 @@ doc/reports/upset.md.
        doc/reports/ci_budget.md holds a 2-core clean run and the projection
        for the four central cells, and signoff/pending carries the budget
        row (plan:budget:ci_minutes).
+
+Findings of the fourth round: the route's widening, the budget's goals and the bench rows in the lock
+-----------------------------------------------------------------------------------------------------
+
+The fourth round (Design review of the ignis-carry plan, Fourth round) read the
+change to the layout route and the budgets, and the unsettled and window rows
+that the locked limits now hold. Finding 26 is fixed. The others wait for the
+issues that rework the route and the CI budget, and each names the pending row
+that carries it until then.
+
+The third round (findings 21 to 25) reviewed the Yosys map for a user's flow,
+which is not built yet. Its findings join this table with the map.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - The locked limits now hold unsettled_CELL and window_CELL, which
+       signoff/ignis.toml also held for the three drawn cells, so ``signoff
+       validate`` stopped with "needs a name of its own".
+     - serious
+     - The project holds the new copy of the locked limits, signoff/ignis.toml
+       keeps no rows of those names, and the Critical charge section of
+       doc/spec.rst says that the lock holds them.
+     - ``signoff lock`` and the whole signoff run in ``make test``, where the
+       locked rows unsettled_CELL and window_CELL of the three drawn cells
+       are met.
+   * - 27
+     - Widening only the steps where clashes remain stalls on ig_fa_1, so a
+       central cell would have no layout.
+     - serious
+     - Where a round leaves clashes only on steps already widened, the route
+       widens every step as it does today, and the route record names the
+       rule that closed the cell.
+     - Not built yet: the issue on cells nearer their width targets will give
+       each cell's route record and doc/reports/layout_routes.md the rule
+       that closed it. Today's route widens every step (ignis:spec:width_ig_xor2_1,
+       ignis:spec:width_ig_fa_1).
+   * - 28
+     - With every stage at its goal, the four central cells still come to
+       about 63 minutes on 2 cores and the ten first-release cells to 70 to
+       80, so the goals could not meet the budget.
+     - serious
+     - The goals are set from a ten-cell total of at most 60 minutes:
+       characterisation at most 0.3 of today's core-seconds a table point,
+       the upset bench at most 0.5.
+     - Not built yet: the issue on the proof within CI's 60 minutes on 2
+       cores will give the ten-cell projection in doc/reports/ci_budget.md
+       (plan:budget:ci_minutes).
+   * - 29
+     - The first characterisation lever, a window taken from the neighbouring
+       point, is what the decks already do, and ending a transient once
+       settled saves at most about 27% on ig_fa_1, so the goal had no lever
+       that reaches it.
+     - serious
+     - The levers are stated again from what remains: a step that grows only
+       where nothing moves, a transient that ends once settled, and a
+       point's settling scaled from a neighbour at a similar load, chosen
+       after a profile of one transient.
+     - Not built yet: the same issue will give the profile and the
+       core-seconds before and after in doc/reports/ci_budget.md, with
+       signoff's rebuilt check on every committed table
+       (plan:budget:ci_minutes).
+   * - 30
+     - The compressor's characterisation estimate counted each edge as a
+       transient but priced two-edge transients, so its 73.7 minutes and the
+       126.5-minute total were not a measurement.
+     - serious
+     - The compressor is characterised once on its schematic at its chosen
+       size, at both corners on 2 cores, and scaled by an
+       extracted-to-schematic ratio measured on ig_fa_1 with the same code.
+     - Not built yet: the same issue will put those runs in
+       doc/reports/ci_projection.toml, each input with its run
+       (plan:budget:ci_minutes, plan:cell:ig_cmp42_1).
