@@ -40,7 +40,7 @@ LIBS := $(patsubst %,build/views/lib/ignis_carry_%.lib,$(CORNERS))
 MODELS := $(patsubst %,build/views/verilog/%.v,$(CELLS))
 STAGE = $(PYTHON) -m ignis_carry.stage
 
-.PHONY: all venv cells layout lef extract lib verilog views mac spec lclayout views-commit kit-anchor upset-report upset-window study test pytest signoff clean
+.PHONY: all venv cells layout row-facts lef extract lib verilog views mac spec lclayout views-commit kit-anchor upset-report upset-window study test pytest signoff clean
 
 all: views kit-anchor mac
 
@@ -58,6 +58,10 @@ layout: $(GDS)
 build/gds/%.gds: cells/$$*/$$*.cdl cells/$$*/$$*.toml ignis_carry/layout/draw.py ignis_carry/layout/finish.py
 	@mkdir -p build/gds build/layout
 	$(PYTHON) -m ignis_carry.layout.draw $* --out $@ --record build/layout/$*.json
+
+# Row facts of every drawn cell against the kit facts in doc/spec.rst
+row-facts: $(GDS)
+	@for cell in $(CELLS); do $(PYTHON) -m ignis_carry.row_facts $$cell --gate || exit 1; done
 
 # LEF abstracts from the finished layout
 lef: $(LEFS)
@@ -139,7 +143,7 @@ signoff:
 	signoff run signoff/ignis.toml
 
 test:
-	$(STAGE) layout -- $(MAKE) --no-print-directory layout
+	$(STAGE) layout -- $(MAKE) --no-print-directory layout row-facts
 	$(STAGE) views -- $(MAKE) --no-print-directory views kit-anchor
 	$(STAGE) block -- $(MAKE) --no-print-directory mac
 	$(STAGE) pytest -- $(PYTHON) -m pytest -q

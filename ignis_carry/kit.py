@@ -433,8 +433,8 @@ def reference_facts(shapes, macro, site_name, site_size):
     return facts
 
 
-def _differences(shapes, macro, reference, site_name):
-    """Each fact on which one kit cell differs from the reference, with the reason."""
+def row_differences(shapes, macro, reference, site_name):
+    """Each fact on which one cell differs from the reference, with the reason."""
     dbu = shapes.dbu
     scale = round(1 / dbu)
     um = lambda value: _text(value, dbu)
@@ -489,10 +489,11 @@ def _differences(shapes, macro, reference, site_name):
         strips.append(kdb.Box(left, bottom, shapes.width + right, top))
 
     expected_centres = list(range(reference["tap_contact_first"], shapes.width, reference["tap_contact_pitch"]))
+    strip_reasons = []
     for strip in strips:
         centres, sizes = _strip_contacts(shapes, strip)
         if sizes and sizes != {reference["tap_contact_size"]}:
-            found["tap_contacts"] = f"tap contact sizes {sorted(um(size) for size in sizes)}"
+            strip_reasons.append(f"tap contact sizes {sorted(um(size) for size in sizes)}")
         elif centres != expected_centres:
             missing = sorted(set(expected_centres) - set(centres))
             extra = sorted(set(centres) - set(expected_centres))
@@ -501,7 +502,9 @@ def _differences(shapes, macro, reference, site_name):
                 parts.append("missing at x = " + ", ".join(str(um(x)) for x in missing))
             if extra:
                 parts.append("off pitch at x = " + ", ".join(str(um(x)) for x in extra))
-            found["tap_contacts"] = f"strip at {um((strip.bottom + strip.top) // 2)}: " + "; ".join(parts)
+            strip_reasons.append(f"strip at {um((strip.bottom + strip.top) // 2)}: " + "; ".join(parts))
+    if strip_reasons:
+        found["tap_contacts"] = "; ".join(strip_reasons)
     return found
 
 
@@ -623,7 +626,7 @@ def read_facts(kit=KIT, lef_path=None, gds_path=None, reference=REFERENCE_CELL):
         if kit_cell is None:
             raise KitError(f"LEF macro {name} has no GDS cell")
         cells.append(kit_cell)
-        differing = _differences(CellShapes(layout, kit_cell, layers), lef.macros[name], values, macro.site)
+        differing = row_differences(CellShapes(layout, kit_cell, layers), lef.macros[name], values, macro.site)
         for key, reason in differing.items():
             by_key[key].differing[name] = reason
     return KitFacts(kit=kit, reference=reference, dbu=layout.dbu, values=values, facts=facts,

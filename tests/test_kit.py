@@ -99,13 +99,13 @@ def test_nwell_just_past_the_reference_is_named():
     lef = kit.read_lef(kit.kit_paths(kit.KIT).stdcell_lef)
     macro = lef.macros["sg13g2_inv_1"]
     reference = kit.reference_facts(kit.CellShapes(layout, cell, layers), macro, "CoreSite", lef.sites["CoreSite"])
-    same = kit._differences(kit.CellShapes(layout, cell, layers), macro, reference, "CoreSite")
+    same = kit.row_differences(kit.CellShapes(layout, cell, layers), macro, reference, "CoreSite")
     assert same == {}
 
     # Move the NWell bottom edge down by one 5 nm grid step
     nwell = layout.find_layer(*layers["NWell"])
     cell.shapes(nwell).insert(kdb.Box(-240, 1745, 1680, 1750))
-    moved = kit._differences(kit.CellShapes(layout, cell, layers), macro, reference, "CoreSite")
+    moved = kit.row_differences(kit.CellShapes(layout, cell, layers), macro, reference, "CoreSite")
     assert set(moved) == {"nwell"}
 
 

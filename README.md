@@ -1,6 +1,6 @@
 # ignis-carry
 
-ignis-carry is a library of arithmetic standard cells for IHP SG13G2, built to be hardened against single-event transients. The ig\_ cells sit in the kit's 3.78 um rows on the 0.48 um CoreSite, carry their rails and pins on Metal1 and tie their wells under the rails as the sg13g2_stdcell cells do. signoff's abutment check places them beside three kit cells, and the Kit facts section of the cell specification lists the kit cells whose row shapes differ. Each cell has wider devices than its kit counterpart and straight gates, and it comes with LEF, Liberty and Verilog views that are rebuilt from its schematic and the kit. The upset bench measures the critical charge of every node against the kit's sg13g2_xor2_1 (doc/reports/upset.md). The library is proved in a routed 12x12 signed multiply-accumulate block.
+ignis-carry is a library of arithmetic standard cells for IHP SG13G2, built to be hardened against single-event transients. The ig\_ cells sit in the kit's 3.78 um rows on the 0.48 um CoreSite, carry their rails and pins on Metal1 and tie their wells under the rails as the sg13g2_stdcell cells do. signoff's abutment check places them beside three kit cells, and the Kit facts section of the cell specification lists the kit cells whose row shapes differ. `make row-facts` measures those row shapes on every layout against the kit facts. Each cell has wider devices than its kit counterpart and straight gates, and it comes with LEF, Liberty and Verilog views that are rebuilt from its schematic and the kit. The upset bench measures the critical charge of every node against the kit's sg13g2_xor2_1 (doc/reports/upset.md). The library is proved in a routed 12x12 signed multiply-accumulate block.
 
 ## Cells
 
@@ -53,6 +53,7 @@ After a change to a cell, run `make views-commit` to copy the built views over t
 | Target | Does |
 | --- | --- |
 | `make layout` | draws each cell (build/gds) |
+| `make row-facts` | measures the rails, wells, implants and tap contacts of each layout against the kit facts of doc/spec.rst, and fails when one differs |
 | `make lef` | LEF abstracts from the finished layouts |
 | `make extract` | extracted netlists by `signoff extract` |
 | `make lib` | Liberty of every corner |
