@@ -79,7 +79,7 @@ lib: $(LIBS)
 build/views/lib/ignis_carry_%.lib: $(NETLISTS) $(LEFS) ignis_carry/characterise/*.py ignis_carry/liberty.py
 	@mkdir -p build/views/lib
 	$(PYTHON) -m ignis_carry.characterise --corner $* --netlist-dir build/extracted \
-		--lef-dir build/views/lef --out $@ $(CELLS)
+		--lef-dir build/views/lef --out $@ --record build/views/lib/ignis_carry_$*.json $(CELLS)
 
 # Verilog models with specify delays from the typical Liberty
 verilog: $(MODELS)

@@ -340,3 +340,42 @@ def test_deck_refuses_ports_that_differ_from_the_description():
         decks.leakage_deck(cell, corner, CASES / "char_cells" / "char_xor2_ports.spice")
     with pytest.raises(CharacteriseError, match="one power and one ground"):
         decks.supply_levels(dict(cell, supplies=["VDD", "VDDA"]), corner)
+
+
+# Earlier points that size a point's step and window
+
+def test_whole_grid_takes_the_previous_load_or_the_previous_row():
+    points = decks.grid_points()
+    sources = [decks.neighbour(points, index) for index in range(len(points))]
+    assert sources[0] is None
+    for index, (i, j) in enumerate(points[1:], 1):
+        expected = (i, j - 1) if j > 0 else (i - 1, 0)
+        assert points[sources[index]] == expected, (i, j)
+
+
+@pytest.mark.parametrize("order", [[(0, 0), (0, 6)], [(0, 6), (0, 0)]])
+def test_neighbour_is_the_nearest_load_in_either_order(order):
+    points = order + [(0, 3)]
+    chosen = points[decks.neighbour(points, 2)]
+    print(f"{order}: 64.8 fF takes {chosen}")
+    assert chosen == (0, 6)
+
+
+def test_neighbour_at_another_slew_is_the_nearest_load_then_slew():
+    points = [(0, 0), (6, 6), (3, 3)]
+    assert points[decks.neighbour(points, 2)] == (6, 6)
+    points = [(6, 6), (6, 0), (0, 0), (5, 0)]
+    assert points[decks.neighbour(points, 3)] == (6, 0)
+
+
+def test_deck_refuses_points_off_the_grid_or_twice():
+    corner = decks.find_corner("typ_1p20V_25C")
+    cell = cells.load("ig_xor2_1")
+    netlist = CASES / "char_cells" / "char_xor2_ports.spice"
+    with pytest.raises(CharacteriseError, match="off the grid"):
+        decks.arc_deck(cell, decks.arcs(cell)[0], corner, netlist, points=[(0, 0), (7, 0)])
+    with pytest.raises(CharacteriseError, match="distinct grid points"):
+        decks.arc_deck(cell, decks.arcs(cell)[0], corner, netlist, points=[(0, 0), (0, 0)])
+    deck = decks.arc_deck(cell, decks.arcs(cell)[0], corner, netlist, points=[(0, 0), (6, 6)])
+    assert "compose m_pi values 0 6" in deck and "compose m_from values -1 0" in deck
+    assert ".option klu" in deck

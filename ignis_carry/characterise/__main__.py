@@ -1,5 +1,6 @@
 """Characterisation command"""
 import argparse
+import json
 import shlex
 import sys
 from pathlib import Path
@@ -47,6 +48,7 @@ def main(argv=None):
     parser.add_argument("--run-dir", type=Path, default=run.RUN_DIR, help="folder for the ngspice runs")
     parser.add_argument("--jobs", type=int, help="worker count (default: the cores available)")
     parser.add_argument("--keep-waves", action="store_true", help="keep every waveform file")
+    parser.add_argument("--record", type=Path, help="JSON file for each cell's transients and core-seconds")
     parser.add_argument("--print-grid", action="store_true", help="print the index grid and stop")
     parser.add_argument("cells", nargs="*")
     args = parser.parse_args(argv)
@@ -62,14 +64,17 @@ def main(argv=None):
     try:
         corner = decks.find_corner(args.corner, args.limits)
         areas = areas_of(args.cells, args.lef_dir, args.area)
-        library, _ = run.characterise(args.cells, corner, args.netlist_dir, areas, args.cells_dir,
-                                      args.run_dir, args.jobs, args.keep_waves)
+        library, figures = run.characterise(args.cells, corner, args.netlist_dir, areas, args.cells_dir,
+                                            args.run_dir, args.jobs, args.keep_waves)
         command = shlex.join(["python", "-m", "ignis_carry.characterise"] + argv)
         liberty.write_library(args.out, corner, library, SLEWS_NS, LOADS_PF, command)
+        if args.record:
+            args.record.parent.mkdir(parents=True, exist_ok=True)
+            args.record.write_text(json.dumps({"corner": corner.name, "command": command, **figures}, indent=2) + "\n")
     except (CharacteriseError, CellError, liberty.LibertyError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
-    print(f"wrote {args.out}")
+    print(f"wrote {args.out}" + (f" and {args.record}" if args.record else ""))
     return 0
 
 

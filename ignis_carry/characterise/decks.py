@@ -1,5 +1,6 @@
 """ngspice decks for characterisation"""
 import argparse
+import math
 import re
 import sys
 import tomllib
@@ -21,6 +22,11 @@ INTRINSIC_LOAD_F = 5e-15
 
 # Neighbour's slew scaled by load, as if the cell drove this much more
 SLEW_LOAD_F = 15e-15
+
+# Largest factor that a load ratio scales a neighbour's slew or settling by. Adjacent loads of
+# the grid differ by at most 4.7 times in settling, but a screen that jumps from 1 fF to 300 fF
+# would scale by 51 and run a 100 ns window, so a short guess is left to the reruns instead.
+LOAD_SCALE_MAX = 5.0
 
 # Reruns of a point: settled means within this share of the supply from the rail
 SETTLED = 0.02
@@ -259,24 +265,59 @@ def _measurements(arc, vdd):
     return lines
 
 
+def grid_points(slews=SLEWS_NS, loads=LOADS_PF):
+    """Every point of the grid, row by row."""
+    return [(i, j) for i in range(len(slews)) for j in range(len(loads))]
+
+
+def _distance(first, second):
+    return abs(math.log(first / second))
+
+
+def neighbour(points, index, slews=SLEWS_NS, loads=LOADS_PF):
+    """The earlier point whose output slew and settling size this point's step and window, or None.
+
+    A point at the same input slew is taken first, the nearest in load, and the deck
+    scales its figures by the load. Else the point nearest in load, then in input
+    slew, is taken as it is. On the whole grid run row by row, this is the previous
+    load of the row, or the first point of the previous row.
+    """
+    i, j = points[index]
+    earlier = list(enumerate(points[:index]))
+    if not earlier:
+        return None
+    same = [(k, point) for k, point in earlier if point[0] == i]
+    if same:
+        return min(same, key=lambda item: (_distance(loads[item[1][1]], loads[j]), -item[0]))[0]
+    return min(earlier, key=lambda item: (_distance(loads[item[1][1]], loads[j]),
+                                          _distance(slews[item[1][0]], slews[i]), -item[0]))[0]
+
+
 STATE = ("m_r", "m_c", "m_slew", "m_reach", "m_step", "m_limit", "m_w", "m_pw", "m_per", "m_tstop",
-         "m_end1", "m_end2", "m_settled", "m_slewnow", "m_reachnow", "m_lastslew", "m_lastreach",
-         "m_rowslew", "m_rowreach", "m_runs", "m_again")
+         "m_end1", "m_end2", "m_settled", "m_slewnow", "m_reachnow", "m_runs", "m_again", "m_n", "m_cn")
 
 
-def arc_deck(cell, arc, corner, netlist, slews=SLEWS_NS, loads=LOADS_PF):
-    """Deck that runs every grid point of one arc, both input edges each.
+def arc_deck(cell, arc, corner, netlist, points=None, slews=SLEWS_NS, loads=LOADS_PF, profile=False):
+    """Deck that runs the given grid points of one arc (by default the whole grid, row
+    by row), both input edges each.
 
-    Each point's time step is an eighth of the smallest output slew at the
-    neighbouring point already run (the previous load, scaled by the load
-    ratio, or at the first load the previous slew), capped at STEP_MAX_S,
-    and its window after each edge is sized from how long the neighbour took
-    to settle. A point runs again with four times the window when an output
-    has not settled, or with its own slew when that needs a finer step, up
-    to RUNS_MAX runs in all.
+    Each point's time step is an eighth of the smallest output slew at an earlier
+    point (neighbour), scaled by the load ratio, capped at STEP_MAX_S, and its window
+    after each edge is sized from how long that point took to settle. A point runs
+    again with four times the window when an output has not settled, or with its own
+    slew when that needs a finer step, up to RUNS_MAX runs in all. With PROFILE,
+    each transient also prints ngspice's running count of accepted and rejected
+    time points.
     """
     name = cell["name"]
     vdd = corner.vdd
+    points = grid_points(slews, loads) if points is None else list(points)
+    if not points or len(set(points)) != len(points):
+        raise CharacteriseError(f"{name} arc {arc.name}: the deck needs distinct grid points, not {points}")
+    for i, j in points:
+        if not (0 <= i < len(slews) and 0 <= j < len(loads)):
+            raise CharacteriseError(f"{name} arc {arc.name}: point {i},{j} lies off the grid")
+    sources = [neighbour(points, k, slews, loads) for k in range(len(points))]
     ports = subckt_ports(netlist, name)
     lines = _header(f"{name} arc {arc.name}, corner {corner.name}", corner, netlist)
     lines += ["* supplies"] + _supplies(cell, corner)
@@ -291,31 +332,43 @@ def arc_deck(cell, arc, corner, netlist, slews=SLEWS_NS, loads=LOADS_PF):
     for output in cell["outputs"]:
         lines.append(f"cload_{_node(output)} {_node(output)} 0 {loads[0]}p")
 
+    # Solve with KLU, which gave the same tables as the default solver in about two
+    # thirds of the time on the extracted cells
+    lines += ["* solver", ".option klu"]
+
     # Keep the loop's state in the constant plot, which outlives each run's plot
+    def values(numbers):
+        return " ".join(f"{value:.6g}" for value in numbers)
+
     lines += ["", "* measurements", ".control", "set wr_singlescale", "set wr_vecnames"]
-    lines.append("compose m_slews values " + " ".join(f"{value * 1e-9:.6g}" for value in slews))
-    lines.append("compose m_loads values " + " ".join(f"{value * 1e-12:.6g}" for value in loads))
-    lines.append(f"let m_td = {EDGE_START_S:g}")
+    lines += [
+        f"compose m_slews values {values(value * 1e-9 for value in slews)}",
+        f"compose m_loads values {values(value * 1e-12 for value in loads)}",
+        f"compose m_pi values {values(i for i, _ in points)}",
+        f"compose m_pj values {values(j for _, j in points)}",
+        f"compose m_from values {values(-1 if k is None else k for k in sources)}",
+        f"compose m_doneslew values {values([0] * len(points))}",
+        f"compose m_donereach values {values([0] * len(points))}",
+        f"let m_td = {EDGE_START_S:g}",
+    ]
     lines += [f"let {vector} = 0" for vector in STATE]
     lines += [
-        "let m_i = 0",
-        f"while m_i < {len(slews)}",
-        "let m_j = 0",
-        f"while m_j < {len(loads)}",
+        "let m_k = 0",
+        f"while m_k < {len(points)}",
+        "let m_i = m_pi[m_k]",
+        "let m_j = m_pj[m_k]",
         f"let m_r = m_slews[m_i] / {SLEW_HIGH - SLEW_LOW:g}",
         "let m_c = m_loads[m_j]",
-        "* take the expected slew and settling time from the neighbouring point",
-        "if m_j > 0",
-        f"let m_slew = m_lastslew * (m_c + {SLEW_LOAD_F:g}) / (m_loads[m_j - 1] + {SLEW_LOAD_F:g})",
-        f"let m_reach = m_lastreach * (m_c + {INTRINSIC_LOAD_F:g}) / (m_loads[m_j - 1] + {INTRINSIC_LOAD_F:g})",
-        "else",
-        "if m_i > 0",
-        "let m_slew = m_rowslew",
-        "let m_reach = m_rowreach",
+        "* take the expected slew and settling time from an earlier point",
+        "let m_n = m_from[m_k]",
+        "if m_n >= 0",
+        "let m_cn = m_loads[m_pj[m_n]]",
+        f"let m_slew = m_doneslew[m_n] * min({LOAD_SCALE_MAX:g}, (m_c + {SLEW_LOAD_F:g}) / (m_cn + {SLEW_LOAD_F:g}))",
+        f"let m_reach = m_donereach[m_n] * min({LOAD_SCALE_MAX:g}, "
+        f"(m_c + {INTRINSIC_LOAD_F:g}) / (m_cn + {INTRINSIC_LOAD_F:g}))",
         "else",
         f"let m_slew = {slews[0] * 1e-9:g}",
         f"let m_reach = {BOOTSTRAP_REACH_S:g}",
-        "end",
         "end",
     ]
     lines += [f"alter cload_{_node(output)} $&m_c" for output in cell["outputs"]]
@@ -335,6 +388,8 @@ def arc_deck(cell, arc, corner, netlist, slews=SLEWS_NS, loads=LOADS_PF):
         "let m_end2 = m_tstop - m_step / 2",
         f"alter @vin_{pin}[pulse] = [ 0 {vdd:g} $&m_td $&m_r $&m_r $&m_pw $&m_per ]",
         "tran $&m_step $&m_tstop 0 $&m_step",
+        *(["rusage accept rejected", 'echo "profile $&m_i $&m_j $&m_runs $&m_step $&m_w $&m_tstop"']
+          if profile else []),
         "let m_runs = m_runs + 1",
         "let m_again = 0",
     ]
@@ -370,20 +425,14 @@ def arc_deck(cell, arc, corner, netlist, slews=SLEWS_NS, loads=LOADS_PF):
         "if m_reachnow < 10e-12",
         "let m_reachnow = 10e-12",
         "end",
-        "let m_lastslew = m_slewnow",
-        "let m_lastreach = m_reachnow",
-        "if m_j = 0",
-        "let m_rowslew = m_slewnow",
-        "let m_rowreach = m_reachnow",
-        "end",
+        "let m_doneslew[m_k] = m_slewnow",
+        "let m_donereach[m_k] = m_reachnow",
         'set m_si = "$&m_i"',
         'set m_sj = "$&m_j"',
         "wrdata wave_{$m_si}_{$m_sj}.txt " + " ".join(wave_columns(cell, corner, arc)),
         'echo "point $&m_i $&m_j $&m_step $&m_td $&m_w $&m_tstop $&m_runs"',
         "destroy all",
-        "let m_j = m_j + 1",
-        "end",
-        "let m_i = m_i + 1",
+        "let m_k = m_k + 1",
         "end",
         f'echo "{DONE_LINE}"',
         "quit",

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import cells, kit
-from . import LOADS_PF, MIDDLE, SLEWS_NS, CharacteriseError, decks, measure
+from . import LOADS_PF, MIDDLE, SLEWS_NS, CharacteriseError, decks, groups, measure
 from .measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -26,7 +26,9 @@ class Job:
     netlist: Path
     folder: Path
     arc: decks.Arc = None    # None for the leakage run
+    points: tuple = None     # grid points of an arc run, None for the whole grid
     seconds: float = 0.0
+    core_seconds: float = 0.0
     result: dict = field(default_factory=dict)
 
     @property
@@ -93,7 +95,7 @@ class Runner:
         if job.folder.exists():
             shutil.rmtree(job.folder)
         job.folder.mkdir(parents=True)
-        text = decks.arc_deck(job.cell, job.arc, job.corner, job.netlist) if job.arc else \
+        text = decks.arc_deck(job.cell, job.arc, job.corner, job.netlist, job.points) if job.arc else \
             decks.leakage_deck(job.cell, job.corner, job.netlist)
         job.deck.write_text(text)
         shutil.copy(decks.spiceinit(), job.folder / ".spiceinit")
@@ -103,10 +105,13 @@ class Runner:
                                        stderr=subprocess.STDOUT, env=ngspice_env())
             with self._lock:
                 self._running[id(job)] = process
-            code = process.wait()
+            # Reap the run here to read its own processor time
+            _, status, usage = os.wait4(process.pid, 0)
+            code = process.returncode = os.waitstatus_to_exitcode(status)
             with self._lock:
                 del self._running[id(job)]
         job.seconds = time.monotonic() - started
+        job.core_seconds = usage.ru_utime + usage.ru_stime
         if self._stopped.is_set():
             return job
         if code != 0:
@@ -120,7 +125,8 @@ class Runner:
                 wave.unlink()
         if job.arc:
             runs = sum(point["runs"] for point in job.result["points"].values())
-            self.log(f"{job.label}: {runs} transients for {len(job.result['points'])} points in {job.seconds:.1f} s")
+            self.log(f"{job.label}: {runs} transients for {len(job.result['points'])} points in "
+                     f"{job.seconds:.1f} s ({job.core_seconds:.1f} core-seconds)")
         else:
             self.log(f"{job.label}: {len(job.result['leakage'])} operating points in {job.seconds:.1f} s")
         return job
@@ -155,10 +161,10 @@ def read_arc(job):
     cell, corner, arc = job.cell, job.corner, job.arc
     vdd = corner.vdd
     records = measure.read_log(_log_text(job), "point", 7)
-    expected = [(i, j) for i in range(len(SLEWS_NS)) for j in range(len(LOADS_PF))]
+    expected = list(job.points or decks.grid_points())
     found = [(int(record[0]), int(record[1])) for record in records]
     if found != expected:
-        raise MeasureError(f"grid points in the log {found[:3]}... differ from the grid's {len(expected)} points")
+        raise MeasureError(f"grid points in the log {found[:3]}... differ from the deck's {len(expected)} points")
     columns = decks.wave_columns(cell, corner, arc)
     powers = decks.power_columns(cell, corner)
     pin_column = columns[0]
@@ -241,8 +247,66 @@ def _edge_energy(figures, leakage, load, vdd, outputs):
     return total / outputs
 
 
-def cell_data(cell, ports, area, leakage_job, arc_jobs, vdd):
-    """Liberty data of one cell, in library units (ns, pF, pW, pJ)."""
+def _arc_tables(cell, job, output, supplies, vdd):
+    """Delay, slew and energy tables of one output of one arc run over the whole grid."""
+    arc, points = job.arc, job.result["points"]
+    state = dict(arc.side)
+    # The transient's energy is taken from the supplies alone, and so is its leakage
+    before = supplies[_state_index(cell, {**state, arc.pin: 0})]
+    after = supplies[_state_index(cell, {**state, arc.pin: 1})]
+    mean_leakage = (before + after) / 2
+    tables = {}
+    for direction in ("rise", "fall"):
+        figures = {key: point["outputs"][output][direction] for key, point in points.items()}
+        tables[f"cell_{direction}"] = _grid(figures, lambda edge: edge["delay"] * 1e9)
+        tables[f"{direction}_transition"] = _grid(figures, lambda edge: edge["slew"] * 1e9)
+        edge = points[(0, 0)]["outputs"][output][direction]["edge"]
+        table = np.full((len(SLEWS_NS), len(LOADS_PF)), np.nan)
+        for (i, j), point in points.items():
+            table[i, j] = _edge_energy(point["edges"][edge], mean_leakage, LOADS_PF[j] * 1e-12,
+                                       vdd, len(arc.outputs)) * 1e12
+        tables[f"{direction}_power"] = table
+    return tables
+
+
+def _group_tables(cell, jobs, output, supplies, vdd, slowest):
+    """Tables of several side states taken point by point from the slowest (or fastest) delay,
+    each point's slew and energy from the same state as its delay."""
+    each = {job.arc.name: _arc_tables(cell, job, output, supplies, vdd) for job in jobs}
+    tables = {}
+    for direction in ("rise", "fall"):
+        delays, chosen = groups.pointwise({name: found[f"cell_{direction}"] for name, found in each.items()},
+                                          slowest)
+        tables[f"cell_{direction}"] = delays
+        for kind in (f"{direction}_transition", f"{direction}_power"):
+            tables[kind] = np.vectorize(lambda name, i, j: each[name][kind][i, j], otypes=[float])(
+                chosen, *np.indices(chosen.shape))
+    return tables
+
+
+def _timing(pin, side, sense, tables):
+    return {
+        "related_pin": pin,
+        "when": decks.when(side),
+        "sdf_cond": decks.sdf_cond(side),
+        "timing_sense": f"{sense}_unate",
+        **{kind: tables[kind] for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")},
+    }
+
+
+def _power(pin, when, tables):
+    return {"related_pin": pin, "when": when, "rise_power": tables["rise_power"], "fall_power": tables["fall_power"]}
+
+
+def cell_data(cell, ports, area, leakage_job, arc_jobs, vdd, screen_jobs=(), chosen=None):
+    """Liberty data of one cell, in library units (ns, pF, pW, pJ).
+
+    A cell of more than GROUPED_ABOVE inputs passes its screen runs and CHOSEN,
+    {(input, output, sense): (slow states, fast states)}; each key then gets one
+    timing group of the slowest state at each point, whose condition covers every
+    side state, one of the fastest, whose condition covers the states kept as
+    fastest, and one energy group from the slowest.
+    """
     name = cell["name"]
     leakage = leakage_job.result["leakage"]
     supplies = leakage_job.result["supplies"]
@@ -255,54 +319,44 @@ def cell_data(cell, ports, area, leakage_job, arc_jobs, vdd):
     }
     data["cell_leakage_power"] = float(np.mean([power for _, power in data["leakage"]]))
 
-    # Timing and energy of each arc
+    # Timing and energy of each arc, or of each input, output and sense
     outputs = {pin: {"timing": [], "internal_power": []} for pin in cell["outputs"]}
+    if chosen is None:
+        for job in arc_jobs:
+            for output, sense in job.arc.outputs:
+                tables = _arc_tables(cell, job, output, supplies, vdd)
+                outputs[output]["timing"].append(_timing(job.arc.pin, job.arc.side, sense, tables))
+                outputs[output]["internal_power"].append(_power(job.arc.pin, decks.when(job.arc.side), tables))
+    else:
+        by_name = {job.arc.name: job for job in arc_jobs}
+        every = groups.keys([job.arc for job in screen_jobs])
+        for (pin, output, sense), arcs in every.items():
+            slow, fast = chosen[(pin, output, sense)]
+            sides = [arc.side for arc in arcs]
+            slow_tables = _group_tables(cell, [by_name[state] for state in slow], output, supplies, vdd, True)
+            fast_tables = _group_tables(cell, [by_name[state] for state in fast], output, supplies, vdd, False)
+            # The slow group holds in every side state, the fast one in the states kept as fastest
+            quick = [by_name[state].arc.side for state in fast]
+            for tables, states in ((slow_tables, sides), (fast_tables, quick)):
+                entry = _timing(pin, (), sense, tables)
+                entry["when"] = groups.when_any(states, decks.when)
+                entry["sdf_cond"] = groups.sdf_any(states, decks.sdf_cond)
+                outputs[output]["timing"].append(entry)
+            outputs[output]["internal_power"].append(_power(pin, groups.when_any(sides, decks.when), slow_tables))
+
+    # Take pin capacitance at the middle slew, where the input ramp spans many time steps
     charges = {pin: {"rise": [], "fall": [], "rise_middle": [], "fall_middle": []} for pin in cell["inputs"]}
     worst_ratio = 0.0
-    for job in arc_jobs:
-        arc, points = job.arc, job.result["points"]
+    for job in list(arc_jobs) + list(screen_jobs):
+        points = job.result["points"]
         worst_ratio = max(worst_ratio, max(point["step_ratio"] for point in points.values()))
-        state = dict(arc.side)
-        # The transient's energy is taken from the supplies alone, and so is its leakage
-        before = supplies[_state_index(cell, {**state, arc.pin: 0})]
-        after = supplies[_state_index(cell, {**state, arc.pin: 1})]
-        mean_leakage = (before + after) / 2
-
-        for output, sense in arc.outputs:
-            tables = {}
-            for direction in ("rise", "fall"):
-                figures = {key: point["outputs"][output][direction] for key, point in points.items()}
-                tables[f"cell_{direction}"] = _grid(figures, lambda edge: edge["delay"] * 1e9)
-                tables[f"{direction}_transition"] = _grid(figures, lambda edge: edge["slew"] * 1e9)
-            outputs[output]["timing"].append({
-                "related_pin": arc.pin,
-                "when": decks.when(arc.side),
-                "sdf_cond": decks.sdf_cond(arc.side),
-                "timing_sense": f"{sense}_unate",
-                **tables,
-            })
-            power_tables = {}
-            for direction in ("rise", "fall"):
-                edge = points[(0, 0)]["outputs"][output][direction]["edge"]
-                table = np.full((len(SLEWS_NS), len(LOADS_PF)), np.nan)
-                for (i, j), point in points.items():
-                    table[i, j] = _edge_energy(point["edges"][edge], mean_leakage, LOADS_PF[j] * 1e-12,
-                                               vdd, len(arc.outputs)) * 1e12
-                power_tables[f"{direction}_power"] = table
-            outputs[output]["internal_power"].append({
-                "related_pin": arc.pin,
-                "when": decks.when(arc.side),
-                **power_tables,
-            })
-
-        # Take pin capacitance at the middle slew, where the input ramp spans many time steps
         for (i, j), point in points.items():
             if i != MIDDLE:
                 continue
             for figures in point["edges"]:
-                charges[arc.pin][figures["input"]].append(figures["capacitance"] * 1e12)
+                charges[job.arc.pin][figures["input"]].append(figures["capacitance"] * 1e12)
                 if j == MIDDLE:
-                    charges[arc.pin][figures["input"] + "_middle"].append(figures["capacitance"] * 1e12)
+                    charges[job.arc.pin][figures["input"] + "_middle"].append(figures["capacitance"] * 1e12)
 
     # Pins in netlist order
     for port in ports:
@@ -334,11 +388,39 @@ def cell_data(cell, ports, area, leakage_job, arc_jobs, vdd):
     return data
 
 
+def screened_delays(jobs, output, sense):
+    """{state: {(point, output edge): delay}} of the screen runs that move OUTPUT with SENSE."""
+    found = {}
+    for job in jobs:
+        if (output, sense) not in job.arc.outputs:
+            continue
+        found[job.arc.name] = {(point, direction): figures["outputs"][output][direction]["delay"]
+                               for point, figures in job.result["points"].items() for direction in ("rise", "fall")}
+    return found
+
+
+def choose(screen_jobs, log=print):
+    """Slow and fast states of each input, output and sense, from the screen runs."""
+    chosen = {}
+    for (pin, output, sense), arcs in groups.keys([job.arc for job in screen_jobs]).items():
+        names = {arc.name for arc in arcs}
+        slow, fast = groups.select(screened_delays([job for job in screen_jobs if job.arc.name in names],
+                                                   output, sense))
+        chosen[(pin, output, sense)] = (slow, fast)
+        log(f"{pin} to {output} ({sense}): {len(arcs)} side states screened, slowest {', '.join(slow)}, "
+            f"fastest {', '.join(fast)}")
+    return chosen
+
+
 def characterise(cell_names, corner, netlist_dir, areas, cells_dir=None, run_dir=RUN_DIR,
                  count=None, keep_waves=False, log=print):
-    """Run every arc and the leakage of each cell at one corner; return Liberty data."""
+    """Run every arc and the leakage of each cell at one corner; return Liberty data.
+
+    A cell of more than GROUPED_ABOVE inputs has every side state screened first,
+    and only the states chosen from the screen run over the whole grid.
+    """
     run_dir = Path(run_dir)
-    jobs, per_cell = [], {}
+    first, per_cell = [], {}
     for name in cell_names:
         cell = cells.load(name, cells_dir)
         netlist = Path(netlist_dir) / f"{name}.spice"
@@ -347,27 +429,66 @@ def characterise(cell_names, corner, netlist_dir, areas, cells_dir=None, run_dir
         ports = decks.subckt_ports(netlist, name)
         folder = run_dir / corner.name / name
         leakage = Job(cell, corner, netlist, folder / "leakage")
-        arcs = [Job(cell, corner, netlist, folder / arc.name, arc) for arc in decks.arcs(cell)]
-        per_cell[name] = (cell, ports, leakage, arcs)
-        jobs += arcs + [leakage]
+        if groups.grouped(cell):
+            screen = [Job(cell, corner, netlist, folder / "screen" / arc.name, arc, groups.screen_points())
+                      for arc in decks.arcs(cell)]
+            arcs = []
+        else:
+            screen = []
+            arcs = [Job(cell, corner, netlist, folder / arc.name, arc) for arc in decks.arcs(cell)]
+        per_cell[name] = {"cell": cell, "ports": ports, "leakage": leakage, "arcs": arcs, "screen": screen,
+                          "netlist": netlist, "folder": folder, "chosen": None}
+        first += screen + arcs + [leakage]
     runner = Runner(count, keep_waves, log)
-    log(f"{corner.name}: {len(jobs)} runs on {runner.count} workers")
+    log(f"{corner.name}: {len(first)} runs on {runner.count} workers")
     started = time.monotonic()
-    runner.run(jobs)
+    runner.run(first)
+
+    # Run the chosen side states of each grouped cell over the whole grid
+    second = []
+    for name, entry in per_cell.items():
+        if not entry["screen"]:
+            continue
+        log(f"{corner.name} {name}: screen of {len(entry['screen'])} side states at "
+            f"{len(groups.screen_points())} points")
+        entry["chosen"] = choose(entry["screen"], log)
+        wanted = {state for slow, fast in entry["chosen"].values() for state in slow + fast}
+        entry["arcs"] = [Job(entry["cell"], corner, entry["netlist"], entry["folder"] / job.arc.name, job.arc)
+                         for job in entry["screen"] if job.arc.name in wanted]
+        second += entry["arcs"]
+    if second:
+        log(f"{corner.name}: {len(second)} chosen side states over the whole grid")
+        runner.run(second)
     elapsed = time.monotonic() - started
-    transients = sum(point["runs"] for job in jobs if job.arc for point in job.result["points"].values())
-    busy = sum(job.seconds for job in jobs if job.arc)
-    log(f"{corner.name}: {transients} transients in {elapsed:.1f} s on {runner.count} workers, "
-        f"{busy / transients:.3f} s a transient")
-    library = []
+
+    jobs = [job for entry in per_cell.values() for job in entry["screen"] + entry["arcs"]]
+    transients = sum(point["runs"] for job in jobs for point in job.result["points"].values())
+    core_seconds = sum(job.core_seconds for job in jobs)
+    points = sum(len(job.result["points"]) for job in jobs)
+    log(f"{corner.name}: {transients} transients for {points} points in {elapsed:.1f} s on {runner.count} "
+        f"workers, {core_seconds:.1f} core-seconds, {core_seconds / points:.3f} a point")
+    library, figures = [], {}
     for name in cell_names:
-        cell, ports, leakage, arcs = per_cell[name]
-        external = [port for port in ports if port not in cell["supplies"]]
-        data = cell_data(cell, external, areas[name], leakage, arcs, corner.vdd)
+        entry = per_cell[name]
+        cell = entry["cell"]
+        external = [port for port in entry["ports"] if port not in cell["supplies"]]
+        data = cell_data(cell, external, areas[name], entry["leakage"], entry["arcs"], corner.vdd,
+                         entry["screen"], entry["chosen"])
         log(f"{corner.name} {name}: largest time step is {data['step_ratio']:.2f} of the limit "
             f"that the measured output slews set")
         library.append(data)
-    return library, {"seconds": elapsed, "transients": transients, "busy": busy, "workers": runner.count}
+        mine = entry["screen"] + entry["arcs"]
+        figures[name] = {
+            "transients": sum(point["runs"] for job in mine for point in job.result["points"].values()),
+            "points": sum(len(job.result["points"]) for job in mine),
+            "table_points": sum(len(timing["cell_rise"].flat) for pin in data["pins"]
+                                for timing in pin.get("timing", [])),
+            "core_seconds": sum(job.core_seconds for job in mine),
+            "screened": len(entry["screen"]),
+            "chosen": len(entry["arcs"]) if entry["screen"] else None,
+        }
+    return library, {"seconds": elapsed, "transients": transients, "core_seconds": core_seconds,
+                     "points": points, "workers": runner.count, "cells": figures}
 
 
 def lef_area(path):
