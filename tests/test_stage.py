@@ -85,7 +85,8 @@ def test_projection_by_hand(tmp_path):
                                 projection=projection)
     assert totals == [1200.0, 2100.0]
     assert "| one cell's upset bench | 600 | 5.0 | a test |" in text
-    assert "The projected whole run is 35.0 minutes on 2 cores, within the budget" in text
+    assert "The projected whole run for the four central cells is 35.0 minutes on 2 cores, within the budget" in text
+    assert "ten first-release cells" not in text
 
 
 def test_projection_just_over_the_budget(tmp_path):
@@ -110,3 +111,46 @@ def test_projection_garbled_fails(tmp_path, body, message):
         stage.read_projection(path)
     with pytest.raises(ValueError, match="no projection file"):
         stage.read_projection(tmp_path / "none.toml")
+
+
+def test_projection_of_the_first_release_adds_to_the_central_rows(tmp_path):
+    """20 minutes, plus 1,800 core-seconds for the central cells (35.0 minutes) and 2,400 more for
+    the first release (55.0 minutes), both on 2 cores."""
+    path = tmp_path / "p.toml"
+    path.write_text(PROJECTION + '[[add]]\nitem = "six more cells"\ncore_seconds = 2400\nsource = "a test"\n'
+                    'release = "first"\n')
+    text, totals = stage.report([("run", 2, [{"stage": "a", "seconds": 1200.0, "exit": 0}])],
+                                projection=stage.read_projection(path))
+    print(totals)
+    assert totals == [1200.0, 2100.0, 3300.0]
+    assert "for the ten first-release cells is 55.0 minutes on 2 cores, within" in text
+    path.write_text(PROJECTION + '[[add]]\nitem = "x"\ncore_seconds = 1\nsource = "y"\nrelease = "later"\n')
+    with pytest.raises(ValueError, match="release 'later'"):
+        stage.read_projection(path)
+
+
+CHARACTERISED = [{"corner": "typ", "cells": {"ig_xor2_1": {"transients": 200, "points": 196, "table_points": 196,
+                                                           "core_seconds": 49.0}}}]
+BENCHES = [{"cell": "ig_xor2_1", "corner": "typ", "nodes": 7, "vectors": 4, "searches": 9,
+            "transients": 159, "seconds": 13.0, "workers": 8, "core_seconds": 15.2}]
+
+
+def test_cell_table_by_hand(tmp_path):
+    """49 core-seconds over 196 table points is 0.250 core-seconds a point."""
+    path = tmp_path / "p.toml"
+    path.write_text(PROJECTION + '[[models]]\ncell = "ig_xor2_1"\ncore_seconds = 30\nsource = "a run"\n')
+    text, _ = stage.report([("run", 2, [{"stage": "signoff", "seconds": 60.0, "exit": 0}])], benches=BENCHES,
+                           projection=stage.read_projection(path), characterised=CHARACTERISED)
+    assert "| ig_xor2_1 | typ | 200 | 49.0 | 0.250 | 15.2 | 30 | a run |" in text
+
+
+@pytest.mark.parametrize("records, benches, message", [
+    ([{"corner": "typ", "cells": {"ig_xor2_1": {"transients": 200, "points": 196, "core_seconds": 49.0}}}],
+     BENCHES, "lacks table_points"),
+    ([{"cells": CHARACTERISED[0]["cells"]}], BENCHES, "lacks its corner"),
+    (CHARACTERISED, [], "no upset bench record"),
+])
+def test_cell_table_without_a_figure_fails(records, benches, message):
+    with pytest.raises(ValueError, match=message):
+        stage.report([("run", 2, [{"stage": "signoff", "seconds": 60.0, "exit": 0}])], benches=benches,
+                     characterised=records)
