@@ -11,10 +11,10 @@ import pytest
 
 from ignis_carry import kit
 from ignis_carry.characterise.decks import find_corner
-from ignis_carry.upset import (ANCHOR, CHECK_FACTORS, HALVINGS, QMAX_FC, RESOLUTION_FC, SETTLE_SHARE, STEP_MAX_S,
-                               STOP_S, STRIKE_AT_S, WINDOW_S, UpsetError)
+from ignis_carry.upset import (ANCHOR, CHECK_FACTORS, FALL_S, HALVINGS, PULSE_END_S, QMAX_FC, RESOLUTION_FC,
+                               SETTLE_SHARE, STEP_MAX_S, STOP_S, STRIKE_AT_S, TAIL_STEP_S, WINDOW_S, UpsetError)
 from ignis_carry.upset import __main__ as cli
-from ignis_carry.upset import bench, deck, kit_cell, netlist, report, search
+from ignis_carry.upset import bench, deck, kit_cell, netlist, report, runner, search
 from ignis_carry.upset.deck import CHECK, DECIDED, DOWN, HALVE, SCREEN, UP
 
 CASES = Path(__file__).parent / "cases"
@@ -133,7 +133,10 @@ def test_step_window_and_pulse():
     plan = [deck.Strike(0, (0,), DOWN, (True,), "Y", 1.2)]
     text = deck.search_deck(_bench(), netlist.Node("Y", "Y", "np", 1.0), plan)
     assert STOP_S == pytest.approx(STRIKE_AT_S + WINDOW_S)
-    assert f"tran 1e-12 {STOP_S:g} 0 2e-12" in text
+    assert PULSE_END_S == pytest.approx(STRIKE_AT_S + 5 * FALL_S)
+    # The tran allows the tail's step; each run checks that the runner held it through the pulse
+    assert f"tran 1e-12 {STOP_S:g} 0 {TAIL_STEP_S:g}" in text
+    assert "let longest = vecmax(steps * (tbefore lt 2.7e-10))" in text and "if longest > 2.000002e-12" in text
     assert re.search(r"Bstrike0 Y ns I = v\(pick0\)\*v\(dn\)\*v\(qn\)\*1e-15/4\.5e-11\*"
                      r"\(exp\(-max\(time-2e-11,0\)/5e-11\)-exp\(-max\(time-2e-11,0\)/5e-12\)\)", text)
     assert f"let res = qmax / {2 ** HALVINGS}" in text and "while hi - lo > res" in text
@@ -193,6 +196,31 @@ def test_either_output_upsets():
     assert run.outs == (1.19, 0.9) and run.ends == (0.01, 0.02) and run.ended == DECIDED
     with pytest.raises(UpsetError, match="garbled"):
         search.parse_runs(line, "stand-in", 1)
+
+
+# The step rule
+
+@pytest.mark.parametrize("time, expected", [(0.0, STEP_MAX_S), (STRIKE_AT_S, STEP_MAX_S),
+                                            (PULSE_END_S - 1e-15, STEP_MAX_S), (PULSE_END_S, TAIL_STEP_S),
+                                            (PULSE_END_S + 1e-15, TAIL_STEP_S), (STOP_S, TAIL_STEP_S)])
+def test_step_grows_only_after_the_pulse(time, expected):
+    assert runner.step_limit(time) == expected
+
+
+@pytest.mark.parametrize("time", [None, "3e-10", True, float("nan"), float("inf"), -1e-15])
+def test_step_rule_refuses_a_missing_or_garbled_time(time):
+    with pytest.raises(UpsetError, match="no step rule"):
+        runner.step_limit(time)
+
+
+def test_runner_holds_the_step_and_lands_on_the_stop():
+    assert runner.next_step(PULSE_END_S - 1e-15, 5e-11) == STEP_MAX_S
+    assert runner.next_step(PULSE_END_S, 5e-11) == TAIL_STEP_S
+    assert runner.next_step(PULSE_END_S, 1e-12) == 1e-12
+    # A step across the window's end ends on it, never past it
+    for time in (STOP_S - 7e-12, STOP_S - 1.3e-12, STOP_S - 1e-15):
+        end = time + runner.next_step(time, TAIL_STEP_S)
+        assert end <= STOP_S and end == pytest.approx(STOP_S, rel=1e-15)
 
 
 # The search, against a stand-in for ngspice that follows the search deck
@@ -610,7 +638,19 @@ def run_deck(b, node, plan, folder, name, edit=None):
         text = edit(text)
     path = folder / f"{name}.cir"
     path.write_text(text)
-    return bench.run_ngspice(path, path.with_suffix(".log"), kit.KIT)
+    return bench.run_search(path, path.with_suffix(".log"), kit.KIT)
+
+
+def inverter_plan(b, nodes, points):
+    """sg13g2_inv_1's output struck in both vectors."""
+    node = nodes["Y"]
+    plan = []
+    for index, values, label in ((0, (0,), "A0"), (1, (1,), "A1")):
+        level = points[index][0][node.piece]
+        way = bench.direction(node.kinds, level, b.vdd)
+        piece = node.struck_piece(bench.strike_kind(way))
+        plan.append(deck.Strike(index, values, way, bench.output_highs(b, points[index][1], label), piece, level))
+    return node, plan
 
 
 def test_kit_xor2_strikes_only_physical_directions(tmp_path):
@@ -648,13 +688,7 @@ def test_runs_of_opposite_output_levels_get_past_the_strike(tmp_path):
     run at its first time point on A0's stop (Y < 0.6 holds from the start), and the reading
     refuses the log."""
     b, nodes, points, folder = kit_bench(tmp_path, "sg13g2_inv_1", "typ_1p20V_25C")
-    node = nodes["Y"]
-    plan = []
-    for index, values, label in ((0, (0,), "A0"), (1, (1,), "A1")):
-        level = points[index][0][node.piece]
-        way = bench.direction(node.kinds, level, b.vdd)
-        piece = node.struck_piece(bench.strike_kind(way))
-        plan.append(deck.Strike(index, values, way, bench.output_highs(b, points[index][1], label), piece, level))
+    node, plan = inverter_plan(b, nodes, points)
     assert [strike.highs for strike in plan] == [(True,), (False,)]
     runs = search.parse_runs(run_deck(b, node, plan, folder, "kept"), "kept", 1)
     assert {run.vec for run in runs} == {0, 1} and all(run.tend > STRIKE_AT_S for run in runs)
@@ -662,6 +696,21 @@ def test_runs_of_opposite_output_levels_get_past_the_strike(tmp_path):
     text = run_deck(b, node, plan, folder, "undeleted", edit=lambda deck_text: deck_text.replace("delete all\n", ""))
     with pytest.raises(UpsetError, match="ngspice failed|before the strike"):
         search.parse_runs(text, "undeleted", 1)
+
+
+def test_search_deck_under_plain_ngspice_is_refused(tmp_path):
+    """Plain ngspice holds no step to the pulse's 2 ps, so each run prints an error line and the
+    log is refused; the same deck through the runner passes."""
+    b, nodes, points, folder = kit_bench(tmp_path, "sg13g2_inv_1", "typ_1p20V_25C")
+    node, plan = inverter_plan(b, nodes, points)
+    path = folder / "plain.cir"
+    path.write_text(deck.search_deck(b, node, plan))
+    print("sg13g2_inv_1's search deck under plain ngspice, then through the runner")
+    text = bench.run_ngspice(path, folder / "plain.log", kit.KIT)
+    with pytest.raises(UpsetError, match="a step of .* before 2.7e-10 s"):
+        search.parse_runs(text, "plain", 1)
+    runs = search.parse_runs(bench.run_search(path, folder / "runner.log", kit.KIT), "runner", 1)
+    assert {run.vec for run in runs} == {0, 1}
 
 
 def read_case_csv(path, tmp_path):
@@ -701,6 +750,31 @@ def test_same_answers_as_the_bench_before_the_stop(tmp_path, capsys):
                          and float(row["moved_v"]) < VDD / 2)
     figures = dict(re.findall(r"^(\w+) = ([-0-9.e]+)$", printed, re.MULTILINE))
     assert int(figures["unmoved"]) == unmoved_before and int(figures["unsettled"]) == 0
+
+
+def test_same_answers_as_the_bench_with_a_fixed_step(tmp_path, capsys):
+    """The searches of the kit's sg13g2_xor2_1 schematic at slow_1p08V_125C against those that the
+    bench made while every run kept a 2 ps step to the window's end (a committed case): the same
+    result and counts on every node and vector, and every critical charge within the resolution."""
+    code = cli.main([ANCHOR, "--netlist", str(kit_spice()), "--corner", "slow_1p08V_125C",
+                     "--workdir", str(tmp_path / "bench"), "--out-dir", str(tmp_path), "--no-anchor",
+                     "--jobs", "2"])
+    printed = capsys.readouterr().out
+    assert code == 0, printed
+    before = read_case_csv(CASES / "upset_fixed_step_sg13g2_xor2_1_slow.csv", tmp_path)
+    after = search.read_csv(tmp_path / f"{ANCHOR}_slow_1p08V_125C.csv", ANCHOR, "slow", 1.08).searches
+    assert [(row["node"], row["vector"], row["result"]) for row in before] == \
+        [(item.node, item.vector, item.result) for item in after]
+    searched = 0
+    for row, item in zip(before, after):
+        assert (bool(int(row["stopped"])), bool(int(row["nonmonotonic"])), int(row["unsettled"])) == \
+            (item.stopped, item.nonmonotonic, item.unsettled)
+        if row["result"] == "searched":
+            searched += 1
+            assert abs(float(row["qcrit_fc"]) - item.qcrit) <= RES, (row["node"], row["vector"])
+    print(f"{searched} critical charges of {ANCHOR} at slow_1p08V_125C within {RES:.3f} fC of the fixed-step case")
+    figures = dict(re.findall(r"^(\w+) = ([-0-9.e]+)$", printed, re.MULTILINE))
+    assert figures["unmoved"] == "0" and figures["nonmonotonic"] == "0" and figures["unsettled"] == "0"
 
 
 def hand_estimate(capacitance, current, vhalf, linear):

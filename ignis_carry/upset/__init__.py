@@ -5,13 +5,18 @@ RISE_S = 5e-12
 FALL_S = 50e-12
 STRIKE_AT_S = 20e-12
 
-# Transient window counted from the strike, and the largest step through the
-# pulse and after it. A run stops earlier once it is decided; the window is at
-# least WINDOW_MARGIN times the latest decision measured (doc/spec.rst).
+# Transient window counted from the strike. A run stops earlier once it is
+# decided; the window is at least WINDOW_MARGIN times the latest decision
+# measured (doc/spec.rst).
 WINDOW_S = 0.7e-9
 STOP_S = STRIKE_AT_S + WINDOW_S
-STEP_MAX_S = 2e-12
 WINDOW_MARGIN = 1.25
+
+# Largest step: STEP_MAX_S until the pulse has decayed, five fall times after the
+# strike (0.7% of its current left), and TAIL_STEP_S after it
+STEP_MAX_S = 2e-12
+PULSE_END_S = STRIKE_AT_S + 5 * FALL_S
+TAIL_STEP_S = 20e-12
 
 # Load on every output
 LOAD_F = 4e-15

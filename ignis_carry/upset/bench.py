@@ -6,14 +6,15 @@ import re
 import resource
 import shutil
 import subprocess
+import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .. import cells, kit
 from ..characterise.run import ngspice_env, workers
-from . import (ANCHOR, CHECK_FACTORS, FALL_S, HALVINGS, LOAD_F, MOVE_SHARE, QMAX_FC, RESOLUTION_FC, RISE_S,
-               SETTLE_SHARE, STEP_MAX_S, STOP_S, STRIKE_AT_S, WINDOW_S, UpsetError)
+from . import (ANCHOR, CHECK_FACTORS, FALL_S, HALVINGS, LOAD_F, MOVE_SHARE, PULSE_END_S, QMAX_FC, RESOLUTION_FC,
+               RISE_S, SETTLE_SHARE, STEP_MAX_S, STOP_S, STRIKE_AT_S, TAIL_STEP_S, WINDOW_S, UpsetError)
 from . import deck as decks
 from . import netlist as netlists
 from .search import Search, Summary, judge, parse_runs, read_csv, run_rows, write_csv, write_runs
@@ -23,8 +24,8 @@ OUT_DIR = ROOT / "build" / "upset"
 ANCHOR_NETLIST = ROOT / "build" / "kit" / f"{ANCHOR}.spice"
 
 # Settings that a cached anchor must share with the run that reads it
-SETTINGS = (RISE_S, FALL_S, STRIKE_AT_S, STOP_S, WINDOW_S, STEP_MAX_S, LOAD_F, QMAX_FC, HALVINGS, RESOLUTION_FC,
-            CHECK_FACTORS, MOVE_SHARE, SETTLE_SHARE)
+SETTINGS = (RISE_S, FALL_S, STRIKE_AT_S, STOP_S, WINDOW_S, STEP_MAX_S, PULSE_END_S, TAIL_STEP_S, LOAD_F, QMAX_FC,
+            HALVINGS, RESOLUTION_FC, CHECK_FACTORS, MOVE_SHARE, SETTLE_SHARE)
 
 
 def _pininfo(text, name):
@@ -78,6 +79,18 @@ def run_ngspice(deck_path, log_path, kit_name):
                                 stdout=log, stderr=subprocess.STDOUT, check=False)
     if result.returncode != 0:
         raise UpsetError(f"ngspice exited {result.returncode} on {deck_path} (log {log_path})")
+    return log_path.read_text()
+
+
+def run_search(deck_path, log_path, kit_name):
+    """A search deck through the runner, which holds its steps to the step rule."""
+    env = ngspice_env()
+    env["PDK"] = kit_name
+    result = subprocess.run([sys.executable, "-m", "ignis_carry.upset.runner", deck_path.name, log_path.name],
+                            cwd=deck_path.parent, env=env, capture_output=True, text=True, check=False)
+    if result.returncode != 0:
+        raise UpsetError(f"the runner exited {result.returncode} on {deck_path} (log {log_path}): "
+                         f"{result.stderr.strip()[-300:]}")
     return log_path.read_text()
 
 
@@ -171,7 +184,7 @@ def measure(cell, netlist, header, folder, corner, vdd, kit_name=kit.KIT, jobs=N
             return [], []
         path = folder / f"node{number}_{node.name}.cir"
         path.write_text(decks.search_deck(bench, node, plan))
-        text = run_ngspice(path, path.with_suffix(".log"), kit_name)
+        text = run_search(path, path.with_suffix(".log"), kit_name)
         runs = parse_runs(text, path, len(outputs))
         found = judge(node.name, node.kinds,
                       [(strike.vec, labels[strike.vec], strike.direction, strike.piece, strike.level)
@@ -228,7 +241,7 @@ def write_record(summary, path):
 
 
 # The bench's own code, so that a changed bench measures the anchor again
-CODE = ("__init__.py", "bench.py", "deck.py", "netlist.py", "search.py")
+CODE = ("__init__.py", "bench.py", "deck.py", "netlist.py", "runner.py", "search.py")
 
 
 def digest(netlist, header):

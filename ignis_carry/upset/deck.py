@@ -1,8 +1,8 @@
 """ngspice decks of the upset bench: the operating points, and one search deck a node"""
 from dataclasses import dataclass
 
-from . import (CHECK_FACTORS, FALL_S, HALVINGS, LOAD_F, QMAX_FC, RISE_S, SETTLE_SHARE, STEP_MAX_S,
-               STOP_S, STRIKE_AT_S)
+from . import (CHECK_FACTORS, FALL_S, HALVINGS, LOAD_F, PULSE_END_S, QMAX_FC, RISE_S, SETTLE_SHARE, STEP_MAX_S,
+               STOP_S, STRIKE_AT_S, TAIL_STEP_S)
 
 # Stages of a run, as the search deck prints them
 SCREEN, HALVE, CHECK = 0, 1, 2
@@ -114,8 +114,17 @@ def _run(bench, strike):
     for pin, out_high in zip(bench.outputs, strike.highs):
         crossed = f"v({pin}) < {half:g}" if out_high else f"v({pin}) > {half:g}"
         lines.append(f"stop when {crossed} when {moved}")
-    lines += [f"tran 1e-12 {stop} 0 {STEP_MAX_S:g}",
+    # The tran allows TAIL_STEP_S, and the runner holds each step to STEP_MAX_S until the
+    # pulse has decayed (runner.py). A run whose steps were not held, as under plain
+    # ngspice, prints an error line, which voids the log.
+    lines += [f"tran 1e-12 {stop} 0 {TAIL_STEP_S:g}",
               "let npoints = length(time)",
+              "let tbefore = time[0,npoints-2]",
+              "let steps = time[1,npoints-1] - tbefore",
+              f"let longest = vecmax(steps * (tbefore lt {PULSE_END_S:g}))",
+              f"if longest > {STEP_MAX_S * (1 + 1e-6):.7g}",
+              f"echo \"error: a step of $&longest s before {PULSE_END_S:g} s\"",
+              "end",
               "let tend = time[npoints-1]",
               f"let ended = {WINDOW}",
               f"if tend < {STOP_S - STOPPED_BEFORE_S:g}", f"let ended = {DECIDED}", "end"]
@@ -157,6 +166,13 @@ def search_deck(bench, node, plan):
     """Screen and search of one node over PLAN, a list of Strike."""
     pieces = sorted({strike.piece for strike in plan})
     lines = _circuit(bench, f"upset bench search: {bench.cell} node {node.name}")
+    lines.insert(1, f"* Run by python -m ignis_carry.upset.runner, which holds the step to {STEP_MAX_S:g} s "
+                    f"until {PULSE_END_S:g} s")
+    # Every run finds its operating point afresh: gmin stepping from the outset gets there
+    # in fewer iterations than a direct attempt, which gives up after 100 on about a quarter
+    # of the runs. KLU solves these matrices faster. Neither moves a critical charge, and
+    # other figures move in the sixth digit at most.
+    lines.append(".option klu noopiter gminfactor=100")
     shape = (f"(exp(-max(time-{STRIKE_AT_S:g},0)/{FALL_S:g})"
              f"-exp(-max(time-{STRIKE_AT_S:g},0)/{RISE_S:g}))")
     # Q in fC on node qn, sense on dn; source pick{k} is 1 while piece k is struck.

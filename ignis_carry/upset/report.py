@@ -8,8 +8,8 @@ from pathlib import Path
 from .. import kit
 from ..characterise import CharacteriseError
 from ..characterise.decks import load_corners
-from . import (ANCHOR, CHECK_FACTORS, FALL_S, HALVINGS, LOAD_F, QMAX_FC, RESOLUTION_FC, RISE_S, SETTLE_SHARE,
-               STEP_MAX_S, STRIKE_AT_S, WINDOW_MARGIN, WINDOW_S, UpsetError)
+from . import (ANCHOR, CHECK_FACTORS, FALL_S, HALVINGS, LOAD_F, PULSE_END_S, QMAX_FC, RESOLUTION_FC, RISE_S,
+               SETTLE_SHARE, STEP_MAX_S, STRIKE_AT_S, TAIL_STEP_S, WINDOW_MARGIN, WINDOW_S, UpsetError)
 from .bench import OUT_DIR, ROOT
 from .search import read_csv, read_runs
 
@@ -140,9 +140,10 @@ def render(cell_names, out_dir=OUT_DIR, lef_dir=ROOT / "lef", limits=LIMITS, sch
         f"times the critical charge and {QMAX_FC:g} fC upset too; the integrated charge matches on the runs that "
         f"reach the window's end; a run that reaches it has every output within {SETTLE_SHARE * 100:g}% of VDD of "
         "its operating point and the struck piece short of VDD/2 toward the other rail (else unsettled) |",
-        f"| Window and step | {WINDOW_S * 1e12:g} ps from the strike, at most {STEP_MAX_S * 1e12:g} ps; a run stops "
-        "once an output has crossed VDD/2 and the struck piece has moved VDD/2 toward the other rail from its "
-        "level, and a run stopped so counts as moved |",
+        f"| Window and step | {WINDOW_S * 1e12:g} ps from the strike; steps of at most {STEP_MAX_S * 1e12:g} ps "
+        f"until {(PULSE_END_S - STRIKE_AT_S) * 1e12:g} ps after the strike, when the pulse has decayed, and of at "
+        f"most {TAIL_STEP_S * 1e12:g} ps after it; a run stops once an output has crossed VDD/2 and the struck "
+        "piece has moved VDD/2 toward the other rail from its level, and a run stopped so counts as moved |",
         "",
         "## Worst nodes",
         "",

@@ -174,7 +174,9 @@ def parse_runs(text, where, outputs):
     """RUN lines of a search log; a log with a failed or garbled run raises."""
     failed = FAILED.search(text)
     if failed:
-        raise UpsetError(f"ngspice failed ({failed.group(0).strip()}) in {where}")
+        end = text.find("\n", failed.end())
+        line = text[text.rfind("\n", 0, failed.start()) + 1:end if end >= 0 else len(text)]
+        raise UpsetError(f"ngspice failed ({line.strip()}) in {where}")
     if "SEARCH done" not in text:
         raise UpsetError(f"search log ends early in {where}")
     runs = []
