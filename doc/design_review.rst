@@ -109,11 +109,12 @@ Findings of the first review
      - serious
      - Cells of more than three inputs get one group per input, output and
        sense, holding the slowest screened side state.
-     - Not built yet: ig_cmp42_1. Its schematic and size are fixed by the
-       sizing study (56 devices, see doc/spec.rst), and the study records the
-       upset bench's transients on it. The two-input and three-input cells
-       keep one group per side state, and doc/reports/ci_budget.md records
-       the time.
+     - The characteriser's screened groups (doc/spec.rst, Characterisation
+       runs) and tests/test_groups.py, which checks the screen and both groups
+       of char_rcside_1 against hand values. Run on ig_cmp42_1's schematic at
+       its chosen size, the screen kept every one of its 80 side states, so
+       the groups save no transient there (doc/reports/ci_projection.toml).
+       ig_cmp42_1 itself is not drawn yet (plan:cell:ig_cmp42_1).
    * - 10
      - In the review's run, a fixed 20 ps step put 10 of 196 table entries of
        sg13g2_xor2_1 outside 5% or 2 ps, all at 1 fF.
@@ -198,8 +199,9 @@ keeps them, numbered E1 and E2.
        that table. Cells of up to three inputs already have one group for
        every side state, so both the fastest and the slowest delay are in
        their Liberty.
-     - Not built yet: the fastest-side-state group in the Liberty of
-       ig_cmp42_1 and ig_pg_1 will cover it, when those cells are drawn
+     - The characteriser writes the fast group, whose condition covers the
+       states kept as fastest (tests/test_groups.py, on char_rcside_1). It
+       reaches a Liberty of the library once ig_cmp42_1 and ig_pg_1 are drawn
        (plan:cell:ig_cmp42_1, plan:cell:ig_pg_1).
    * - E2
      - An input that feeds a pass gate is restored by an ideal source in the
@@ -345,9 +347,10 @@ which is not built yet. Its findings join this table with the map.
      - The goals are set from a ten-cell total of at most 60 minutes:
        characterisation at most 0.3 of today's core-seconds a table point,
        the upset bench at most 0.5.
-     - Not built yet: the issue on the proof within CI's 60 minutes on 2
-       cores will give the ten-cell projection in doc/reports/ci_budget.md
-       (plan:budget:ci_minutes).
+     - doc/reports/ci_budget.md gives the cost of each cell and the
+       projections for the four central and the ten first-release cells from
+       measured costs. Both stay over 60 minutes, and plan:budget:ci_minutes
+       gives the figures and the next lever.
    * - 29
      - The first characterisation lever, a window taken from the neighbouring
        point, is what the decks already do, and ending a transient once
@@ -358,10 +361,18 @@ which is not built yet. Its findings join this table with the map.
        where nothing moves, a transient that ends once settled, and a
        point's settling scaled from a neighbour at a similar load, chosen
        after a profile of one transient.
-     - Not built yet: the same issue will give the profile and the
-       core-seconds before and after in doc/reports/ci_budget.md, with
-       signoff's rebuilt check on every committed table
-       (plan:budget:ci_minutes).
+     - doc/reports/char_profile.md profiles ig_fa_1's first arc at both
+       corners: up to 15.5% of a transient's supply energy is drawn after
+       every output has settled, so ending it then would cut the energy
+       tables. Trial decks on that arc at typ_1p20V_25C, which ran each edge
+       from its own operating point and ended it once settled, moved 76 of
+       its 392 delays, slews, energies and capacitances beyond 1% or 0.5 ps,
+       and a maximum step of 10 times the edge step with a charge tolerance
+       of 1e-16 C moved 136, so
+       neither was taken. KLU was, with every table of the three drawn cells
+       unchanged within 1% or 0.5 ps. A step that grows only where no output
+       moves needs a step rule that ngspice's tran cannot express, and is the
+       next lever (plan:budget:ci_minutes).
    * - 30
      - The compressor's characterisation estimate counted each edge as a
        transient but priced two-edge transients, so its 73.7 minutes and the
@@ -370,6 +381,6 @@ which is not built yet. Its findings join this table with the map.
      - The compressor is characterised once on its schematic at its chosen
        size, at both corners on 2 cores, and scaled by an
        extracted-to-schematic ratio measured on ig_fa_1 with the same code.
-     - Not built yet: the same issue will put those runs in
-       doc/reports/ci_projection.toml, each input with its run
+     - doc/reports/ci_projection.toml holds both runs of ig_cmp42_1's
+       schematic and the ratio measured on ig_fa_1, each with its run
        (plan:budget:ci_minutes, plan:cell:ig_cmp42_1).

@@ -17,7 +17,7 @@ The first-release cells of the plan are not drawn yet. signoff/pending lists eac
 
 ## Quick start
 
-You need a machine with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3.11 or newer as `python3`, and these tools on the PATH: `signoff`, ngspice, KLayout, Magic, Netgen, Yosys, OpenROAD, Icarus Verilog and GNU make. Then two commands do everything:
+You need a machine with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3.11 or newer as `python3`, and these tools on the PATH: `signoff`, ngspice (with its shared library, libngspice.so.0, which the upset bench drives), KLayout, Magic, Netgen, Yosys, OpenROAD, Icarus Verilog and GNU make. Then two commands do everything:
 
     make          # builds every view under build/, the kit anchor, and routes the block
     make test     # builds what is missing, runs pytest, runs signoff whole and prints signoff/pending
@@ -48,6 +48,8 @@ The Liberty files are characterised at typ_1p20V_25C and slow_1p08V_125C on the 
 
 After a change to a cell, run `make views-commit` to copy the built views over the committed ones. signoff's rebuilt check fails while a committed view differs from the one just built.
 
+After a change to the characteriser, `python -m ignis_carry.characterise.compare lib/ignis_carry_CORNER.lib build/views/lib/ignis_carry_CORNER.lib` lists every Liberty figure that moved by more than 1% (or 0.5 ps for a delay or slew). `python -m ignis_carry.characterise.profile CELL ARC --corner CORNER` runs one arc as the characteriser does and gives the fastest and slowest points' windows, time points and the share after every output has settled (doc/reports/char_profile.md is one such run).
+
 ## Make targets
 
 | Target | Does |
@@ -56,7 +58,7 @@ After a change to a cell, run `make views-commit` to copy the built views over t
 | `make row-facts` | measures the rails, wells, implants and tap contacts of each layout against the kit facts of doc/spec.rst, and fails when one differs |
 | `make lef` | LEF abstracts from the finished layouts |
 | `make extract` | extracted netlists by `signoff extract` |
-| `make lib` | Liberty of every corner |
+| `make lib` | Liberty of every corner, with each cell's transients and core-seconds in build/views/lib/ignis_carry_CORNER.json |
 | `make verilog` | Verilog models with specify delays |
 | `make mac` | block RTL, its Icarus run, place and route, and the gate-level run |
 | `make spec` | kit facts and the characterisation grid into doc/spec.rst |
