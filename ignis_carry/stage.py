@@ -183,6 +183,17 @@ def report(runs, target_minutes=60, benches=(), projection=None, characterised=(
     return "\n".join(lines) + "\n", totals
 
 
+def read_records(folder, kind):
+    """Every JSON record in FOLDER."""
+    records = []
+    for path in sorted(Path(folder).glob("*.json")):
+        try:
+            records.append(json.loads(path.read_text()))
+        except json.JSONDecodeError:
+            raise ValueError(f"garbled {kind} record {path}") from None
+    return records
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run and time one stage, or write the budget report")
     parser.add_argument("name", nargs="?")
@@ -205,21 +216,9 @@ def main(argv=None):
                 print(f"no timed stages in {log}", file=sys.stderr)
                 return 1
             timed.append((label, int(cores), json.loads(Path(log).read_text())))
-        benches = []
-        for path in sorted(Path(args.upset_dir).glob("*.json")):
-            try:
-                benches.append(json.loads(path.read_text()))
-            except json.JSONDecodeError:
-                print(f"garbled upset bench record {path}", file=sys.stderr)
-                return 1
-        characterised = []
-        for path in sorted(Path(args.char_dir).glob("*.json")):
-            try:
-                characterised.append(json.loads(path.read_text()))
-            except json.JSONDecodeError:
-                print(f"garbled characterisation record {path}", file=sys.stderr)
-                return 1
         try:
+            benches = read_records(args.upset_dir, "upset bench")
+            characterised = read_records(args.char_dir, "characterisation")
             projection = read_projection(args.projection) if args.projection else None
             text, totals = report(timed, benches=benches, projection=projection, characterised=characterised)
         except ValueError as error:

@@ -8,6 +8,8 @@ import pytest
 from ignis_carry import cells
 from ignis_carry.characterise import LOADS_PF, MIDDLE, SLEWS_NS, CharacteriseError, decks, groups, run
 
+from test_measure import ramp_response_time
+
 CASES = Path(__file__).parent / "cases"
 RC_CELLS = CASES / "char_cells"
 VDD = 1.2
@@ -96,15 +98,7 @@ def test_screen_points_are_the_corners_and_the_middle():
 
 def rc_delay(ramp_time, tau):
     """50% delay of an RC driven by a ramp, from the ramp's own 50% point."""
-    def response(time):
-        if time <= ramp_time:
-            return (time - tau * (1 - math.exp(-time / tau))) / ramp_time
-        return 1 - (tau / ramp_time) * math.expm1(ramp_time / tau) * math.exp(-time / tau)
-    low, high = 0.0, ramp_time + 50 * tau
-    for _ in range(200):
-        middle = (low + high) / 2
-        low, high = (middle, high) if response(middle) < 0.5 else (low, middle)
-    return (low + high) / 2 - ramp_time / 2
+    return ramp_response_time(0.5, ramp_time, tau) - ramp_time / 2
 
 
 @pytest.fixture(scope="module")

@@ -722,20 +722,28 @@ def read_case_csv(path, tmp_path):
         return list(csv.DictReader(handle))
 
 
+def anchor_against_case(tmp_path, capsys, corner, vdd, case):
+    """The bench on the kit's sg13g2_xor2_1 schematic at CORNER, and a committed CSV case of its
+    searches; both list the same node, vector and result in the same order."""
+    code = cli.main([ANCHOR, "--netlist", str(kit_spice()), "--corner", corner,
+                     "--workdir", str(tmp_path / "bench"), "--out-dir", str(tmp_path), "--no-anchor",
+                     "--jobs", "2"])
+    printed = capsys.readouterr().out
+    assert code == 0, printed
+    before = read_case_csv(CASES / case, tmp_path)
+    after = search.read_csv(tmp_path / f"{ANCHOR}_{corner}.csv", ANCHOR, corner.split("_")[0], vdd).searches
+    assert [(row["node"], row["vector"], row["result"]) for row in before] == \
+        [(item.node, item.vector, item.result) for item in after]
+    return printed, before, after
+
+
 def test_same_answers_as_the_bench_before_the_stop(tmp_path, capsys):
     """The searches of the kit's sg13g2_xor2_1 schematic at typ against those that the bench made
     before runs stopped once decided (a committed case): the same result, vector and count of
     unmoved and nonmonotonic searches; the same critical charge on each node's first searched
     vector, and within the resolution on a later one, which is halved only down to it."""
-    code = cli.main([ANCHOR, "--netlist", str(kit_spice()), "--corner", "typ_1p20V_25C",
-                     "--workdir", str(tmp_path / "bench"), "--out-dir", str(tmp_path), "--no-anchor",
-                     "--jobs", "2"])
-    printed = capsys.readouterr().out
-    assert code == 0, printed
-    before = read_case_csv(CASES / "upset_before_sg13g2_xor2_1_typ.csv", tmp_path)
-    after = search.read_csv(tmp_path / f"{ANCHOR}_typ_1p20V_25C.csv", ANCHOR, "typ", VDD).searches
-    assert [(row["node"], row["vector"], row["result"]) for row in before] == \
-        [(item.node, item.vector, item.result) for item in after]
+    printed, before, after = anchor_against_case(tmp_path, capsys, "typ_1p20V_25C", VDD,
+                                                 "upset_before_sg13g2_xor2_1_typ.csv")
     first = set()
     for row, item in zip(before, after):
         assert bool(int(row["nonmonotonic"])) == item.nonmonotonic
@@ -756,15 +764,8 @@ def test_same_answers_as_the_bench_with_a_fixed_step(tmp_path, capsys):
     """The searches of the kit's sg13g2_xor2_1 schematic at slow_1p08V_125C against those that the
     bench made while every run kept a 2 ps step to the window's end (a committed case): the same
     result and counts on every node and vector, and every critical charge within the resolution."""
-    code = cli.main([ANCHOR, "--netlist", str(kit_spice()), "--corner", "slow_1p08V_125C",
-                     "--workdir", str(tmp_path / "bench"), "--out-dir", str(tmp_path), "--no-anchor",
-                     "--jobs", "2"])
-    printed = capsys.readouterr().out
-    assert code == 0, printed
-    before = read_case_csv(CASES / "upset_fixed_step_sg13g2_xor2_1_slow.csv", tmp_path)
-    after = search.read_csv(tmp_path / f"{ANCHOR}_slow_1p08V_125C.csv", ANCHOR, "slow", 1.08).searches
-    assert [(row["node"], row["vector"], row["result"]) for row in before] == \
-        [(item.node, item.vector, item.result) for item in after]
+    printed, before, after = anchor_against_case(tmp_path, capsys, "slow_1p08V_125C", 1.08,
+                                                 "upset_fixed_step_sg13g2_xor2_1_slow.csv")
     searched = 0
     for row, item in zip(before, after):
         assert (bool(int(row["stopped"])), bool(int(row["nonmonotonic"])), int(row["unsettled"])) == \
