@@ -3,7 +3,7 @@
 
 # Critical charge
 
-The upset benches (`python -m ignis_carry.upset CELL`, run by `signoff run` at each corner on the extracted netlist) made these figures at commit df3cfd1. The reference cell is the kit's sg13g2_xor2_1, extracted from the kit's layout by `make kit-anchor` and measured by the same search at the same corner and load.
+The upset benches (`python -m ignis_carry.upset CELL`, run by `signoff run` at each corner on the extracted netlist) made these figures at commit ec9e439. The reference cell is the kit's sg13g2_xor2_1, extracted from the kit's layout by `make kit-anchor` and measured by the same search at the same corner and load.
 
 ## Bench
 
@@ -16,7 +16,7 @@ The upset benches (`python -m ignis_carry.upset CELL`, run by `signoff run` at e
 | Upset | an output crosses VDD/2 after the strike |
 | Search | bracket 0 to 500 fC, 13 halvings (resolution 0.061 fC); a later vector of a node is screened at its least charge so far and, where it upsets there, halved down to the same resolution |
 | Checks | the struck piece moves by VDD/2 toward the other rail; 1.25, 1.5, 2, 4 times the critical charge and 500 fC upset too; the integrated charge matches on the runs that reach the window's end; a run that reaches it has every output within 5% of VDD of its operating point and the struck piece short of VDD/2 toward the other rail (else unsettled) |
-| Window and step | 700 ps from the strike, at most 2 ps; a run stops once an output has crossed VDD/2 and the struck piece has moved VDD/2 toward the other rail from its level, and a run stopped so counts as moved |
+| Window and step | 700 ps from the strike; steps of at most 2 ps until 250 ps after the strike, when the pulse has decayed, and of at most 20 ps after it; a run stops once an output has crossed VDD/2 and the struck piece has moved VDD/2 toward the other rail from its level, and a run stopped so counts as moved |
 
 ## Worst nodes
 
@@ -24,20 +24,20 @@ Qcrit/area divides the worst node's charge by the cell's area (ig_ cells from le
 
 | Cell | Corner | Worst node | Vector | Qcrit (fC) | vs kit | Target | Area (um2) | Qcrit/area (fC/um2) | Unmoved | Nonmonotonic | Unsettled | Charge error (%) | Searches | Transients | Seconds (workers) | Core-seconds |
 | --- | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| ig_xor2_1 | typ_1p20V_25C | X | A1B0 | 23.40 | 1.777 | 1.5 | 30.84 | 0.759 | 0 | 0 | 0 | 0.095 | 9 | 161 | 18.3 (6) | 16.2 |
-| ig_xor2_1 | slow_1p08V_125C | X | A1B0 | 16.75 | 1.750 | 1.5 | 30.84 | 0.543 | 0 | 0 | 0 | 0.095 | 9 | 160 | 26 (6) | 17.6 |
-| ig_maj3_1 | typ_1p20V_25C | yb | A0B0C1 | 25.45 | 1.933 | 1.5 | 25.40 | 1.002 | 0 | 0 | 0 | 0.095 | 12 | 216 | 38.9 (6) | 29.3 |
-| ig_maj3_1 | slow_1p08V_125C | X | A1B1C1 | 17.83 | 1.862 | 1.5 | 25.40 | 0.702 | 0 | 0 | 0 | 0.095 | 11 | 200 | 33.5 (6) | 26.0 |
-| ig_fa_1 | typ_1p20V_25C | cob | A0B0CI1 | 25.30 | 1.921 | 1.5 | 76.20 | 0.332 | 0 | 0 | 0 | 0.095 | 24 | 446 | 80.2 (6) | 161.1 |
-| ig_fa_1 | slow_1p08V_125C | cob | A0B0CI1 | 20.11 | 2.100 | 1.5 | 76.20 | 0.264 | 0 | 0 | 0 | 0.095 | 24 | 440 | 81.8 (6) | 168.0 |
-| sg13g2_xor2_1 | typ_1p20V_25C | X | A1B0 | 13.17 | - | - | 14.52 | 0.907 | 0 | 0 | 0 | 0.095 | 7 | 123 | 10.1 (6) | 7.3 |
-| sg13g2_xor2_1 | slow_1p08V_125C | X | A1B0 | 9.57 | - | - | 14.52 | 0.660 | 0 | 0 | 0 | 0.095 | 7 | 123 | 8 (6) | 7.0 |
+| ig_xor2_1 | typ_1p20V_25C | X | A1B0 | 23.40 | 1.777 | 1.5 | 30.84 | 0.759 | 0 | 0 | 0 | 0.097 | 9 | 161 | 18.3 (2) | 13.7 |
+| ig_xor2_1 | slow_1p08V_125C | X | A1B0 | 16.75 | 1.750 | 1.5 | 30.84 | 0.543 | 0 | 0 | 0 | 0.097 | 9 | 160 | 12.2 (2) | 14.6 |
+| ig_maj3_1 | typ_1p20V_25C | yb | A0B0C1 | 25.45 | 1.933 | 1.5 | 25.40 | 1.002 | 0 | 0 | 0 | 0.097 | 12 | 216 | 25.8 (2) | 23.6 |
+| ig_maj3_1 | slow_1p08V_125C | X | A1B1C1 | 17.83 | 1.862 | 1.5 | 25.40 | 0.702 | 0 | 0 | 0 | 0.097 | 11 | 200 | 18.4 (2) | 22.5 |
+| ig_fa_1 | typ_1p20V_25C | cob | A0B0CI1 | 25.30 | 1.921 | 1.5 | 76.20 | 0.332 | 0 | 0 | 0 | 0.097 | 24 | 446 | 73.1 (2) | 89.6 |
+| ig_fa_1 | slow_1p08V_125C | cob | A0B0CI1 | 20.11 | 2.100 | 1.5 | 76.20 | 0.264 | 0 | 0 | 0 | 0.097 | 24 | 440 | 80.9 (2) | 105.8 |
+| sg13g2_xor2_1 | typ_1p20V_25C | X | A1B0 | 13.17 | - | - | 14.52 | 0.907 | 0 | 0 | 0 | 0.097 | 7 | 123 | 5.2 (2) | 5.5 |
+| sg13g2_xor2_1 | slow_1p08V_125C | X | A1B0 | 9.57 | - | - | 14.52 | 0.660 | 0 | 0 | 0 | 0.097 | 7 | 123 | 6.2 (2) | 6.9 |
 
 ## Decision times
 
 Each run's decision, counted from the strike: for a hit, the first time an output is past VDD/2; for a miss, the time after which every output stays within 5% of VDD of its operating point. Median, 90% and latest are in ps. Stopped counts the runs that ended once decided; the others ran to the window's end.
 
-The rows marked schematic are the bench on ig_cmp42_1's schematic at the sizing study's chosen size (`make upset-window`), at commit df3cfd1.
+The rows marked schematic are the bench on ig_cmp42_1's schematic at the sizing study's chosen size (`make upset-window`), at commit ec9e439.
 
 | Cell | Corner | Runs | Stopped | Unsettled | Hits | Median | 90% | Latest | Misses | Median | 90% | Latest |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
@@ -46,11 +46,11 @@ The rows marked schematic are the bench on ig_cmp42_1's schematic at the sizing 
 | ig_maj3_1 | typ_1p20V_25C | 216 | 140 | 0 | 142 | 37 | 95 | 105 | 74 | 131 | 159 | 165 |
 | ig_maj3_1 | slow_1p08V_125C | 200 | 139 | 0 | 141 | 53 | 121 | 147 | 59 | 147 | 225 | 227 |
 | ig_fa_1 | typ_1p20V_25C | 446 | 298 | 0 | 301 | 51 | 109 | 135 | 145 | 135 | 189 | 211 |
-| ig_fa_1 | slow_1p08V_125C | 440 | 275 | 0 | 279 | 69 | 143 | 187 | 161 | 199 | 271 | 297 |
+| ig_fa_1 | slow_1p08V_125C | 440 | 275 | 0 | 279 | 69 | 143 | 185 | 161 | 199 | 263 | 299 |
 | sg13g2_xor2_1 | typ_1p20V_25C | 123 | 83 | 0 | 83 | 27 | 57 | 101 | 40 | 165 | 189 | 199 |
 | sg13g2_xor2_1 | slow_1p08V_125C | 123 | 87 | 0 | 87 | 33 | 79 | 135 | 36 | 207 | 245 | 251 |
-| ig_cmp42_1 (schematic) | typ_1p20V_25C | 2128 | 879 | 0 | 957 | 43 | 137 | 225 | 1171 | 127 | 185 | 273 |
-| ig_cmp42_1 (schematic) | slow_1p08V_125C | 2069 | 857 | 0 | 955 | 59 | 197 | 325 | 1114 | 153 | 253 | 399 |
+| ig_cmp42_1 (schematic) | typ_1p20V_25C | 2128 | 879 | 0 | 957 | 43 | 137 | 225 | 1171 | 127 | 185 | 263 |
+| ig_cmp42_1 (schematic) | slow_1p08V_125C | 2069 | 855 | 0 | 957 | 59 | 199 | 319 | 1112 | 153 | 251 | 399 |
 
 The latest decision above is 399 ps, and the window of 700 ps is 1.76 times it, against the least margin of 1.25.
 
