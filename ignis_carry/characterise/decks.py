@@ -332,8 +332,8 @@ def arc_deck(cell, arc, corner, netlist, points=None, slews=SLEWS_NS, loads=LOAD
     for output in cell["outputs"]:
         lines.append(f"cload_{_node(output)} {_node(output)} 0 {loads[0]}p")
 
-    # Solve with KLU, which gave the same tables as the default solver in about two
-    # thirds of the time on the extracted cells
+    # Solve with KLU, which gave the drawn cells' tables within 1% or 0.5 ps of the
+    # default solver in 0.74 to 0.94 of its processor time
     lines += ["* solver", ".option klu"]
 
     # Keep the loop's state in the constant plot, which outlives each run's plot
