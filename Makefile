@@ -55,7 +55,7 @@ include block/mac/Makefile.inc
 
 # Layout by the klayout.db route, then the finishing pass
 layout: $(GDS)
-build/gds/%.gds: cells/$$*/$$*.cdl cells/$$*/$$*.toml ignis_carry/layout/draw.py ignis_carry/layout/finish.py
+build/gds/%.gds: cells/$$*/$$*.cdl cells/$$*/$$*.toml ignis_carry/layout/draw.py ignis_carry/layout/place.py ignis_carry/layout/route.py ignis_carry/layout/finish.py
 	@mkdir -p build/gds build/layout
 	$(PYTHON) -m ignis_carry.layout.draw $* --out $@ --record build/layout/$*.json
 

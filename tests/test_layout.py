@@ -2,7 +2,7 @@
 import pytest
 
 from ignis_carry import cells
-from ignis_carry.layout import draw
+from ignis_carry.layout import place, route
 from ignis_carry.rules import RuleError, rule
 
 
@@ -23,10 +23,10 @@ def test_unknown_kit_fails():
 
 def test_contact_count_at_and_just_under_two():
     # Two contacts need 2 x Cnt.a + Cnt.b + 2 x Cnt.c = 0.64 um of width
-    assert draw.contact_count(0.64) == 2
-    assert draw.contact_count(0.635) == 1
-    assert draw.contact_count(0.98) == 3
-    assert draw.contact_count(0.975) == 2
+    assert place.contact_count(0.64) == 2
+    assert place.contact_count(0.635) == 1
+    assert place.contact_count(0.98) == 3
+    assert place.contact_count(0.975) == 2
 
 
 def finger(name, gate, drain, source):
@@ -35,13 +35,13 @@ def finger(name, gate, drain, source):
 
 def test_orient_shares_diffusion():
     row = [finger("M1", "A", "y", "VSS"), finger("M2", "B", "VSS", "z")]
-    sides = draw.orient(row)
+    sides = place.orient(row)
     assert sides[0][1] == sides[1][0] == "VSS"
 
 
 def test_orient_either_order():
     row = [finger("M1", "A", "VSS", "y"), finger("M2", "B", "z", "VSS")]
-    sides = draw.orient(row)
+    sides = place.orient(row)
     assert sides[0][1] == sides[1][0] == "VSS"
 
 
@@ -50,7 +50,7 @@ def test_break_gets_an_empty_column():
         "pmos": [finger("P1", "A", "y", "VDD"), finger("P2", "B", "z", "w")],
         "nmos": [finger("N1", "A", "y", "VSS"), finger("N2", "B", "VSS", "z")],
     }
-    gates, slots, last = draw.positions(rows)
+    gates, slots, last = place.positions(rows)
     assert [gate[0] for gate in gates] == [1, 5]
     assert 3 not in slots["pmos"]
     assert slots["nmos"][3] == "VSS"
@@ -60,8 +60,8 @@ def test_placement_of_unknown_finger_fails():
     description = cells.load("ig_xor2_1")
     netlist = cells.read_cdl(cells.cell_dir("ig_xor2_1") / "ig_xor2_1.cdl")
     description["placement"]["columns"][0]["pmos"] = "MP9"
-    with pytest.raises(draw.LayoutError, match="unknown finger"):
-        draw.build_columns(description, netlist)
+    with pytest.raises(place.LayoutError, match="unknown finger"):
+        place.build_columns(description, netlist)
 
 
 def test_finger_placed_twice_fails():
@@ -69,8 +69,8 @@ def test_finger_placed_twice_fails():
     netlist = cells.read_cdl(cells.cell_dir("ig_xor2_1") / "ig_xor2_1.cdl")
     columns = description["placement"]["columns"]
     columns[1]["nmos"] = columns[0]["nmos"]
-    with pytest.raises(draw.LayoutError, match="twice"):
-        draw.build_columns(description, netlist)
+    with pytest.raises(place.LayoutError, match="twice"):
+        place.build_columns(description, netlist)
 
 
 def test_column_with_two_gate_nets_fails():
@@ -78,8 +78,8 @@ def test_column_with_two_gate_nets_fails():
     netlist = cells.read_cdl(cells.cell_dir("ig_xor2_1") / "ig_xor2_1.cdl")
     columns = description["placement"]["columns"]
     columns[0]["nmos"], columns[1]["nmos"] = columns[1]["nmos"], columns[0]["nmos"]
-    with pytest.raises(draw.LayoutError, match="two gate nets"):
-        draw.build_columns(description, netlist)
+    with pytest.raises(place.LayoutError, match="two gate nets"):
+        place.build_columns(description, netlist)
 
 
 # Column pitch
@@ -93,26 +93,26 @@ def pitch_case(nmos, pmos):
 
 
 def gate_gaps(rows, pins=("A", "B", "Y")):
-    gates, slots, last = draw.positions(rows)
-    kinds = draw.slot_kinds(gates, slots, set(pins))
-    xs = draw.column_xs(gates, slots, last, kinds)
+    gates, slots, last = place.positions(rows)
+    kinds = place.slot_kinds(gates, slots, set(pins))
+    xs = place.column_xs(gates, slots, last, kinds)
     positions = [gate[0] for gate in gates]
     return [round(xs[second] - xs[first], 3) for first, second in zip(positions, positions[1:])], xs
 
 
 def test_pitches_from_the_rules_by_hand():
     # Gat.a / 2 + Cnt.f + Cnt.a / 2 = 0.065 + 0.11 + 0.08; two pads and Gat.b = 0.30 + 0.18
-    assert draw.CONTACTED_PITCH == pytest.approx(0.51)
-    assert 2 * draw.CLOSE_HALF == pytest.approx(0.48)
-    assert 2 * draw.BREAK_HALF == pytest.approx(0.51)
-    assert draw.EDGE == pytest.approx(0.255)
+    assert place.CONTACTED_PITCH == pytest.approx(0.51)
+    assert 2 * place.CLOSE_HALF == pytest.approx(0.48)
+    assert 2 * place.BREAK_HALF == pytest.approx(0.51)
+    assert place.EDGE == pytest.approx(0.255)
 
 
 def test_contact_between_gates_takes_the_contacted_pitch():
     rows = pitch_case([("A", "Y", "VSS"), ("B", "VSS", "Y")], [("A", "Y", "VDD"), ("B", "VDD", "Y")])
     gaps, xs = gate_gaps(rows)
     assert gaps == [0.51]
-    assert xs[0] == pytest.approx(draw.EDGE)
+    assert xs[0] == pytest.approx(place.EDGE)
 
 
 def test_shared_series_node_takes_the_close_pitch():
@@ -136,10 +136,10 @@ def test_break_takes_two_contacted_pitches():
 
 
 def test_routing_rows_of_the_chosen_fingers():
-    table, m2_y, *_ = draw.rows_for(0.74, 1.12)
+    table, m2_y, *_ = place.rows_for(0.74, 1.12)
     contact_rows = [row.y for row in table[1:-1] if row.contact]
     assert contact_rows == [1.68]
-    table, m2_y, *_ = draw.rows_for(0.56, 0.85)
+    table, m2_y, *_ = place.rows_for(0.56, 0.85)
     assert [row.y for row in table[1:-1] if row.contact] == [1.26, 1.68, 2.1]
 
 
@@ -149,35 +149,35 @@ def test_metal2_rows_by_hand():
     # cell's edges. The strap vias sit at the middle of the NMOS contacts (0.80 um) and at the
     # first pitch above the routing rows that lies on the PMOS contacts (2.92 um), with Metal2
     # alone on the 0.42 um grid between the NMOS via and the routing rows (1.26) and at 2.51.
-    table, m2_y, *_ = draw.rows_for(0.74, 1.12)
+    table, m2_y, *_ = place.rows_for(0.74, 1.12)
     assert sorted(m2_y.values()) == pytest.approx([0.8, 1.26, 1.68, 2.1, 2.51, 2.92])
-    assert m2_y[draw.N_ROW] == pytest.approx(0.8)
+    assert m2_y[place.N_ROW] == pytest.approx(0.8)
     assert m2_y[len(table) - 1] == pytest.approx(2.92)
     levels = sorted(m2_y.values())
     assert min(high - low for low, high in zip(levels, levels[1:])) >= 0.41 - 1e-9
-    assert levels[0] >= 0.455 - 1e-9 and levels[-1] <= draw.ROW_HEIGHT - 0.455 + 1e-9
+    assert levels[0] >= 0.455 - 1e-9 and levels[-1] <= place.ROW_HEIGHT - 0.455 + 1e-9
 
 
 def test_metal2_row_just_past_the_rail_pad_is_left_out():
     # One more pitch above the PMOS via would stand at 3.33 um, 5 nm past 3.78 - 0.455 = 3.325
-    table, m2_y, *_ = draw.rows_for(0.74, 1.12)
+    table, m2_y, *_ = place.rows_for(0.74, 1.12)
     assert round(max(m2_y.values()) + 0.41, 3) == pytest.approx(3.33)
-    assert 3.33 > draw.ROW_HEIGHT - (draw.VIA_END + rule("Mn_b") + draw.M2_WIDTH / 2)
+    assert 3.33 > place.ROW_HEIGHT - (place.VIA_END + rule("Mn_b") + place.M2_WIDTH / 2)
 
 
 def test_finger_past_the_nwell_spacing_fails():
     # NMOS from 0.48 um may reach NW.d short of the NWell at 1.75 um: 0.96 um, so 0.97 fails
-    draw.rows_for(0.74, 1.12)
-    with pytest.raises(draw.LayoutError, match="NW.d"):
-        draw.rows_for(0.97, 1.12)
+    place.rows_for(0.74, 1.12)
+    with pytest.raises(place.LayoutError, match="NW.d"):
+        place.rows_for(0.97, 1.12)
 
 
 # Route settings in the cell description
 
 def test_route_settings_are_taken_as_written():
-    assert draw.route_attempts({"name": "ig_test_1", "route": {"spread_um": 0.135, "order": 1}}) == [(0.135, 1)]
-    search = draw.route_attempts({"name": "ig_test_1"})
-    assert search[0] == (0.0, 0) and len(search) == len(draw.SPREADS) * len(draw.ORDERS)
+    assert route.route_attempts({"name": "ig_test_1", "route": {"spread_um": 0.135, "order": 1}}) == [(0.135, 1)]
+    search = route.route_attempts({"name": "ig_test_1"})
+    assert search[0] == (0.0, 0) and len(search) == len(route.SPREADS) * len(route.ORDERS)
 
 
 @pytest.mark.parametrize("settings", [
@@ -191,20 +191,20 @@ def test_route_settings_are_taken_as_written():
     "dense",
 ])
 def test_garbled_route_settings_fail(settings):
-    with pytest.raises(draw.LayoutError):
-        draw.route_attempts({"name": "ig_test_1", "route": settings})
+    with pytest.raises(place.LayoutError):
+        route.route_attempts({"name": "ig_test_1", "route": settings})
 
 
 def test_full_adder_placement_fits_its_target_at_the_densest_pitch():
     cell = cells.load("ig_fa_1")
-    rows = draw.build_columns(cell, cells.read_cdl(cells.cell_dir("ig_fa_1") / "ig_fa_1.cdl"))
-    gates, slots, last = draw.positions(rows)
+    rows = place.build_columns(cell, cells.read_cdl(cells.cell_dir("ig_fa_1") / "ig_fa_1.cdl"))
+    gates, slots, last = place.positions(rows)
     pins = set(cell["inputs"]) | set(cell["outputs"])
-    frame = draw.frame_for(rows, gates, slots, last, pins)
-    sites = round(frame.width / draw.SITE_WIDTH)
+    frame = place.frame_for(rows, gates, slots, last, pins)
+    sites = round(frame.width / place.SITE_WIDTH)
     print(f"ig_fa_1: {len(gates)} gate columns, {sites} sites at the densest pitch")
     assert len(gates) == 23
-    assert sites <= draw.width_target_sites(len(gates)) == 28
+    assert sites <= place.width_target_sites(len(gates)) == 28
 
 
 # Routing grid and pin corridors
@@ -214,9 +214,9 @@ def one_row_grid(nmos, pmos, spread=0.0):
     rows = pitch_case(nmos, pmos)
     for finger in rows["pmos"]:
         finger["w"] = 1.12e-6
-    gates, slots, last = draw.positions(rows)
-    frame = draw.frame_for(rows, gates, slots, last, {"A", "B", "C", "Y"}, spread)
-    return draw.Grid(frame, slots, gates), gates
+    gates, slots, last = place.positions(rows)
+    frame = place.frame_for(rows, gates, slots, last, {"A", "B", "C", "Y"}, spread)
+    return route.Grid(frame, slots, gates), gates
 
 
 def test_single_column_contact_closes_its_neighbours():
@@ -241,7 +241,7 @@ def test_group_of_two_columns_keeps_its_neighbours_open():
 def test_contact_just_out_of_reach_leaves_its_neighbour_open():
     # At 0.135 um of widening, a neighbour stands 0.39 um from the contact, which is just the
     # reach of a contact pad and a wire (0.13 + 0.08 + 0.18 um): open; at 0.13 um it is closed
-    assert draw.reach(1, "contact") == pytest.approx(0.39)
+    assert route.reach(1, "contact") == pytest.approx(0.39)
     nmos = [("A", "Y", "VSS"), ("B", "VSS", "Z")]
     pmos = [("A", "Y", "VDD"), ("B", "VDD", "Z")]
     grid, _ = one_row_grid(nmos, pmos, 0.135)
@@ -254,7 +254,7 @@ def test_contact_just_out_of_reach_leaves_its_neighbour_open():
 def corridor_case():
     grid, _ = one_row_grid([("A", "Y", "VSS"), ("B", "VSS", "Y"), ("A", "Y", "VSS"), ("B", "VSS", "Y")],
                            [("A", "Y", "VDD"), ("B", "VDD", "Y"), ("A", "Y", "VDD"), ("B", "VDD", "Y")])
-    return grid, draw.Router(grid, ["A", "B", "Y"], {"A", "B", "Y"})
+    return grid, route.Router(grid, ["A", "B", "Y"], {"A", "B", "Y"})
 
 
 def test_corridor_holds_metal2_on_its_side_only():
@@ -262,15 +262,15 @@ def test_corridor_holds_metal2_on_its_side_only():
     row = grid.pin_rows[-1]
     window = next(window for window in router.windows if window[0] == row)
     y = grid.frame.rows[row].y
-    points = draw.run_points(grid, row, window[1], window[2])[:2]
+    points = route.run_points(grid, row, window[1], window[2])[:2]
     for upward in (False, True):
         nodes = router.corridor_nodes(window, upward)
         levels = {grid.frame.m2_y[node[1]] for node in nodes}
         assert nodes
         if upward:
-            assert min(levels) > y - draw.ACCESS_CLEAR
+            assert min(levels) > y - route.ACCESS_CLEAR
         else:
-            assert max(levels) < y + draw.ACCESS_CLEAR
+            assert max(levels) < y + route.ACCESS_CLEAR
         for position, _, _ in nodes:
             assert min(abs(grid.frame.x(position) - x) for x, _ in points) < 0.56
 

@@ -3,7 +3,7 @@ import json
 
 import pytest
 
-from ignis_carry.layout import draw, routes
+from ignis_carry.layout import place, routes
 
 
 def finished_run(name, rules=None, shortfall=0):
@@ -113,11 +113,11 @@ def test_unfinished_chosen_run_is_said_plainly():
 
 def test_target_sites_by_hand():
     # 10 columns: 5.98 um is 12.46 sites; 12 columns: 7.08 um is 14.75 sites; 23 columns: 13.13 um
-    assert draw.width_target_sites(10) == 13
-    assert draw.width_target_sites(12) == 15
-    assert draw.width_target_sites(23) == 28
-    with pytest.raises(draw.LayoutError):
-        draw.width_target_sites(0)
+    assert place.width_target_sites(10) == 13
+    assert place.width_target_sites(12) == 15
+    assert place.width_target_sites(23) == 28
+    with pytest.raises(place.LayoutError):
+        place.width_target_sites(0)
 
 
 def test_one_site_over_the_target_is_reported():
