@@ -1,8 +1,9 @@
 """klayout.db route: placement, contacts, rules"""
+import klayout.db as db
 import pytest
 
 from ignis_carry import cells
-from ignis_carry.layout import place, route
+from ignis_carry.layout import draw, place, route
 from ignis_carry.rules import RuleError, rule
 
 
@@ -175,24 +176,172 @@ def test_finger_past_the_nwell_spacing_fails():
 # Route settings in the cell description
 
 def test_route_settings_are_taken_as_written():
-    assert route.route_attempts({"name": "ig_test_1", "route": {"spread_um": 0.135, "order": 1}}) == [(0.135, 1)]
-    search = route.route_attempts({"name": "ig_test_1"})
-    assert search[0] == (0.0, 0) and len(search) == len(route.SPREADS) * len(route.ORDERS)
+    settings = {"spread_um": 0.135, "order": 1, "reason": "closes only at net order 1"}
+    assert route.route_attempts({"name": "ig_test_1", "route": settings}) == [(0.135, 1)]
+    assert route.route_attempts({"name": "ig_test_1"}) is None
 
 
 @pytest.mark.parametrize("settings", [
-    {"spread_um": -0.005, "order": 0},
-    {"spread_um": 1.005, "order": 0},
-    {"spread_um": "wide", "order": 0},
-    {"spread_um": 0.1, "order": -1},
-    {"spread_um": 0.1, "order": 1.5},
-    {"spread_um": 0.1},
-    {"spread_um": 0.1, "order": 0, "passes": 9},
+    {"spread_um": -0.005, "order": 0, "reason": "r"},
+    {"spread_um": 1.005, "order": 0, "reason": "r"},
+    {"spread_um": "wide", "order": 0, "reason": "r"},
+    {"spread_um": 0.1, "order": -1, "reason": "r"},
+    {"spread_um": 0.1, "order": 1.5, "reason": "r"},
+    {"spread_um": 0.1, "order": 0},
+    {"spread_um": 0.1, "order": 0, "reason": " "},
+    {"spread_um": 0.1, "order": 0, "reason": "r", "passes": 9},
     "dense",
 ])
 def test_garbled_route_settings_fail(settings):
     with pytest.raises(place.LayoutError):
         route.route_attempts({"name": "ig_test_1", "route": settings})
+
+
+# Widening only the steps where clashes remain
+
+def test_only_the_steps_beside_a_clash_are_widened():
+    # A Metal1 clash at position 5 asks steps 5 and 6 (positions 4-5 and 5-6) for the widening at
+    # which a gate contact clears a wire: 0.13 + 0.08 + 0.18 - 0.255 = 0.135 um; step 3 is left
+    grown = route.next_widening({}, {(5, 2, 1)}, 10)
+    assert grown == {5: pytest.approx(0.135), 6: pytest.approx(0.135)}
+    assert 3 not in grown
+
+
+def test_step_widening_moves_only_the_columns_after_it():
+    rows = pitch_case([("A", "Y", "VSS"), ("B", "VSS", "Z"), ("C", "Z", "W")],
+                      [("A", "Y", "VDD"), ("B", "VDD", "Z"), ("C", "Z", "W")])
+    gates, slots, last = place.positions(rows)
+    kinds = place.slot_kinds(gates, slots, {"A", "B", "C", "Y"})
+    plain = place.column_xs(gates, slots, last, kinds)
+    wide = place.column_xs(gates, slots, last, kinds, {3: 0.135})
+    assert wide[:3] == plain[:3]
+    assert [round(b - a, 3) for a, b in zip(plain[3:], wide[3:])] == [0.135] * (last - 2)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_a_metal2_clash_asks_more_than_a_metal1_clash_in_either_order(reverse):
+    # Metal2 nodes on neighbouring positions clear at 0.205 + 0.205 ... : reach(2) 0.41 - 0.255 = 0.155 um
+    bad = [(5, 2, 1), (6, 3, 2)]
+    grown = route.next_widening({}, set(bad[::-1] if reverse else bad), 10)
+    assert grown[5] == pytest.approx(0.135) and grown[6] == pytest.approx(0.155)
+    assert grown[7] == pytest.approx(0.155)
+
+
+def test_clash_at_the_ends_widens_only_steps_inside_the_cell():
+    assert set(route.next_widening({}, {(0, 2, 1)}, 10)) == {1}
+    assert set(route.next_widening({}, {(10, 2, 1)}, 10)) == {10}
+
+
+def test_widened_steps_keep_their_widening_and_new_ones_join():
+    grown = route.next_widening({5: 0.135, 6: 0.135}, {(6, 2, 2)}, 10)
+    assert grown == {5: 0.135, 6: 0.135, 7: pytest.approx(0.155)}
+
+
+def test_clashes_only_on_widened_steps_fall_back_to_every_step():
+    assert route.next_widening({5: 0.135, 6: 0.135}, {(5, 2, 1)}, 10) is None
+    # A round that left no clash but missed pin access has no step to widen either
+    assert route.next_widening({}, set(), 10) is None
+
+
+def test_a_stalled_route_falls_back_to_every_step(monkeypatch):
+    # Every round stalls with one clash at position 3: the first round widens steps 3 and 4,
+    # the second finds only widened steps and the route goes on to widen every step
+    calls = []
+
+    def stalled(frame, gates, slots, cell, iterations, order):
+        calls.append((tuple(frame.xs), order))
+        if len(calls) < 4:
+            raise route.RouteStall("stalled", {(3, 2, 1)})
+        return "grid", {}, 7
+
+    monkeypatch.setattr(route, "route", stalled)
+    rows = pitch_case([("A", "Y", "VSS"), ("B", "VSS", "Z"), ("C", "Z", "W")],
+                      [("A", "Y", "VDD"), ("B", "VDD", "Z"), ("C", "Z", "W")])
+    gates, slots, last = place.positions(rows)
+    frame, grid, routes, count, record = route.close({"name": "ig_test_1"}, rows, gates, slots, last,
+                                                     {"A", "B", "C", "Y"}, log=lambda text: None)
+    assert [item["rule"] for item in record["tried"]] == ["densest pitch", "clashing steps", "every step"]
+    assert record["tried"][1]["widened_steps"] == [[3, 0.135], [4, 0.135]]
+    assert record["rule"] == "every step" and record["order"] == 1
+    assert len(record["widened_steps"]) == last
+
+
+def test_cell_closed_at_the_densest_pitch_records_no_widening(monkeypatch):
+    monkeypatch.setattr(route, "route", lambda *args: ("grid", {}, 3))
+    rows = pitch_case([("A", "Y", "VSS")], [("A", "Y", "VDD")])
+    gates, slots, last = place.positions(rows)
+    *_, record = route.close({"name": "ig_test_1"}, rows, gates, slots, last, {"A", "Y"}, log=lambda text: None)
+    assert record["rule"] == "densest pitch" and record["widened_steps"] == [] and record["tried"] == []
+
+
+# GatPoly ties between gates of one net
+
+def tie_case():
+    rows = pitch_case([("A", "Y", "VSS"), ("A", "VSS", "Y"), ("B", "Y", "Z")],
+                      [("A", "Y", "VDD"), ("A", "VDD", "Y"), ("B", "Y", "Z")])
+    for finger in rows["pmos"]:
+        finger["w"] = 1.12e-6
+    gates, slots, last = place.positions(rows)
+    frame = place.frame_for(rows, gates, slots, last, {"A", "B", "Y", "Z"})
+    return frame, gates
+
+
+def test_tie_in_the_band_joins_two_gates_of_one_net():
+    frame, gates = tie_case()
+    bottom = frame.n_activ[1] + rule("Gat_d")
+    left, low, right, high = place.tie(frame, gates, 1, 3, bottom, 0.13)
+    assert (left, right) == pytest.approx((frame.x(1) - 0.065, frame.x(3) + 0.065))
+    assert high - low == pytest.approx(rule("Gat_a"))
+
+
+@pytest.mark.parametrize("side", ["nmos", "pmos"])
+def test_tie_that_would_bend_a_gate_over_its_diffusion_is_refused(side):
+    frame, gates = tie_case()
+    if side == "nmos":
+        bottom = frame.n_activ[1] + rule("Gat_d") - 0.005
+    else:
+        bottom = frame.p_activ[0] - rule("Gat_d") - rule("Gat_a") + 0.005
+    with pytest.raises(place.LayoutError, match="bend a gate over its diffusion"):
+        place.tie(frame, gates, 1, 3, bottom, 0.13)
+
+
+def test_tie_across_another_gate_or_between_nets_is_refused():
+    frame, gates = tie_case()
+    bottom = frame.n_activ[1] + rule("Gat_d")
+    with pytest.raises(place.LayoutError, match="joins gates A and B"):
+        place.tie(frame, gates, 3, 5, bottom, 0.13)
+    with pytest.raises(place.LayoutError, match="both ends"):
+        place.tie(frame, gates, 1, 2, bottom, 0.13)
+
+
+def test_gates_of_one_net_across_a_break_are_tied():
+    # A's gates stand on both sides of a break in the NMOS row: one group
+    rows = pitch_case([("A", "Y", "VSS"), ("A", "Z", "W")], [("A", "Y", "VDD"), ("A", "VDD", "Z")])
+    gates, slots, last = place.positions(rows)
+    assert [position for position, _, _ in gates] == [1, 5]
+    frame = place.frame_for(rows, gates, slots, last, {"A", "Y", "Z"})
+    grid = route.Grid(frame, slots, gates)
+    assert grid.gate_groups["A"] == [[1, 5]]
+
+
+# Room for Metal1 over a series stack
+
+def test_series_node_opens_room_in_its_diffusion_row():
+    # NMOS A and B in series through m (no contact); the room over m is open to any net, and the
+    # room over each gate, within reach of a strap, only to the strap's net
+    grid, gates = one_row_grid([("A", "Y", "m"), ("B", "m", "VSS")], [("A", "Y", "VDD"), ("B", "VDD", "Y")])
+    assert grid.frame.kinds[("nmos", 2)] == "open"
+    assert {(1, 0, 1), (2, 0, 1), (3, 0, 1)} <= grid.pockets
+    assert (2, 0, 1) not in grid.fixed
+    assert grid.fixed[(1, 0, 1)] == "Y" and grid.fixed[(3, 0, 1)] == "VSS"
+    assert (1, 0, 1) in dict(grid.neighbours((0, 0, 1)))
+    assert {(0, 0, 1), (2, 0, 1), (1, 1, 1)} <= set(dict(grid.neighbours((1, 0, 1))))
+
+
+def test_contacted_row_has_no_room():
+    grid, _ = one_row_grid([("A", "Y", "VSS"), ("B", "VSS", "Z")], [("A", "Y", "VDD"), ("B", "VDD", "Z")])
+    assert not grid.pockets
+    assert all(target[1] != 0 or target[0] == 0 for target, _ in grid.neighbours((0, 0, 1)))
 
 
 def test_full_adder_placement_fits_its_target_at_the_densest_pitch():
@@ -290,3 +439,43 @@ def test_metal2_in_a_corridor_clashes_and_out_of_it_does_not():
     assert inside in router.conflicts()
     router.set_corridor("A", ())
     assert router.conflicts() == set()
+
+
+# Growing a short Metal1 piece to the least area
+
+def room_around(left, right, below, above, space=180):
+    """Other nets' Metal1 that leaves the given room (nm) on each side of a 290 by 210 nm piece."""
+    others = db.Region()
+    others.insert(db.Box(-left - space - 200, -1000, -left - space, 1000))
+    others.insert(db.Box(290 + right + space, -1000, 290 + right + space + 200, 1000))
+    others.insert(db.Box(-1000, -below - space - 200, 1000, -below - space))
+    others.insert(db.Box(-1000, 210 + above + space, 1000, 210 + above + space + 200))
+    return others
+
+
+def grow(others):
+    piece = db.Box(0, 0, 290, 210)
+    return draw.grow_box(piece, db.Region(piece), others, 90000, 180)
+
+
+def test_short_piece_grows_along_one_side_where_there_is_room():
+    # 0.09 um2 at 210 nm tall is 428.6 nm long: 145 nm more, on the 5 nm grid, to the right
+    assert grow(db.Region()) == db.Box(0, 0, 435, 210)
+
+
+def test_short_piece_between_neighbours_grows_wide_then_tall():
+    # 60 nm of room at each side and 50 above and below: 410 nm wide needs 15 nm more height
+    box = grow(room_around(60, 60, 50, 50))
+    assert box == db.Box(-60, -15, 350, 210)
+    assert box.area() >= 90000
+
+
+def test_short_piece_just_without_room_is_not_grown():
+    # 20 nm of room all round: 330 by 250 nm at most, 82,500 nm2, short of 90,000
+    assert grow(room_around(20, 20, 20, 20)) is None
+
+
+def test_short_piece_with_room_just_enough_in_height():
+    # No room at the sides; 110 nm below is the whole rise that 290 nm of width needs
+    assert grow(room_around(0, 0, 110, 0)) == db.Box(0, -110, 290, 210)
+    assert grow(room_around(0, 0, 105, 0)) is None

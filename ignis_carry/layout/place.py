@@ -49,11 +49,16 @@ BREAK_HALF = snap((rule("Cnt_a") + 2 * rule("Cnt_c") + rule("Act_b")) / 2)
 EDGE = snap(rule("Act_b") / 2) + rule("Cnt_c") + rule("Cnt_a") / 2
 
 
+# Width target (um): this much a gate column plus the fixed part, rounded up to whole sites
+COLUMN_TARGET_UM = 0.55
+EDGES_UM = 0.48
+
+
 def width_target_sites(columns):
     """Sites that a cell of this many gate columns may take: 0.55 um a column plus 0.48 um."""
     if columns < 1:
         raise LayoutError(f"a cell needs at least one gate column, not {columns}")
-    return math.ceil((columns * 0.55 + 0.48) / SITE_WIDTH - 1e-9)
+    return math.ceil((columns * COLUMN_TARGET_UM + EDGES_UM) / SITE_WIDTH - 1e-9)
 
 # Schematic and placement
 
@@ -309,6 +314,14 @@ def slot_kinds(gates, slots, pins):
     return kinds
 
 
+def step_widening(spread, step):
+    """Widening of one column step: SPREAD is one length for every step, or a mapping
+    from step (the position on its right) to length."""
+    if isinstance(spread, dict):
+        return spread.get(step, 0.0)
+    return spread
+
+
 def column_xs(gates, slots, last, kinds, spread=0.0):
     """x of every position, from the left side, before centring."""
     gate_positions = {position for position, _, _ in gates}
@@ -321,7 +334,7 @@ def column_xs(gates, slots, last, kinds, spread=0.0):
             slot = pair[0] if pair[0] % 2 == 0 else pair[1]
             found = [kinds[(kind, slot)] for kind in slots if slot in slots[kind]]
             step = CLOSE_HALF if found and all(item == "open" for item in found) else GATE_TO_CONTACT
-        xs.append(round(xs[-1] + step + spread, 3))
+        xs.append(round(xs[-1] + step + step_widening(spread, position), 3))
     return xs
 
 
@@ -351,3 +364,28 @@ def pitch_counts(frame, gates):
         else:
             counts["contacted"] += 1
     return counts
+
+
+def tie(frame, gates, first, second, bottom, length):
+    """GatPoly tie between the gates at positions FIRST and SECOND, from BOTTOM up Gat.a:
+    (left, bottom, right, top) in um.
+
+    The tie lies inside the band between the diffusions and keeps Gat.d from both, so that
+    every gate stays a straight rectangle over its diffusion, and no other gate stands
+    between the two that it ties.
+    """
+    nets = {position: net for position, net, _ in gates}
+    if first not in nets or second not in nets:
+        raise LayoutError(f"tie from {first} to {second}: both ends must be gate columns")
+    if nets[first] != nets[second]:
+        raise LayoutError(f"tie from {first} to {second} joins gates {nets[first]} and {nets[second]}")
+    low, high = sorted((first, second))
+    between = [position for position in nets if low < position < high]
+    if between:
+        raise LayoutError(f"tie from {first} to {second} crosses the gate at {between[0]}")
+    top = bottom + rule("Gat_a")
+    if bottom < frame.n_activ[1] + rule("Gat_d") - 1e-9 or top > frame.p_activ[0] - rule("Gat_d") + 1e-9:
+        raise LayoutError(f"tie from {first} to {second} at {bottom:.3f} to {top:.3f} um would bend a gate "
+                          f"over its diffusion: the band is {frame.n_activ[1]:.3f} to {frame.p_activ[0]:.3f} um "
+                          f"less Gat.d")
+    return (frame.x(low) - length / 2, bottom, frame.x(high) + length / 2, top)

@@ -4,8 +4,18 @@ import math
 import random
 
 from ignis_carry.layout.place import (
-    GATE_TO_CONTACT, M2_ONLY, M2_WIDTH, N_ROW, TRACK_X, VIA_END, WIRE, LayoutError, snap)
+    GATE_TO_CONTACT, M2_ONLY, M2_WIDTH, N_ROW, SITE_WIDTH, TRACK_X, VIA_END, WIRE, LayoutError, frame_for, snap,
+    step_widening)
 from ignis_carry.rules import rule
+
+
+class RouteStall(LayoutError):
+    """A route that did not converge, with the clashing nodes of its pass with the fewest."""
+
+    def __init__(self, message, bad):
+        super().__init__(message)
+        self.bad = bad
+
 
 # Half widths in x of what a node holds on each layer, and the spacing between nets
 HALF = {1: {"wire": WIRE / 2, "contact": rule("Cnt_a") / 2 + rule("M1_c1"), "via": VIA_END},
@@ -24,17 +34,19 @@ SPREADS = tuple(snap(max(0.0, distance - GATE_TO_CONTACT)) for distance in (
 
 
 def route_attempts(cell):
-    """Widenings and net orders to try: the cell's [route] table, or the whole search."""
+    """Widening and net order of the cell's own [route] setting, or None where it has none."""
     settings = cell.get("route")
     if settings is None:
-        return [(spread, order) for spread in SPREADS for order in ORDERS]
-    if not isinstance(settings, dict) or set(settings) != {"spread_um", "order"}:
-        raise LayoutError(f"{cell['name']}: [route] needs exactly spread_um and order, not {settings!r}")
-    spread, order = settings["spread_um"], settings["order"]
+        return None
+    if not isinstance(settings, dict) or set(settings) != {"spread_um", "order", "reason"}:
+        raise LayoutError(f"{cell['name']}: [route] needs exactly spread_um, order and reason, not {settings!r}")
+    spread, order, reason = settings["spread_um"], settings["order"], settings["reason"]
     if isinstance(spread, bool) or not isinstance(spread, (int, float)) or not 0 <= spread <= 1:
         raise LayoutError(f"{cell['name']}: [route] spread_um must be a length from 0 to 1 um, not {spread!r}")
     if isinstance(order, bool) or not isinstance(order, int) or order < 0:
         raise LayoutError(f"{cell['name']}: [route] order must be a whole number from 0, not {order!r}")
+    if not isinstance(reason, str) or not reason.strip():
+        raise LayoutError(f"{cell['name']}: [route] reason must say why the cell needs its own setting")
     return [(float(spread), order)]
 
 
@@ -47,6 +59,9 @@ METAL2_COST = 2.0
 ROUTE_PASSES = 300
 ORDERS = tuple(range(8))
 GROWTH = 1.05
+
+# A route stops once this many passes have gone by without fewer clashes than its fewest
+STALL_PASSES = 100
 
 # Repair: tried once a pass leaves this many clashing nodes or fewer, from this pass on
 REPAIR_AT = 12
@@ -78,13 +93,37 @@ class Grid:
                 if (frame.kinds.get((kind, position - 1)) == "fill"
                         and slots[kind].get(position - 1) == net and slots[kind].get(position - 2) == net):
                     self.joined[(position, row, 1)] = (position - 2, row, 1)
+
+        # Room over a series stack: over an uncontacted series node and the gates on both
+        # sides of it the diffusion row holds no strap, so a Metal1 run may cross the device
+        # there. A node within reach of a strap is open to the strap's net only.
+        self.pockets = set()
+        for kind, row in (("nmos", N_ROW), ("pmos", frame.p_row)):
+            straps = [position for position in slots[kind] if frame.kinds[(kind, position)] == "contact"]
+            for slot in sorted(slots[kind]):
+                if frame.kinds[(kind, slot)] != "open":
+                    continue
+                for position in (slot - 1, slot, slot + 1):
+                    owners = {slots[kind][other] for other in straps
+                              if abs(frame.xs[other] - frame.xs[position]) < reach(1, "wire", "contact") - 1e-9}
+                    if len(owners) > 1:
+                        continue
+                    node = (position, row, 1)
+                    self.blocked.discard(node)
+                    self.pockets.add(node)
+                    if owners:
+                        self.fixed[node] = next(iter(owners))
+
+        # Gates of one net in neighbouring columns, with no other gate between, are tied in GatPoly
         self.gate_groups = {}
+        previous = None
         for position, net, _ in gates:
             groups = self.gate_groups.setdefault(net, [])
-            if groups and groups[-1][-1] == position - 2:
+            if groups and groups[-1][-1] == previous:
                 groups[-1].append(position)
             else:
                 groups.append([position])
+            previous = position
         self.contact_rows = [row for row in frame.mid_rows() if frame.rows[row].contact]
         self.gate_nets = {position: net for position, net, _ in gates}
         self.pin_rows = [row for row in frame.mid_rows() if frame.rows[row].pin]
@@ -141,9 +180,14 @@ class Grid:
         frame = self.frame
         steps = []
         if layer == 1:
-            if row in frame.mid_rows():
+            if row in frame.mid_rows() or node in self.pockets:
                 for step in (-1, 1):
                     steps.append(((position + step, row, 1), 1.0))
+            else:
+                # From a strap into the room over a series stack beside it
+                for step in (-1, 1):
+                    if (position + step, row, 1) in self.pockets:
+                        steps.append(((position + step, row, 1), 1.0))
             for other in (row - 1, row + 1):
                 if 0 <= other <= frame.p_row:
                     cost = 1.5 if other in frame.mid_rows() and row in frame.mid_rows() else 1.0
@@ -547,6 +591,7 @@ class Router:
     def run(self, iterations):
         """Negotiate, repairing once few clashes are left, until none is left and every pin has its access points."""
         present = 0.3
+        fewest = None
         for iteration in range(iterations):
             for net in self.nets:
                 if net in self.routes:
@@ -563,10 +608,16 @@ class Router:
                 metal2 = [node for node, users in self.usage.items() if node[2] == 2 and users]
                 if all(len(access_points(self.grid, net, self.routes[net], metal2)) >= 2 for net in self.pins):
                     return iteration + 1
+            if fewest is None or len(bad) < len(fewest):
+                fewest, since = set(bad), iteration
+            elif iteration - since >= STALL_PASSES:
+                raise RouteStall(f"routing stalled: {len(fewest)} clashing nodes at the fewest, at pass "
+                                 f"{since + 1}, and no fewer in the {STALL_PASSES} passes after", fewest)
             for node in bad:
                 self.history[node] = self.history.get(node, 0.0) + 1.0
             present = min(present * GROWTH, 1e4)
-        raise LayoutError(f"routing did not converge in {iterations} iterations")
+        raise RouteStall(f"routing did not converge in {iterations} iterations "
+                         f"({len(fewest or ())} clashing nodes at the fewest)", fewest or set())
 
 
 def contacts_of(grid, routes):
@@ -597,3 +648,100 @@ def route(frame, gates, slots, cell, iterations=300, order=0):
     count = router.run(iterations)
     grid.contacts = contacts_of(grid, router.routes)
     return grid, router.routes, count
+
+
+# Closing a cell: widen the steps where clashes remain, then every step
+
+RULES = ("densest pitch", "clashing steps", "every step", "cell's own setting")
+
+
+def clash_steps(bad, last):
+    """Widening that each clashing node asks of the column steps on both sides of its column:
+    {step: um}, where step N joins positions N-1 and N.
+
+    A clash on Metal1 asks the widening at which a gate contact keeps its spacing from a
+    wire on the next position, and one on Metal2 the widening at which two Metal2 nodes on
+    neighbouring positions keep theirs.
+    """
+    asked = {1: snap(max(0.0, reach(1, "contact") - GATE_TO_CONTACT)),
+             2: snap(max(0.0, reach(2) - GATE_TO_CONTACT))}
+    steps = {}
+    for position, _, layer in bad:
+        for step in (position, position + 1):
+            if 1 <= step <= last:
+                steps[step] = max(steps.get(step, 0.0), asked[layer])
+    return steps
+
+
+def next_widening(widened, bad, last):
+    """Widening of each step for the next round, or None where every clashing step is widened.
+
+    Each clashing step that is not widened yet is widened once, and every other step keeps
+    its widening; once the clashes stand only on steps already widened, the route widens
+    every step instead.
+    """
+    new = {step: um for step, um in clash_steps(bad, last).items() if widened.get(step, 0.0) <= 1e-9}
+    if not new:
+        return None
+    return {**widened, **new}
+
+
+def close(cell, rows, gates, slots, last, pins, iterations=ROUTE_PASSES, log=print, check=None):
+    """Route a cell by the rule that closes it: the densest pitch, then widening only the steps
+    where clashes remain, round by round, then every step as in the whole search.
+
+    Returns the frame, the grid, the routes, the passes, and a record of the rule, the widened
+    steps and every round tried; or, with CHECK, what CHECK makes of them. CHECK raises a
+    RouteStall where a route that converged still leaves clashes, which then count as the round's.
+    """
+    tried = []
+
+    def attempt(spread, order, rule_name):
+        frame = frame_for(rows, gates, slots, last, pins, spread)
+        try:
+            grid, routes, count = route(frame, gates, slots, cell, iterations, order)
+            result = {"rule": rule_name, "order": order, "widened_steps": widened_list(spread, last),
+                      "steps": last, "tried": tried}
+            if rule_name == "cell's own setting":
+                result["setting_reason"] = cell["route"]["reason"]
+            done = (frame, grid, routes, count, result)
+            if check is not None:
+                done = check(*done)
+        except LayoutError as error:
+            bad = error.bad if isinstance(error, RouteStall) else set()
+            tried.append({"rule": rule_name, "sites": int(round(frame.width / SITE_WIDTH)), "order": order,
+                          "widened_steps": widened_list(spread, last), "clashes": len(bad), "error": str(error)})
+            log(f"{cell['name']}: no route by {rule_name} at {tried[-1]['sites']} sites, "
+                f"{len(tried[-1]['widened_steps'])} steps widened, net order {order} ({error})")
+            return None, bad
+        return done, None
+
+    own = route_attempts(cell)
+    if own is not None:
+        for spread, order in own:
+            done, _ = attempt(spread, order, "cell's own setting")
+            if done:
+                return done
+        raise LayoutError(f"{cell['name']}: no route with the cell's own [route] setting")
+
+    widened = {}
+    while True:
+        done, bad = attempt(dict(widened), 0, "clashing steps" if widened else "densest pitch")
+        if done:
+            return done
+        grown = next_widening(widened, bad, last)
+        if grown is None:
+            break
+        widened = grown
+    for spread in SPREADS[1:]:
+        for order in ORDERS:
+            done, _ = attempt(spread, order, "every step")
+            if done:
+                return done
+    raise LayoutError(f"{cell['name']}: no route at any widening and net order tried")
+
+
+def widened_list(spread, last):
+    """[step, um] of every widened step."""
+    return [[step, round(step_widening(spread, step), 3)] for step in range(1, last + 1)
+            if step_widening(spread, step) > 1e-9]
