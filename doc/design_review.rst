@@ -335,10 +335,13 @@ which is not built yet. Its findings join this table with the map.
      - Where a round leaves clashes only on steps already widened, the route
        widens every step as it does today, and the route record names the
        rule that closed the cell.
-     - Not built yet: the issue on cells nearer their width targets will give
-       each cell's route record and doc/reports/layout_routes.md the rule
-       that closed it. Today's route widens every step (ignis:spec:width_ig_xor2_1,
-       ignis:spec:width_ig_fa_1).
+     - Each cell's route record (build/layout/CELL.route.json) names the
+       rule that closed it and the steps that it widened, and
+       doc/reports/layout_routes.md gives both; tests/test_layout.py covers
+       the fall back to every step when clashes remain only on widened
+       steps. ig_xor2_1 and ig_maj3_1 close at the densest pitch. ig_fa_1
+       falls back by that rule and takes the result as its own route setting,
+       with the reason in its CELL.toml (ignis:spec:width_ig_fa_1).
    * - 28
      - With every stage at its goal, the four central cells still come to
        about 63 minutes on 2 cores and the ten first-release cells to 70 to

@@ -15,16 +15,15 @@ MACRO ig_fa_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.285 1.235 8.915 1.395 ;
-        RECT 2.285 1.395 2.445 1.575 ;
+        RECT 2.680 1.235 10.920 1.395 ;
+        RECT 2.680 1.395 2.840 1.575 ;
         RECT 4.715 1.395 4.875 1.575 ;
         RECT 7.175 1.395 7.335 1.575 ;
-        RECT 8.755 1.395 8.915 1.575 ;
-        RECT 2.235 1.575 2.495 1.785 ;
+        RECT 10.760 1.395 10.920 1.575 ;
+        RECT 2.235 1.575 2.840 1.785 ;
         RECT 4.665 1.575 4.925 1.785 ;
         RECT 7.125 1.575 7.385 1.785 ;
-        RECT 8.690 1.575 8.980 1.785 ;
-        RECT 11.090 1.575 11.525 1.785 ;
+        RECT 10.760 1.575 11.365 1.785 ;
         RECT 2.285 1.785 2.445 1.995 ;
         RECT 1.465 1.995 2.840 2.205 ;
     END
@@ -55,13 +54,11 @@ MACRO ig_fa_1
     PORT
       LAYER Metal1 ;
         RECT 3.830 1.575 4.265 1.785 ;
-        RECT 9.510 1.575 9.945 1.785 ;
-        RECT 14.025 1.575 15.480 1.785 ;
+        RECT 9.100 1.575 9.785 1.785 ;
+        RECT 14.370 1.575 15.465 1.785 ;
         RECT 17.665 1.575 17.925 1.785 ;
-        RECT 14.025 1.785 14.185 1.995 ;
         RECT 17.715 1.785 17.875 1.995 ;
-        RECT 13.550 1.995 14.185 2.205 ;
-        RECT 17.240 1.995 19.105 2.205 ;
+        RECT 16.830 1.995 19.105 2.205 ;
     END
   END CI
   PIN S
@@ -70,11 +67,11 @@ MACRO ig_fa_1
     PORT
       LAYER Metal1 ;
         RECT 18.945 1.050 19.105 1.235 ;
-        RECT 18.945 1.235 19.925 1.395 ;
-        RECT 19.765 1.395 19.925 1.575 ;
+        RECT 18.945 1.235 19.515 1.395 ;
+        RECT 19.355 1.395 19.515 1.575 ;
         RECT 18.945 1.575 19.925 1.785 ;
-        RECT 19.765 1.785 19.925 1.995 ;
-        RECT 19.700 1.995 19.990 2.205 ;
+        RECT 19.355 1.785 19.515 1.995 ;
+        RECT 19.290 1.995 19.580 2.205 ;
         RECT 18.920 2.775 19.130 3.065 ;
     END
   END S
@@ -118,34 +115,34 @@ MACRO ig_fa_1
       RECT 18.075 0.220 18.335 1.050 ;
       RECT 19.715 0.220 19.975 1.050 ;
       RECT 1.005 0.400 1.265 1.050 ;
-      RECT 3.435 0.400 3.695 1.050 ;
+      RECT 3.435 0.400 3.695 0.720 ;
       RECT 4.255 0.400 4.515 1.050 ;
       RECT 5.895 0.400 6.155 1.050 ;
-      RECT 9.115 0.400 9.375 1.050 ;
+      RECT 9.115 0.400 9.375 0.720 ;
       RECT 12.335 0.400 12.595 1.050 ;
       RECT 13.975 0.400 14.235 1.050 ;
       RECT 15.615 0.400 15.875 1.050 ;
       RECT 16.435 0.400 16.695 1.050 ;
       RECT 17.255 0.400 17.515 1.050 ;
       RECT 18.895 0.400 19.155 1.050 ;
-      RECT 9.165 1.050 9.325 1.235 ;
-      RECT 12.385 1.050 12.545 1.235 ;
-      RECT 14.025 1.050 14.185 1.235 ;
-      RECT 15.665 1.050 15.825 1.235 ;
+      RECT 2.655 0.655 2.865 0.720 ;
+      RECT 2.285 0.720 3.695 0.880 ;
+      RECT 9.115 0.720 11.315 0.880 ;
+      RECT 2.285 0.880 2.445 1.235 ;
+      RECT 2.655 0.880 2.865 0.945 ;
+      RECT 3.435 0.880 3.695 1.050 ;
+      RECT 9.115 0.880 9.375 1.050 ;
+      RECT 11.155 0.880 11.315 1.235 ;
       RECT 16.485 1.050 16.645 1.235 ;
-      RECT 9.165 1.235 12.135 1.395 ;
-      RECT 12.385 1.235 15.825 1.395 ;
-      RECT 16.485 1.235 18.695 1.395 ;
-      RECT 11.975 1.395 12.135 1.575 ;
-      RECT 16.485 1.395 16.645 1.995 ;
+      RECT 1.465 1.235 2.445 1.395 ;
+      RECT 11.155 1.235 18.695 1.395 ;
+      RECT 1.465 1.395 1.625 1.575 ;
+      RECT 14.025 1.395 14.185 1.995 ;
       RECT 18.535 1.395 18.695 1.575 ;
-      RECT 1.400 1.575 1.835 1.785 ;
-      RECT 11.975 1.575 12.610 1.785 ;
-      RECT 16.025 1.575 16.285 1.785 ;
+      RECT 1.415 1.575 1.675 1.785 ;
+      RECT 16.420 1.575 17.105 1.785 ;
       RECT 18.485 1.575 18.745 1.785 ;
-      RECT 16.075 1.785 16.235 1.995 ;
-      RECT 14.370 1.995 16.235 2.205 ;
-      RECT 16.420 1.995 16.710 2.205 ;
+      RECT 13.960 1.995 16.645 2.205 ;
       RECT 16.485 2.205 16.645 2.390 ;
       RECT 0.185 2.390 0.445 3.560 ;
       RECT 1.005 2.390 1.265 3.230 ;
@@ -171,58 +168,36 @@ MACRO ig_fa_1
       RECT 19.130 2.775 19.155 3.065 ;
       RECT 18.895 3.065 19.155 3.230 ;
     LAYER Metal2 ;
-      RECT 3.055 0.700 3.710 0.900 ;
+      RECT 2.615 0.700 2.905 0.900 ;
       RECT 4.240 0.700 6.170 0.900 ;
-      RECT 6.745 0.700 13.795 0.900 ;
-      RECT 15.600 0.700 17.530 0.900 ;
-      RECT 3.055 0.900 3.255 1.160 ;
+      RECT 6.745 0.700 10.150 0.900 ;
+      RECT 12.320 0.700 17.530 0.900 ;
+      RECT 2.660 0.900 2.860 1.160 ;
       RECT 6.745 0.900 6.945 1.160 ;
-      RECT 13.595 0.900 13.795 1.580 ;
-      RECT 3.055 1.160 6.945 1.360 ;
-      RECT 7.155 1.160 13.385 1.360 ;
-      RECT 15.235 1.160 17.485 1.360 ;
-      RECT 3.055 1.360 3.255 1.580 ;
-      RECT 7.155 1.360 7.355 1.580 ;
-      RECT 9.555 1.360 9.755 1.580 ;
-      RECT 13.185 1.360 13.385 2.000 ;
-      RECT 15.235 1.360 15.435 1.580 ;
-      RECT 17.285 1.360 17.485 2.000 ;
-      RECT 1.400 1.580 3.255 1.780 ;
-      RECT 3.830 1.580 7.355 1.780 ;
-      RECT 8.690 1.580 8.980 1.780 ;
-      RECT 9.510 1.580 9.800 1.780 ;
-      RECT 11.090 1.580 11.380 1.780 ;
-      RECT 12.320 1.580 12.610 1.780 ;
-      RECT 13.595 1.580 14.615 1.780 ;
-      RECT 15.190 1.580 15.480 1.780 ;
-      RECT 3.055 1.780 3.255 2.820 ;
-      RECT 8.735 1.780 8.935 2.000 ;
-      RECT 11.135 1.780 11.335 2.000 ;
-      RECT 12.365 1.780 12.565 2.410 ;
-      RECT 14.415 1.780 14.615 2.000 ;
-      RECT 8.735 2.000 11.335 2.200 ;
-      RECT 13.185 2.000 13.840 2.200 ;
-      RECT 14.370 2.000 14.660 2.200 ;
-      RECT 15.235 2.000 16.710 2.200 ;
-      RECT 17.240 2.000 17.530 2.200 ;
-      RECT 19.700 2.000 19.990 2.200 ;
-      RECT 15.235 2.200 15.435 2.410 ;
-      RECT 19.745 2.200 19.945 2.820 ;
-      RECT 4.285 2.410 6.125 2.610 ;
-      RECT 11.545 2.410 15.435 2.610 ;
+      RECT 9.950 0.900 10.150 1.160 ;
+      RECT 2.660 1.160 6.945 1.360 ;
+      RECT 9.950 1.160 16.255 1.360 ;
+      RECT 3.055 1.360 3.255 2.820 ;
+      RECT 16.055 1.360 16.255 1.580 ;
+      RECT 3.830 1.580 15.435 1.780 ;
+      RECT 16.055 1.580 16.710 1.780 ;
+      RECT 15.235 1.780 15.435 2.000 ;
+      RECT 12.365 2.000 14.250 2.200 ;
+      RECT 15.235 2.000 17.120 2.200 ;
+      RECT 19.290 2.000 19.580 2.200 ;
+      RECT 12.365 2.200 12.565 2.410 ;
+      RECT 19.335 2.200 19.535 2.820 ;
+      RECT 9.145 2.410 12.565 2.610 ;
       RECT 15.645 2.410 17.485 2.610 ;
-      RECT 4.285 2.610 4.485 2.820 ;
-      RECT 5.925 2.610 6.125 2.820 ;
-      RECT 11.545 2.610 11.745 2.820 ;
+      RECT 9.145 2.610 9.345 2.820 ;
       RECT 15.645 2.610 15.845 2.820 ;
       RECT 17.285 2.610 17.485 2.820 ;
       RECT 3.055 2.820 3.710 3.020 ;
-      RECT 4.240 2.820 4.530 3.020 ;
-      RECT 5.880 2.820 6.170 3.020 ;
-      RECT 9.100 2.820 11.745 3.020 ;
+      RECT 4.240 2.820 6.170 3.020 ;
+      RECT 9.100 2.820 9.390 3.020 ;
       RECT 12.320 2.820 15.890 3.020 ;
       RECT 17.240 2.820 17.530 3.020 ;
-      RECT 18.880 2.820 19.945 3.020 ;
+      RECT 18.880 2.820 19.535 3.020 ;
   END
 END ig_fa_1
 

@@ -335,7 +335,8 @@ def test_series_node_opens_room_in_its_diffusion_row():
     assert (2, 0, 1) not in grid.fixed
     assert grid.fixed[(1, 0, 1)] == "Y" and grid.fixed[(3, 0, 1)] == "VSS"
     assert (1, 0, 1) in dict(grid.neighbours((0, 0, 1)))
-    assert {(0, 0, 1), (2, 0, 1), (1, 1, 1)} <= set(dict(grid.neighbours((1, 0, 1))))
+    assert {(0, 0, 1), (2, 0, 1)} <= set(dict(grid.neighbours((1, 0, 1))))
+    assert (2, 1, 1) in dict(grid.neighbours((2, 0, 1)))
 
 
 def test_contacted_row_has_no_room():
@@ -479,3 +480,22 @@ def test_short_piece_with_room_just_enough_in_height():
     # No room at the sides; 110 nm below is the whole rise that 290 nm of width needs
     assert grow(room_around(0, 0, 110, 0)) == db.Box(0, -110, 290, 210)
     assert grow(room_around(0, 0, 105, 0)) is None
+
+
+@pytest.mark.parametrize("spread, wire_owned, via_owned", [
+    (0.13, True, True), (0.135, False, True), (0.155, False, True), (0.16, False, False)])
+def test_room_beside_a_strap_takes_other_nets_once_they_clear_it(spread, wire_owned, via_owned):
+    # The gate beside Y's 0.26 um strap stands 0.255 um plus the widening from it. A wire keeps
+    # M1.b from the strap at 0.08 + 0.13 + 0.18 = 0.39 um, and a via's landing, 0.21 um across
+    # in a diffusion row, at 0.105 + 0.13 + 0.18 = 0.415 um; nearer, Y's own via would leave a
+    # notch, so no net takes a via there
+    grid, _ = one_row_grid([("A", "Y", "m"), ("B", "m", "VSS")], [("A", "Y", "VDD"), ("B", "VDD", "Y")], spread)
+    node = (1, 0, 1)
+    assert node in grid.pockets
+    assert (grid.fixed.get(node) == "Y") == wire_owned
+    assert grid.via_allowed(node) == (not via_owned)
+    assert grid.via_allowed((2, 0, 1))
+    # A rise into the band from the room beside the strap, or down into it, would leave a notch
+    rises = {target for target, _ in grid.neighbours(node) if target[1] != 0}
+    assert bool(rises) == (not wire_owned)
+    assert (node in dict(grid.neighbours((1, 1, 1)))) == (not wire_owned)

@@ -220,3 +220,13 @@ def test_kit_xor_columns_match_its_schematic_fingers():
     assert row["columns"] == nmos == 5
     assert row["sites"] == 8
     assert row["per_column"] == pytest.approx((3.84 - 0.48) / 5)
+
+
+def test_widened_steps_are_listed_or_said_to_be_every_step():
+    some = dict(route_record(columns=2), rule="clashing steps", widened_steps=[[2, 0.135], [3, 0.155]])
+    every = dict(route_record("ig_other_1", columns=2), rule="every step",
+                 widened_steps=[[step, 0.155] for step in range(1, 5)])
+    text = routes.render(["ig_test_1", "ig_other_1"], {"ig_test_1": record(), "ig_other_1": record("ig_other_1")},
+                         {"ig_test_1": some, "ig_other_1": every})
+    assert "Widened steps of ig_test_1 (step N joins positions N-1 and N, um): 2 (0.135), 3 (0.155)." in text
+    assert "Widened steps of ig_other_1: every step, by 0.155 um." in text

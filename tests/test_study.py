@@ -136,12 +136,11 @@ def drawn_sites(name):
 
 WIDER_THAN_ESTIMATE = pytest.mark.xfail(strict=True, reason=(
     "listed miss: at 0.74 and 1.12 um fingers the band between the diffusions holds one row of gate "
-    "contacts, and the route closes only with every column step widened, by 0.085 um on ig_xor2_1 "
-    "(17 sites against 13 estimated) and by 0.155 um on ig_fa_1 (42 against 28)"))
+    "contacts, and ig_fa_1 routes only with every column step widened by 0.155 um (42 sites against "
+    "28 estimated); widening only the steps beside the clashes stalls at 39 sites"))
 
 
-@pytest.mark.parametrize("name", [pytest.param("ig_xor2_1", marks=WIDER_THAN_ESTIMATE), "ig_maj3_1",
-                                  pytest.param("ig_fa_1", marks=WIDER_THAN_ESTIMATE)])
+@pytest.mark.parametrize("name", ["ig_xor2_1", "ig_maj3_1", pytest.param("ig_fa_1", marks=WIDER_THAN_ESTIMATE)])
 def test_estimate_within_one_site_of_drawn(name):
     found = scale.devices((cells.CELLS_DIR / name / f"{name}.cdl").read_text())
     estimate = scale.estimated_sites(scale.gate_columns(found), kit.row_geometry()["site_width"])

@@ -4,8 +4,8 @@ import math
 import random
 
 from ignis_carry.layout.place import (
-    GATE_TO_CONTACT, M2_ONLY, M2_WIDTH, N_ROW, SITE_WIDTH, TRACK_X, VIA_END, WIRE, LayoutError, frame_for, snap,
-    step_widening)
+    GATE_TO_CONTACT, M2_ONLY, M2_WIDTH, N_ROW, SITE_WIDTH, TRACK_X, VIA_END, WIDE_WIRE, WIRE, LayoutError, frame_for,
+    snap, step_widening)
 from ignis_carry.rules import rule
 
 
@@ -96,23 +96,34 @@ class Grid:
 
         # Room over a series stack: over an uncontacted series node and the gates on both
         # sides of it the diffusion row holds no strap, so a Metal1 run may cross the device
-        # there. A node within reach of a strap is open to the strap's net only.
+        # there. A node within a wire's reach of a strap is open to the strap's net only and
+        # only as a run along the row: a rise from it into the band would leave a notch
+        # narrower than M1.b beside the strap. A node within a via's reach (a via's landing is
+        # WIDE_WIRE across in a diffusion row) takes no via, for the same reason.
         self.pockets = set()
+        self.no_via = set()
+        self.no_rise = set()
+        via_reach = WIDE_WIRE / 2 + HALF[1]["contact"] + SPACE[1]
         for kind, row in (("nmos", N_ROW), ("pmos", frame.p_row)):
             straps = [position for position in slots[kind] if frame.kinds[(kind, position)] == "contact"]
             for slot in sorted(slots[kind]):
                 if frame.kinds[(kind, slot)] != "open":
                     continue
                 for position in (slot - 1, slot, slot + 1):
-                    owners = {slots[kind][other] for other in straps
-                              if abs(frame.xs[other] - frame.xs[position]) < reach(1, "wire", "contact") - 1e-9}
-                    if len(owners) > 1:
+                    def owners(distance):
+                        return {slots[kind][other] for other in straps
+                                if abs(frame.xs[other] - frame.xs[position]) < distance - 1e-9}
+                    wire_owners = owners(reach(1, "wire", "contact"))
+                    if len(wire_owners) > 1:
                         continue
                     node = (position, row, 1)
                     self.blocked.discard(node)
                     self.pockets.add(node)
-                    if owners:
-                        self.fixed[node] = next(iter(owners))
+                    if wire_owners:
+                        self.fixed[node] = next(iter(wire_owners))
+                        self.no_rise.add(node)
+                    if owners(via_reach):
+                        self.no_via.add(node)
 
         # Gates of one net in neighbouring columns, with no other gate between, are tied in GatPoly
         self.gate_groups = {}
@@ -157,6 +168,11 @@ class Grid:
                 else:
                     self.blocked.add((position, row, 1))
 
+    def via_allowed(self, node):
+        """A via at a node: anywhere but in the room within a via's reach of a strap."""
+        position, row, _ = node
+        return (position, row, 1) not in self.no_via
+
     def inside(self, position):
         return self.first <= position <= self.last
 
@@ -189,7 +205,7 @@ class Grid:
                     if (position + step, row, 1) in self.pockets:
                         steps.append(((position + step, row, 1), 1.0))
             for other in (row - 1, row + 1):
-                if 0 <= other <= frame.p_row:
+                if 0 <= other <= frame.p_row and not {node, (position, other, 1)} & self.no_rise:
                     cost = 1.5 if other in frame.mid_rows() and row in frame.mid_rows() else 1.0
                     steps.append(((position, other, 1), cost))
             steps.append(((position, row, 2), VIA_COST))
@@ -396,6 +412,8 @@ class Router:
                     found = node
                     break
                 for target, step in self.grid.neighbours(node):
+                    if target[2] != node[2] and not self.grid.via_allowed(node):
+                        continue
                     price = self.price(target, net, present)
                     if price is None:
                         continue

@@ -270,7 +270,10 @@ def render(names, lclayout_records, route_records, kit_rows=None, nearest_kit=No
                    if own else "none") + ".", ""]
         for row in widths:
             steps = route_records[row["cell"]]["widened_steps"]
-            if steps:
+            widths_um = {um for _, um in steps}
+            if steps and len(steps) == row["steps"] and len(widths_um) == 1:
+                lines += [f"Widened steps of {row['cell']}: every step, by {steps[0][1]:.3f} um.", ""]
+            elif steps:
                 lines += [f"Widened steps of {row['cell']} (step N joins positions N-1 and N, um): " +
                           ", ".join(f"{step} ({um:.3f})" for step, um in steps) + ".", ""]
 

@@ -19,18 +19,33 @@ checked before that pass.
 ## Width
 
 Each cell may be at most its gate columns times 0.55 um plus 0.48 um wide, rounded up to
-whole sites. The klayout.db route steps the columns at the contacted pitch, and closer over
-a shared diffusion with no contact. Where it cannot close the routing, it widens every
-column step and tries again, and the cell's description records the widening and net
-order that closed it.
+whole sites; um a gate column is the width less 0.48 um over the gate columns, the same
+form as the target's 0.55 um. The klayout.db route steps the columns at the contacted
+pitch, and closer over a shared diffusion with no contact. Where a round of routing
+leaves clashes, it widens only the column steps beside them and routes again; once the
+clashes stand only on steps already widened, it widens every column step in turn with
+eight net orders. The rule column says which of these closed the cell.
 
-| Cell | Gate columns | Target (sites) | Drawn (sites) | Target | Column steps widened by (um) | Net order |
-| --- | --- | --- | --- | --- | --- | --- |
-| ig_xor2_1 | 10 | 13 | 17 | 4 sites over | 0.085 | 0 |
-| ig_maj3_1 | 12 | 15 | 14 | met | 0.000 | 1 |
-| ig_fa_1 | 23 | 28 | 42 | 14 sites over | 0.155 | 4 |
+| Cell | Gate columns | Target (sites) | Drawn (sites) | Target | Width (um) | um a gate column | Rule that closed it | Steps widened | Net order | Nearest kit cell |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ig_xor2_1 | 10 | 13 | 13 | met | 6.24 | 0.576 | densest pitch | 0 of 22 | 0 | sg13g2_xor2_1: 8 sites, 5 columns, 0.672 um |
+| ig_maj3_1 | 12 | 15 | 14 | met | 6.72 | 0.520 | densest pitch | 0 of 24 | 0 | sg13g2_a21o_1: 7 sites, 4 columns, 0.720 um; sg13g2_a22oi_1: 6 sites, 4 columns, 0.600 um |
+| ig_fa_1 | 23 | 28 | 42 | 14 sites over | 20.16 | 0.856 | cell's own setting | 48 of 48 | 4 | none in the kit |
 
 The widest miss is ig_fa_1, 14 sites over its target.
+
+The kit's XOR, XNOR and mux cells, measured the same way on the kit's GDS:
+
+| Kit cell | Gate columns | Sites | Width (um) | um a gate column |
+| --- | --- | --- | --- | --- |
+| sg13g2_xor2_1 | 5 | 8 | 3.84 | 0.672 |
+| sg13g2_xnor2_1 | 5 | 8 | 3.84 | 0.672 |
+| sg13g2_mux2_1 | 6 | 10 | 4.80 | 0.720 |
+| sg13g2_mux2_2 | 7 | 11 | 5.28 | 0.686 |
+
+Cells routed from their own `[route]` setting instead of the default rule: ig_fa_1 (the default rule closes it only at its 28th attempt, every step widened by 0.155 um with net order 4, after about 45 minutes of routing on one core).
+
+Widened steps of ig_fa_1: every step, by 0.155 um.
 
 ## ig_xor2_1
 
@@ -106,7 +121,7 @@ Drains and sources short of contacts in run `metal2`:
 
 The route record says klayout.db: drawn by the klayout.db route from the same placement, every drain fully contacted.
 
-Nets on Metal2 in the klayout.db layout: X, yb, net2.
+Nets on Metal2 in the klayout.db layout: net2, net4, yb.
 
 ## ig_fa_1
 
@@ -168,4 +183,4 @@ Drains and sources short of contacts in run `metal2`:
 
 The route record says klayout.db: drawn by the klayout.db route from the same placement, every drain fully contacted.
 
-Nets on Metal2 in the klayout.db layout: CI, cob, net3, net8, A, net5, sb, net1, S.
+Nets on Metal2 in the klayout.db layout: CI, cob, net3, net8, net5, sb, net1, S.
