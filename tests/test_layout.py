@@ -499,3 +499,17 @@ def test_room_beside_a_strap_takes_other_nets_once_they_clear_it(spread, wire_ow
     rises = {target for target, _ in grid.neighbours(node) if target[1] != 0}
     assert bool(rises) == (not wire_owned)
     assert (node in dict(grid.neighbours((1, 1, 1)))) == (not wire_owned)
+
+
+def test_an_error_other_than_a_stall_stops_the_search(monkeypatch):
+    # A drawing error (here a gate group without a contact) is a fault of the route, not a
+    # round to widen after: it reaches the caller at once
+    def broken(*args):
+        raise place.LayoutError("gate group 0 of A got no contact")
+
+    monkeypatch.setattr(route, "route", lambda *args: ("grid", {}, 3))
+    rows = pitch_case([("A", "Y", "VSS")], [("A", "Y", "VDD")])
+    gates, slots, last = place.positions(rows)
+    with pytest.raises(place.LayoutError, match="got no contact"):
+        route.close({"name": "ig_test_1"}, rows, gates, slots, last, {"A", "Y"}, log=lambda text: None,
+                    check=broken)

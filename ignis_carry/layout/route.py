@@ -616,7 +616,7 @@ class Router:
                     self.occupy(net, self.routes[net], -1)
                 edges = self.route_one(net, present)
                 if edges is None:
-                    raise LayoutError(f"net {net} cannot reach its terminals")
+                    raise RouteStall(f"net {net} cannot reach its terminals", set())
                 self.routes[net] = edges
                 self.occupy(net, edges, 1)
             bad = self.conflicts()
@@ -711,6 +711,7 @@ def close(cell, rows, gates, slots, last, pins, iterations=ROUTE_PASSES, log=pri
     Returns the frame, the grid, the routes, the passes, and a record of the rule, the widened
     steps and every round tried; or, with CHECK, what CHECK makes of them. CHECK raises a
     RouteStall where a route that converged still leaves clashes, which then count as the round's.
+    Only a route that stalls ends an attempt; any other error stops the search.
     """
     tried = []
 
@@ -725,8 +726,8 @@ def close(cell, rows, gates, slots, last, pins, iterations=ROUTE_PASSES, log=pri
             done = (frame, grid, routes, count, result)
             if check is not None:
                 done = check(*done)
-        except LayoutError as error:
-            bad = error.bad if isinstance(error, RouteStall) else set()
+        except RouteStall as error:
+            bad = error.bad
             tried.append({"rule": rule_name, "sites": int(round(frame.width / SITE_WIDTH)), "order": order,
                           "widened_steps": widened_list(spread, last), "clashes": len(bad), "error": str(error)})
             log(f"{cell['name']}: no route by {rule_name} at {tried[-1]['sites']} sites, "
