@@ -148,10 +148,6 @@ def test_fast_fall_against_hand_values(rcside):
     assert_rc(fast["cell_fall"], 5e3, "fast fall")
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "listed miss: Y rises on the second input edge, after a fall through 40 kohm that the deck "
-    "takes as settled within 2% of the rail, so the rise starts short of VSS and its delay reads "
-    "up to 1.6% short of the hand value from 39 fF up"))
 def test_fast_rise_against_hand_values(rcside):
     fast = [group for group in rcside[0]["Y"]["timing"] if group["related_pin"] == "A"][1]
     assert_rc(fast["cell_rise"], 5e3, "fast rise")

@@ -143,12 +143,12 @@ def test_log_records():
 def test_bad_log_fails(case, message):
     print(f"reading {case}")
     with pytest.raises(MeasureError, match=message):
-        measure.read_log((CASES / case).read_text(), "point", 7)
+        measure.read_log((CASES / case).read_text(), "point", 8)
 
 
 def test_log_without_records_fails():
     with pytest.raises(MeasureError, match="no 'point' record"):
-        measure.read_log((CASES / "char_log_ok.log").read_text(), "point", 7)
+        measure.read_log((CASES / "char_log_ok.log").read_text(), "point", 8)
 
 
 def test_waveform_file():
@@ -165,6 +165,62 @@ def test_waveform_file():
 def test_bad_waveform_fails(case, names, message):
     with pytest.raises(MeasureError, match=message):
         measure.read_wrdata((CASES / case).read_text(), names)
+
+
+# Reading one arc run, each input edge from its own waveform
+
+DEMO = {"name": "char_demo_1", "inputs": ["A"], "outputs": ["X"], "supplies": ["VDD", "VSS"]}
+DEMO_ARC = decks.Arc("A", (), (("X", "negative"),))
+
+
+def arc_run(folder, edit=None):
+    """A run folder of char_demo_1 at one point: the rising input edge from char_wave_ok.txt
+    and the falling one as its mirror image about half the supply."""
+    folder.mkdir(parents=True, exist_ok=True)
+    rise = (CASES / "char_wave_ok.txt").read_text()
+    lines = rise.splitlines()
+    mirrored = [lines[0]]
+    for line in lines[1:]:
+        time, a, x, supply, pin = (float(field) for field in line.split())
+        mirrored.append(f" {time:.8e} {VDD - a:.8e} {VDD - x:.8e} {supply:.8e} {-pin:.8e}")
+    files = {"wave_0_0_rise.txt": rise, "wave_0_0_fall.txt": "\n".join(mirrored) + "\n",
+             "ngspice.log": "point 0 0 1e-11 1e-10 3e-10 4e-10 1 2\ncharacterise done\n"}
+    if edit:
+        files = edit(files)
+    for name, text in files.items():
+        (folder / name).write_text(text)
+    corner = decks.find_corner("typ_1p20V_25C")
+    return run.Job(DEMO, corner, folder / "unused.spice", folder, DEMO_ARC, ((0, 0),))
+
+
+def test_each_edge_is_read_from_its_own_waveform(tmp_path):
+    point = run.read_arc(arc_run(tmp_path))["points"][(0, 0)]
+    print(point)
+    assert point["transients"] == 2 and point["runs"] == 1
+    # X falls after the rising input and rises after the falling one, each 50 ps after the input
+    assert point["outputs"]["X"]["fall"]["delay"] == pytest.approx(50e-12)
+    assert point["outputs"]["X"]["rise"]["delay"] == pytest.approx(50e-12)
+    assert point["outputs"]["X"]["fall"]["edge"] == 0 and point["outputs"]["X"]["rise"]["edge"] == 1
+    assert [edge["input"] for edge in point["edges"]] == ["rise", "fall"]
+    # 50 uA for 200 ps into the input over a 1.2 V swing
+    for edge in point["edges"]:
+        assert edge["capacitance"] == pytest.approx(5e-5 * 2e-10 / VDD, rel=0.01)
+        assert edge["duration"] == pytest.approx(3e-10)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda files: {name: text for name, text in files.items() if name != "wave_0_0_fall.txt"},
+     "no waveform wave_0_0_fall.txt"),
+    (lambda files: dict(files, **{"wave_0_0_rise.txt": files["wave_0_0_rise.txt"].replace("3.00000000e-01", "3.0O")}),
+     "wave_0_0_rise.txt: waveform line 5 is garbled"),
+    (lambda files: dict(files, **{"ngspice.log": "point 0 0 1e-11 1e-10 3e-10 6e-10 1 2\ncharacterise done\n"}),
+     "wave_0_0_rise.txt ends at"),
+    (lambda files: dict(files, **{"ngspice.log": "point 0 0 1e-11 1e-10 3e-10 4e-10 1\ncharacterise done\n"}),
+     "garbled"),
+])
+def test_arc_run_with_a_missing_or_bad_waveform_fails(tmp_path, edit, message):
+    with pytest.raises(MeasureError, match=message):
+        run.read_arc(arc_run(tmp_path, edit))
 
 
 # Arcs from the cell descriptions

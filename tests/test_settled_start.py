@@ -12,19 +12,15 @@ ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted"
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
 
-# Cell, arc, output, output edge and grid point. Each output edge is measured on the
-# characteriser's rising and on its falling input edge, and the stack nodes of ig_fa_1
-# (between MP5 to MP7 and MP8) and ig_xor2_1 (between MP2, MP4 and MP3) float in the
-# state before the falling input edge.
-MISS = pytest.mark.xfail(strict=True, reason=(
-    "listed miss: the characteriser measures this output edge on its second input edge, right after "
-    "the first, while a stack node still holds the first edge's charge, so the delay reads 7 to 11% "
-    "fast (plan:char:settled_start)"))
+# Cell, arc, output, output edge and grid point, on both input edges. A stack node of
+# ig_fa_1 (between MP5 to MP7 and MP8) and of ig_xor2_1 (between MP2, MP4 and MP3)
+# floats in the state before the falling input edge, so that edge's delay depends on
+# where the node starts.
 CASES = [
     ("ig_fa_1", "CI_A1B1", "S", "rise", (0, 0)),
-    pytest.param("ig_fa_1", "CI_A1B1", "S", "fall", (0, 0), marks=MISS),
+    ("ig_fa_1", "CI_A1B1", "S", "fall", (0, 0)),
     ("ig_xor2_1", "B_A1", "X", "fall", (3, 0)),
-    pytest.param("ig_xor2_1", "B_A1", "X", "rise", (3, 0), marks=MISS),
+    ("ig_xor2_1", "B_A1", "X", "rise", (3, 0)),
 ]
 
 

@@ -221,47 +221,78 @@ def wave_columns(cell, corner, arc):
     return names
 
 
-def _settling(arc, vdd):
-    """Control lines that set m_settled to 0 unless every moved output ends each window near its rail."""
-    lines = ["let m_settled = 1"]
+# Input edges in deck order: 1 rises from the operating point with the input low,
+# 2 falls from the one with the input high
+EDGES = ((1, "rise"), (2, "fall"))
+
+
+def _output_rises(sense, edge):
+    return (sense == "positive") == (edge == 1)
+
+
+def _settling(arc, vdd, edge):
+    """Control lines that set m_settled to 0 unless every moved output ends the edge's window near its rail."""
+    lines = []
     for index, (output, sense) in enumerate(arc.outputs):
         node = _node(output)
-        for edge, end in ((1, "m_end1"), (2, "m_end2")):
-            rising = (sense == "positive") == (edge == 1)
-            name = f"m_v{index}e{edge}"
-            lines.append(f"meas tran {name} find v({node}) at=$&{end}")
-            if rising:
-                lines += [f"if {name} < {(1 - SETTLED) * vdd:g}", "let m_settled = 0", "end"]
-            else:
-                lines += [f"if {name} > {SETTLED * vdd:g}", "let m_settled = 0", "end"]
+        name = f"m_v{index}e{edge}"
+        lines.append(f"meas tran {name} find v({node}) at=$&m_end")
+        if _output_rises(sense, edge):
+            lines += [f"if {name} < {(1 - SETTLED) * vdd:g}", "let m_settled = 0", "end"]
+        else:
+            lines += [f"if {name} > {SETTLED * vdd:g}", "let m_settled = 0", "end"]
     return lines
 
 
-def _measurements(arc, vdd):
-    """Control lines that measure each moved output's slew and settling time per edge."""
+def _measurements(arc, vdd, edge):
+    """Control lines that measure each moved output's slew and settling time on one edge, and keep
+    the smallest slew in m_slewnow and the longest settling in m_reachnow."""
     low, high = SLEW_LOW * vdd, SLEW_HIGH * vdd
-    lines, slews, reaches = [], [], []
+    lines = []
     for index, (output, sense) in enumerate(arc.outputs):
         node = _node(output)
-        for edge in (1, 2):
-            rising = (sense == "positive") == (edge == 1)
-            slew, reach = f"m_s{index}e{edge}", f"m_q{index}e{edge}"
-            if rising:
-                lines.append(f"meas tran {slew} trig v({node}) val={low:g} rise=1 targ v({node}) val={high:g} rise=1")
-                lines.append(f"meas tran {reach} when v({node})={high:g} rise=1")
-            else:
-                lines.append(f"meas tran {slew} trig v({node}) val={high:g} fall=1 targ v({node}) val={low:g} fall=1")
-                lines.append(f"meas tran {reach} when v({node})={low:g} fall=1")
-            start = "m_td + m_r / 2" if edge == 1 else "m_td + m_w + m_r / 2"
-            lines.append(f"let {reach} = {reach} - ({start})")
-            slews.append(slew)
-            reaches.append(reach)
-    lines.append(f"let m_slewnow = {slews[0]}")
-    for other in slews[1:]:
-        lines += [f"if {other} < m_slewnow", f"let m_slewnow = {other}", "end"]
-    lines.append(f"let m_reachnow = {reaches[0]}")
-    for other in reaches[1:]:
-        lines += [f"if {other} > m_reachnow", f"let m_reachnow = {other}", "end"]
+        slew, reach = f"m_s{index}e{edge}", f"m_q{index}e{edge}"
+        if _output_rises(sense, edge):
+            lines.append(f"meas tran {slew} trig v({node}) val={low:g} rise=1 targ v({node}) val={high:g} rise=1")
+            lines.append(f"meas tran {reach} when v({node})={high:g} rise=1")
+        else:
+            lines.append(f"meas tran {slew} trig v({node}) val={high:g} fall=1 targ v({node}) val={low:g} fall=1")
+            lines.append(f"meas tran {reach} when v({node})={low:g} fall=1")
+        lines.append(f"let {reach} = {reach} - (m_td + m_r / 2)")
+        lines += [f"if {slew} < m_slewnow", f"let m_slewnow = {slew}", "end"]
+        lines += [f"if {reach} > m_reachnow", f"let m_reachnow = {reach}", "end"]
+    return lines
+
+
+def _edge(cell, corner, arc, edge, direction, profile):
+    """Control lines of one input edge: its own transient from the DC operating point of the
+    vector before it, the settling check, and the measurements and waveform once it counts."""
+    vdd = corner.vdd
+    pin = _node(arc.pin)
+    before, after = (0, vdd) if direction == "rise" else (vdd, 0)
+    level = "low" if direction == "rise" else "high"
+    lines = [
+        f"* {'rising' if direction == 'rise' else 'falling'} input edge from the operating point with the input {level}",
+        f"alter @vin_{pin}[pulse] = [ {before:g} {after:g} $&m_td $&m_r $&m_r $&m_pw $&m_per ]",
+        "tran $&m_step $&m_tstop 0 $&m_step",
+        "let m_trans = m_trans + 1",
+    ]
+    if profile:
+        lines += ["rusage accept rejected", f'echo "profile $&m_i $&m_j $&m_runs {edge} $&m_step $&m_w $&m_tstop"']
+    lines += _settling(arc, vdd, edge)
+    lines += [
+        "* run the point again with a longer window when an output has not settled",
+        "if m_settled = 0",
+        f"if m_runs < {RUNS_MAX - 1}",
+        "let m_again = 1",
+        "end",
+        "end",
+        "if m_again = 0",
+        *_measurements(arc, vdd, edge),
+        "wrdata wave_{$m_si}_{$m_sj}_" + direction + ".txt " + " ".join(wave_columns(cell, corner, arc)),
+        "end",
+        "destroy all",
+    ]
     return lines
 
 
@@ -294,20 +325,21 @@ def neighbour(points, index, slews=SLEWS_NS, loads=LOADS_PF):
 
 
 STATE = ("m_r", "m_c", "m_slew", "m_reach", "m_step", "m_limit", "m_w", "m_pw", "m_per", "m_tstop",
-         "m_end1", "m_end2", "m_settled", "m_slewnow", "m_reachnow", "m_runs", "m_again", "m_n", "m_cn")
+         "m_end", "m_settled", "m_slewnow", "m_reachnow", "m_runs", "m_trans", "m_again", "m_n", "m_cn")
 
 
 def arc_deck(cell, arc, corner, netlist, points=None, slews=SLEWS_NS, loads=LOADS_PF, profile=False):
     """Deck that runs the given grid points of one arc (by default the whole grid, row
-    by row), both input edges each.
+    by row), both input edges each, every edge in a transient of its own that starts
+    from the DC operating point of the vector before it.
 
     Each point's time step is an eighth of the smallest output slew at an earlier
     point (neighbour), scaled by the load ratio, capped at STEP_MAX_S, and its window
     after each edge is sized from how long that point took to settle. A point runs
-    again with four times the window when an output has not settled, or with its own
-    slew when that needs a finer step, up to RUNS_MAX runs in all. With PROFILE,
-    each transient also prints ngspice's running count of accepted and rejected
-    time points.
+    both edges again with four times the window when an output has not settled, or
+    with its own slew when that needs a finer step, up to RUNS_MAX runs in all. With
+    PROFILE, each transient also prints ngspice's running count of accepted and
+    rejected time points.
     """
     name = cell["name"]
     vdd = corner.vdd
@@ -373,7 +405,10 @@ def arc_deck(cell, arc, corner, netlist, points=None, slews=SLEWS_NS, loads=LOAD
     ]
     lines += [f"alter cload_{_node(output)} $&m_c" for output in cell["outputs"]]
     lines += [
+        'set m_si = "$&m_i"',
+        'set m_sj = "$&m_j"',
         "let m_runs = 0",
+        "let m_trans = 0",
         "let m_again = 1",
         "while m_again > 0",
         f"let m_step = m_slew / {STEP_SHARE}",
@@ -383,29 +418,20 @@ def arc_deck(cell, arc, corner, netlist, points=None, slews=SLEWS_NS, loads=LOAD
         f"let m_w = m_r + 2 * m_reach + {WINDOW_MARGIN_S:g}",
         "let m_pw = m_w - m_r",
         "let m_per = 4 * m_w",
-        "let m_end1 = m_td + m_w",
-        "let m_tstop = m_td + 2 * m_w",
-        "let m_end2 = m_tstop - m_step / 2",
-        f"alter @vin_{pin}[pulse] = [ 0 {vdd:g} $&m_td $&m_r $&m_r $&m_pw $&m_per ]",
-        "tran $&m_step $&m_tstop 0 $&m_step",
-        *(["rusage accept rejected", 'echo "profile $&m_i $&m_j $&m_runs $&m_step $&m_w $&m_tstop"']
-          if profile else []),
-        "let m_runs = m_runs + 1",
+        "let m_tstop = m_td + m_w",
+        "let m_end = m_tstop - m_step / 2",
         "let m_again = 0",
+        "let m_settled = 1",
+        "let m_slewnow = 1",
+        "let m_reachnow = 0",
     ]
-    lines += _settling(arc, vdd)
+    lines += _edge(cell, corner, arc, 1, "rise", profile)
+    lines += ["if m_again = 0"] + _edge(cell, corner, arc, 2, "fall", profile) + ["end"]
     lines += [
-        "* run the point again with a longer window when an output has not settled",
-        "if m_settled = 0",
-        f"if m_runs < {RUNS_MAX}",
+        "let m_runs = m_runs + 1",
+        "if m_again > 0",
         "let m_reach = 4 * m_reach",
-        "let m_again = 1",
-        "end",
-        "end",
-        "if m_again = 0",
-    ]
-    lines += _measurements(arc, vdd)
-    lines += [
+        "else",
         f"let m_limit = m_slewnow / {STEP_SHARE}",
         f"if m_limit > {STEP_MAX_S:g}",
         f"let m_limit = {STEP_MAX_S:g}",
@@ -418,20 +444,13 @@ def arc_deck(cell, arc, corner, netlist, points=None, slews=SLEWS_NS, loads=LOAD
         "end",
         "end",
         "end",
-        "if m_again > 0",
-        "destroy all",
-        "end",
         "end",
         "if m_reachnow < 10e-12",
         "let m_reachnow = 10e-12",
         "end",
         "let m_doneslew[m_k] = m_slewnow",
         "let m_donereach[m_k] = m_reachnow",
-        'set m_si = "$&m_i"',
-        'set m_sj = "$&m_j"',
-        "wrdata wave_{$m_si}_{$m_sj}.txt " + " ".join(wave_columns(cell, corner, arc)),
-        'echo "point $&m_i $&m_j $&m_step $&m_td $&m_w $&m_tstop $&m_runs"',
-        "destroy all",
+        'echo "point $&m_i $&m_j $&m_step $&m_td $&m_w $&m_tstop $&m_runs $&m_trans"',
         "let m_k = m_k + 1",
         "end",
         f'echo "{DONE_LINE}"',

@@ -19,8 +19,9 @@ _COUNT = re.compile(r"^\s*(Accepted|Rejected) timepoints\s*=\s*(\S+)\s*$")
 
 
 def read_profile(text):
-    """Each transient's grid point, run, step, window and stop, with its own accepted and
-    rejected time points (ngspice prints running totals, so each is the difference)."""
+    """Each transient's grid point, run, input edge (1 rising, 2 falling), step, window and
+    stop, with its own accepted and rejected time points (ngspice prints running totals, so
+    each is the difference)."""
     records, counts = [], {}
     totals = {"Accepted": 0, "Rejected": 0}
     for number, line in enumerate(text.splitlines(), 1):
@@ -34,52 +35,55 @@ def read_profile(text):
         if not line.startswith("profile "):
             continue
         fields = line.split()[1:]
-        if len(fields) != 6 or set(counts) != {"Accepted", "Rejected"}:
+        if len(fields) != 7 or set(counts) != {"Accepted", "Rejected"}:
             raise MeasureError(f"profile line {number} is garbled or lacks its counts: {line.strip()}")
         try:
-            i, j, runs = (int(float(value)) for value in fields[:3])
-            step, window, stop = (float(value) for value in fields[3:])
+            i, j, runs, edge = (int(float(value)) for value in fields[:4])
+            step, window, stop = (float(value) for value in fields[4:])
         except ValueError:
             raise MeasureError(f"profile line {number} is garbled: {line.strip()}") from None
+        if edge not in (1, 2):
+            raise MeasureError(f"profile line {number} names edge {edge}, not 1 or 2: {line.strip()}")
         own = {kind: counts[kind] - totals[kind] for kind in totals}
         if min(own.values()) < 0:
             raise MeasureError(f"profile line {number}: the time point counts went down")
         totals = dict(counts)
         counts = {}
-        records.append({"point": (i, j), "run": runs, "step": step, "window": window, "stop": stop,
+        records.append({"point": (i, j), "run": runs, "edge": edge, "step": step, "window": window, "stop": stop,
                         "accepted": own["Accepted"], "rejected": own["Rejected"]})
     if not records:
         raise MeasureError("the log holds no profile record")
     return records
 
 
-def settled_share(wave, arc, vdd, start, window, stop, powers, share=decks.SETTLED):
-    """Shares of the transient's edge windows that lie after every output the arc moves has
-    settled within SHARE of the supply from its final level: of the time, of the time points,
-    and of the energy drawn from the supplies."""
-    times = wave["time"]
-    power = sum(level * -wave[column] for column, level in powers)
+def settled_share(waves, arc, vdd, start, stop, powers, share=decks.SETTLED):
+    """Shares of the edge windows, START to STOP in the transient of each input edge, that lie
+    after every output the arc moves has settled within SHARE of the supply from its final
+    level: of the time, of the time points, and of the energy drawn from the supplies."""
     idle = kept = 0.0
     points = after = 0
     late = energy = 0.0
-    for begin, end in ((start, start + window), (start + window, stop)):
-        inside = (times >= begin) & (times <= end)
+    for direction, wave in waves.items():
+        times = wave["time"]
+        power = sum(level * -wave[column] for column, level in powers)
+        inside = (times >= start) & (times <= stop)
         if inside.sum() < 2:
-            raise MeasureError(f"the waveform has no time points in the edge window {begin:.6g} s to {end:.6g} s")
-        last = begin
+            raise MeasureError(f"the {direction} waveform has no time points in the edge window "
+                               f"{start:.6g} s to {stop:.6g} s")
+        last = start
         for output, _ in arc.outputs:
             values = wave[f"v({output.lower()})"]
             final = values[inside][-1]
             away = inside & (np.abs(values - final) > share * vdd)
             if away.any():
                 last = max(last, float(times[away].max()))
-        idle += end - last
-        kept += end - begin
+        idle += stop - last
+        kept += stop - start
         points += int(inside.sum())
         after += int((inside & (times > last)).sum())
-        energy += measure.integral(times, power, begin, end)
-        if end > last:
-            late += measure.integral(times, power, last, end)
+        energy += measure.integral(times, power, start, stop)
+        if stop > last:
+            late += measure.integral(times, power, last, stop)
     if not energy > 0:
         raise MeasureError(f"the supplies gave {energy:.4g} J over the edge windows")
     return idle / kept, after / points, late / energy
@@ -119,12 +123,13 @@ def profile(name, arc_name, corner, netlist, points, folder, cells_dir=None):
             raise CharacteriseError(f"point {point} is not on the grid of {arc_name}")
         last = runs[-1]
         i, j = point
-        wave = measure.read_wrdata((folder / f"wave_{i}_{j}.txt").read_text(), columns)
+        waves = {direction: measure.read_wrdata((folder / f"wave_{i}_{j}_{direction}.txt").read_text(), columns)
+                 for _, direction in decks.EDGES}
         time_share, point_share, energy_share = settled_share(
-            wave, arc, corner.vdd, decks.EDGE_START_S, last["window"], last["stop"], decks.power_columns(cell, corner))
+            waves, arc, corner.vdd, decks.EDGE_START_S, last["stop"], decks.power_columns(cell, corner))
         rows.append({
             "cell": name, "arc": arc_name, "corner": corner.name, "point": [i, j],
-            "slew_ns": SLEWS_NS[i], "load_pf": LOADS_PF[j], "runs": len(runs),
+            "slew_ns": SLEWS_NS[i], "load_pf": LOADS_PF[j], "runs": len({record["run"] for record in runs}),
             "step_ps": round(last["step"] * 1e12, 3), "window_ns": round(last["window"] * 1e9, 4),
             "transient_ns": round(last["stop"] * 1e9, 4),
             "accepted": sum(record["accepted"] for record in runs),
@@ -148,9 +153,10 @@ def report(rows, command, commit):
         raise CharacteriseError("no profiled point to report")
     cell, arc = rows[0]["cell"], rows[0]["arc"]
     lines = [f"<!-- Generated by `{command}`; do not edit. -->", "", "# Transient profile", "",
-             f"Each row is one transient of {cell}'s arc {arc} (the first of its arcs), run over the whole grid "
-             f"as the characteriser runs it, at commit {commit}. A transient carries a rising and then a falling "
-             "input edge. The counts are ngspice's accepted and rejected time points, summed over a point's runs. "
+             f"Each row is one grid point of {cell}'s arc {arc} (the first of its arcs), run over the whole grid "
+             f"as the characteriser runs it, at commit {commit}. Each input edge of a point is a transient of its "
+             "own from the DC operating point of the vector before it, so a run of a point is two transients. "
+             "The counts are ngspice's accepted and rejected time points, summed over the point's transients. "
              "The shares count the part of both edge windows that lies after every output the arc moves has come "
              f"within {decks.SETTLED:g} of the supply of its final level, and the supply energy drawn there.",
              "", "| " + " | ".join(title for title, _ in COLUMNS) + " |",

@@ -124,8 +124,8 @@ class Runner:
             for wave in job.folder.glob("wave_*.txt"):
                 wave.unlink()
         if job.arc:
-            runs = sum(point["runs"] for point in job.result["points"].values())
-            self.log(f"{job.label}: {runs} transients for {len(job.result['points'])} points in "
+            transients = sum(point["transients"] for point in job.result["points"].values())
+            self.log(f"{job.label}: {transients} transients for {len(job.result['points'])} points in "
                      f"{job.seconds:.1f} s ({job.core_seconds:.1f} core-seconds)")
         else:
             self.log(f"{job.label}: {len(job.result['leakage'])} operating points in {job.seconds:.1f} s")
@@ -160,7 +160,7 @@ def read_arc(job):
     """Raw figures of every grid point of one arc run, in SI units."""
     cell, corner, arc = job.cell, job.corner, job.arc
     vdd = corner.vdd
-    records = measure.read_log(_log_text(job), "point", 7)
+    records = measure.read_log(_log_text(job), "point", 8)
     expected = list(job.points or decks.grid_points())
     found = [(int(record[0]), int(record[1])) for record in records]
     if found != expected:
@@ -170,53 +170,64 @@ def read_arc(job):
     pin_column = columns[0]
     input_current = columns[-1]
     points = {}
-    for i, j, step, start, window, stop, runs in records:
+    for i, j, step, start, window, stop, runs, transients in records:
         i, j = int(i), int(j)
-        path = job.folder / f"wave_{i}_{j}.txt"
-        if not path.is_file():
-            raise MeasureError(f"no waveform {path.name} for grid point {i},{j}")
         try:
-            wave = measure.read_wrdata(path.read_text(), columns)
-            end = wave["time"][-1]
-            if end < stop - step:
-                raise MeasureError(f"waveform ends at {end:.6g} s, before the run's stop at {stop:.6g} s")
-            points[(i, j)] = _point(wave, arc, vdd, pin_column, input_current, powers,
-                                    step, start, window, min(stop, end))
+            waves = {}
+            for _, direction in decks.EDGES:
+                path = job.folder / f"wave_{i}_{j}_{direction}.txt"
+                if not path.is_file():
+                    raise MeasureError(f"no waveform {path.name}")
+                try:
+                    wave = measure.read_wrdata(path.read_text(), columns)
+                except MeasureError as error:
+                    raise MeasureError(f"{path.name}: {error}") from None
+                end = wave["time"][-1]
+                if end < stop - step:
+                    raise MeasureError(f"{path.name} ends at {end:.6g} s, before the run's stop at {stop:.6g} s")
+                waves[direction] = wave
+            points[(i, j)] = _point(waves, arc, vdd, pin_column, input_current, powers, step, start, stop)
             points[(i, j)]["runs"] = int(runs)
+            points[(i, j)]["transients"] = int(transients)
         except MeasureError as error:
-            raise MeasureError(f"grid point {i},{j} ({path.name}): {error}") from None
+            raise MeasureError(f"grid point {i},{j}: {error}") from None
     return {"points": points}
 
 
-def _point(wave, arc, vdd, pin_column, input_current, powers, step, start, window, stop):
-    times = wave["time"]
-    power = sum(level * -wave[column] for column, level in powers)
-    edges = [("rise", start, start + window), ("fall", start + window, stop)]
+def _point(waves, arc, vdd, pin_column, input_current, powers, step, start, stop):
+    """Figures of one grid point from the waveforms of its rising and its falling input edge,
+    each a transient of its own from START to STOP."""
     point = {"step": step, "outputs": {}, "edges": []}
     slews = []
     for output, sense in arc.outputs:
-        out = wave[f"v({output.lower()})"]
         figures = {}
-        for number, (direction, begin, end) in enumerate(edges):
+        for number, direction in enumerate(direction for _, direction in decks.EDGES):
+            wave = waves[direction]
+            times, out = wave["time"], wave[f"v({output.lower()})"]
+            end = min(stop, times[-1])
             rising = (sense == "positive") == (number == 0)
             out_direction = "rise" if rising else "fall"
             figures[out_direction] = {
-                "delay": measure.delay(times, wave[pin_column], out, vdd, direction, out_direction, begin, end),
-                "slew": measure.transition(times, out, vdd, out_direction, begin, end),
+                "delay": measure.delay(times, wave[pin_column], out, vdd, direction, out_direction, start, end),
+                "slew": measure.transition(times, out, vdd, out_direction, start, end),
                 "edge": number,
             }
             slews.append(figures[out_direction]["slew"])
         point["outputs"][output] = figures
-    for direction, begin, end in edges:
+    for _, direction in decks.EDGES:
+        wave = waves[direction]
+        times = wave["time"]
+        end = min(stop, times[-1])
+        power = sum(level * -wave[column] for column, level in powers)
         swings = {output: float(np.interp(end, times, wave[f"v({output.lower()})"])
-                                - np.interp(begin, times, wave[f"v({output.lower()})"]))
+                                - np.interp(start, times, wave[f"v({output.lower()})"]))
                   for output, _ in arc.outputs}
-        entering = -measure.integral(times, wave[input_current], begin, end)
-        moved = float(np.interp(end, times, wave[pin_column]) - np.interp(begin, times, wave[pin_column]))
+        entering = -measure.integral(times, wave[input_current], start, end)
+        moved = float(np.interp(end, times, wave[pin_column]) - np.interp(start, times, wave[pin_column]))
         point["edges"].append({
             "input": direction,
-            "duration": end - begin,
-            "supply_energy": measure.integral(times, power, begin, end),
+            "duration": end - start,
+            "supply_energy": measure.integral(times, power, start, end),
             "swings": swings,
             "capacitance": measure.pin_capacitance(entering, moved),
         })
@@ -462,7 +473,7 @@ def characterise(cell_names, corner, netlist_dir, areas, cells_dir=None, run_dir
     elapsed = time.monotonic() - started
 
     jobs = [job for entry in per_cell.values() for job in entry["screen"] + entry["arcs"]]
-    transients = sum(point["runs"] for job in jobs for point in job.result["points"].values())
+    transients = sum(point["transients"] for job in jobs for point in job.result["points"].values())
     core_seconds = sum(job.core_seconds for job in jobs)
     points = sum(len(job.result["points"]) for job in jobs)
     log(f"{corner.name}: {transients} transients for {points} points in {elapsed:.1f} s on {runner.count} "
@@ -479,7 +490,7 @@ def characterise(cell_names, corner, netlist_dir, areas, cells_dir=None, run_dir
         library.append(data)
         mine = entry["screen"] + entry["arcs"]
         figures[name] = {
-            "transients": sum(point["runs"] for job in mine for point in job.result["points"].values()),
+            "transients": sum(point["transients"] for job in mine for point in job.result["points"].values()),
             "points": sum(len(job.result["points"]) for job in mine),
             "table_points": sum(len(timing["cell_rise"].flat) for pin in data["pins"]
                                 for timing in pin.get("timing", [])),
