@@ -387,3 +387,22 @@ which is not built yet. Its findings join this table with the map.
      - doc/reports/ci_projection.toml holds both runs of ig_cmp42_1's
        schematic and the ratio measured on ig_fa_1, each with its run
        (plan:budget:ci_minutes, plan:cell:ig_cmp42_1).
+
+Findings of the project's own runs
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Each point's second input edge started before a floating stack node
+       had settled, so delays of ig_fa_1 and ig_xor2_1 read up to 12% fast.
+     - serious
+     - Each input edge runs from its vector's DC operating point.
+     - tests/test_settled_start.py, at both corners.

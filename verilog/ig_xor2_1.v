@@ -10,10 +10,10 @@ module ig_xor2_1 (X, A, B);
   assign X = A ^ B;
 
   specify
-    if (B == 1'b0) (A => X) = (0.329, 0.233);
-    if (B == 1'b1) (A => X) = (0.336, 0.287);
+    if (B == 1'b0) (A => X) = (0.329, 0.234);
+    if (B == 1'b1) (A => X) = (0.340, 0.287);
     if (A == 1'b0) (B => X) = (0.318, 0.236);
-    if (A == 1'b1) (B => X) = (0.331, 0.294);
+    if (A == 1'b1) (B => X) = (0.335, 0.294);
   endspecify
 endmodule
 `endcelldefine

@@ -2,11 +2,11 @@
 
 # Transient profile
 
-Each row is one transient of ig_fa_1's arc A_B0CI0 (the first of its arcs), run over the whole grid as the characteriser runs it, at commit 415ea4f. A transient carries a rising and then a falling input edge. The counts are ngspice's accepted and rejected time points, summed over a point's runs. The shares count the part of both edge windows that lies after every output the arc moves has come within 0.02 of the supply of its final level, and the supply energy drawn there.
+Each row is one grid point of ig_fa_1's arc A_B0CI0 (the first of its arcs), run over the whole grid as the characteriser runs it, at commit 65e9181. Each input edge of a point is a transient of its own from the DC operating point of the vector before it, so a run of a point is two transients. The counts are ngspice's accepted and rejected time points, summed over the point's transients. The shares count the part of both edge windows that lies after every output the arc moves has come within 0.02 of the supply of its final level, and the supply energy drawn there.
 
 | Corner | Slew (ns) | Load (pF) | Runs | Step (ps) | Edge window (ns) | Transient (ns) | Accepted | Rejected | Time after settling | Time points after settling | Supply energy after settling |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| typ_1p20V_25C | 0.0248 | 0.001 | 1 | 3.1 | 0.531 | 1.162 | 394 | 0 | 0.679 | 0.654 | 0.155 |
-| typ_1p20V_25C | 3.3432 | 0.3 | 1 | 20.0 | 7.9324 | 15.9647 | 819 | 0 | 0.518 | 0.519 | 0.023 |
-| slow_1p08V_125C | 0.0248 | 0.001 | 1 | 3.1 | 0.531 | 1.162 | 394 | 0 | 0.507 | 0.489 | 0.134 |
-| slow_1p08V_125C | 3.3432 | 0.3 | 1 | 20.0 | 9.7379 | 19.5759 | 999 | 0 | 0.515 | 0.509 | 0.02 |
+| typ_1p20V_25C | 0.0248 | 0.001 | 1 | 3.1 | 0.531 | 0.631 | 434 | 0 | 0.673 | 0.649 | 0.161 |
+| typ_1p20V_25C | 3.3432 | 0.3 | 1 | 20.0 | 7.9404 | 8.0404 | 832 | 0 | 0.519 | 0.519 | 0.023 |
+| slow_1p08V_125C | 0.0248 | 0.001 | 1 | 3.1 | 0.531 | 0.631 | 434 | 0 | 0.495 | 0.478 | 0.137 |
+| slow_1p08V_125C | 3.3432 | 0.3 | 1 | 20.0 | 9.7469 | 9.8469 | 1012 | 0 | 0.516 | 0.509 | 0.02 |
