@@ -4,80 +4,80 @@
 
 The budget of CI is 60 minutes on a 2-core machine. Each table below is one run of `.ci/run` on a clean clone, timed stage by stage.
 
-## make test on a clean clone of main at ec9e439, HOME empty, pinned to two cores with taskset while other runs used up to four of the other six cores for its first 15 minutes (2 cores)
+## make test on a clean clone of main at d6fbcd8, HOME empty, pinned to two cores with taskset while other ngspice runs used the other six cores (2 cores)
 
 | Stage | Minutes | Exit |
 | --- | ---: | ---: |
-| install | 1.4 | 0 |
-| layout | 1.6 | 0 |
-| views | 12.3 | 0 |
-| block | 3.6 | 0 |
-| pytest | 1.2 | 0 |
-| signoff | 8.0 | 0 |
-| total | 28.0 | |
+| install | 1.3 | 0 |
+| layout | 1.2 | 0 |
+| views | 13.2 | 0 |
+| block | 4.3 | 0 |
+| pytest | 2.6 | 0 |
+| signoff | 8.1 | 0 |
+| total | 30.6 | |
 
-The total is 28.0 minutes, within the budget of 60 minutes.
+The total is 30.6 minutes, within the budget of 60 minutes.
 
 ## Upset benches
 
-In the first run above (make test on a clean clone of main at ec9e439, HOME empty, pinned to two cores with taskset while other runs used up to four of the other six cores for its first 15 minutes), each upset bench timed itself inside the signoff stage. Its seconds are part of that stage, not added to it, and they are wall time on cores that the benches running beside it shared.
+In the first run above (make test on a clean clone of main at d6fbcd8, HOME empty, pinned to two cores with taskset while other ngspice runs used the other six cores), each upset bench timed itself inside the signoff stage. Its seconds are part of that stage, not added to it, and they are wall time on cores that the benches running beside it shared.
 
 | Cell | Corner | Nodes | Vectors | Searches | Transients | Seconds | Workers | Core-seconds |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| ig_fa_1 | slow_1p08V_125C | 18 | 8 | 24 | 440 | 80.9 | 2 | 105.8 |
-| ig_fa_1 | typ_1p20V_25C | 18 | 8 | 24 | 446 | 73.1 | 2 | 89.6 |
-| ig_maj3_1 | slow_1p08V_125C | 8 | 8 | 11 | 200 | 18.4 | 2 | 22.5 |
-| ig_maj3_1 | typ_1p20V_25C | 8 | 8 | 12 | 216 | 25.8 | 2 | 23.6 |
-| ig_xor2_1 | slow_1p08V_125C | 7 | 4 | 9 | 160 | 12.2 | 2 | 14.6 |
-| ig_xor2_1 | typ_1p20V_25C | 7 | 4 | 9 | 161 | 18.3 | 2 | 13.7 |
-| sg13g2_xor2_1 | slow_1p08V_125C | 5 | 4 | 7 | 123 | 6.2 | 2 | 6.9 |
-| sg13g2_xor2_1 | typ_1p20V_25C | 5 | 4 | 7 | 123 | 5.2 | 2 | 5.5 |
+| ig_fa_1 | slow_1p08V_125C | 18 | 8 | 24 | 440 | 97.1 | 2 | 112.9 |
+| ig_fa_1 | typ_1p20V_25C | 18 | 8 | 24 | 446 | 101.2 | 2 | 97.1 |
+| ig_maj3_1 | slow_1p08V_125C | 8 | 8 | 12 | 214 | 18.6 | 2 | 22.7 |
+| ig_maj3_1 | typ_1p20V_25C | 8 | 8 | 12 | 216 | 11.8 | 2 | 15.2 |
+| ig_xor2_1 | slow_1p08V_125C | 7 | 4 | 9 | 160 | 13.3 | 2 | 16.4 |
+| ig_xor2_1 | typ_1p20V_25C | 7 | 4 | 9 | 161 | 11.4 | 2 | 14.7 |
+| sg13g2_xor2_1 | slow_1p08V_125C | 5 | 4 | 7 | 123 | 5.8 | 2 | 7.2 |
+| sg13g2_xor2_1 | typ_1p20V_25C | 5 | 4 | 7 | 123 | 6.2 | 2 | 7.4 |
 
 ## Cost of each cell
 
-In the first run above (make test on a clean clone of main at ec9e439, HOME empty, pinned to two cores with taskset while other runs used up to four of the other six cores for its first 15 minutes), the characteriser and the upset benches timed each cell's ngspice runs in core-seconds (the processor time of the runs themselves). A table point is one entry of a delay table. signoff's models checks (logic, liberty and arcs) judge the whole library at once, so each cell's share was measured apart, both corners together, as the source column says.
+In the first run above (make test on a clean clone of main at d6fbcd8, HOME empty, pinned to two cores with taskset while other ngspice runs used the other six cores), the characteriser and the upset benches timed each cell's ngspice runs in core-seconds (the processor time of the runs themselves). A table point is one entry of a delay table. signoff's models checks (logic, liberty and arcs) judge the whole library at once, so each cell's share was measured apart, both corners together, as the source column says.
 
 | Cell | Corner | Transients | Core-seconds | Core-seconds a table point | Upset bench core-seconds | Models checks core-seconds, both corners | Source of the models checks |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | --- |
-| ig_fa_1 | slow_1p08V_125C | 594 | 505.2 | 0.573 | 105.8 | 86 | measured apart at f876a43 (logic 24.7 s, liberty 0.7 s, arcs 87.4 s) |
-| ig_fa_1 | typ_1p20V_25C | 636 | 570.2 | 0.647 | 89.6 | 86 | measured apart at f876a43 (logic 24.7 s, liberty 0.7 s, arcs 87.4 s) |
-| ig_maj3_1 | slow_1p08V_125C | 294 | 83.4 | 0.284 | 22.5 | 18 | measured apart at f876a43 (logic 9.1 s, liberty 0.7 s, arcs 18.4 s) |
-| ig_maj3_1 | typ_1p20V_25C | 301 | 98.7 | 0.336 | 23.6 | 18 | measured apart at f876a43 (logic 9.1 s, liberty 0.7 s, arcs 18.4 s) |
-| ig_xor2_1 | slow_1p08V_125C | 201 | 69.3 | 0.354 | 14.6 | 13 | measured apart at f876a43 (logic 8.0 s, liberty 0.7 s, arcs 13.6 s) |
-| ig_xor2_1 | typ_1p20V_25C | 209 | 61.3 | 0.313 | 13.7 | 13 | measured apart at f876a43 (logic 8.0 s, liberty 0.7 s, arcs 13.6 s) |
+| ig_fa_1 | slow_1p08V_125C | 1194 | 576.1 | 0.653 | 112.9 | 86 | measured apart at f876a43 (logic 24.7 s, liberty 0.7 s, arcs 87.4 s) |
+| ig_fa_1 | typ_1p20V_25C | 1276 | 547.8 | 0.621 | 97.1 | 86 | measured apart at f876a43 (logic 24.7 s, liberty 0.7 s, arcs 87.4 s) |
+| ig_maj3_1 | slow_1p08V_125C | 588 | 108.3 | 0.368 | 22.7 | 18 | measured apart at f876a43 (logic 9.1 s, liberty 0.7 s, arcs 18.4 s) |
+| ig_maj3_1 | typ_1p20V_25C | 602 | 120.7 | 0.410 | 15.2 | 18 | measured apart at f876a43 (logic 9.1 s, liberty 0.7 s, arcs 18.4 s) |
+| ig_xor2_1 | slow_1p08V_125C | 402 | 64.9 | 0.331 | 16.4 | 13 | measured apart at f876a43 (logic 8.0 s, liberty 0.7 s, arcs 13.6 s) |
+| ig_xor2_1 | typ_1p20V_25C | 418 | 62.8 | 0.320 | 14.7 | 13 | measured apart at f876a43 (logic 8.0 s, liberty 0.7 s, arcs 13.6 s) |
 
 ## Projection for the four central cells
 
-From the first run above (make test on a clean clone of main at ec9e439, HOME empty, pinned to two cores with taskset while other runs used up to four of the other six cores for its first 15 minutes, 28.0 minutes on 2 cores), each row adds its core-seconds divided by 2 cores. ig_cmp42_1's device width (85.56 um at its chosen size) is 2.00 times ig_fa_1's (42.78 um) and 1.09 times the three drawn cells' together (78.30 um). A cell's measured total below is its characterisation and upset bench at both corners in that run, its models checks measured apart, and a third of the rest of the layout and signoff stages (509 core-seconds for the drawn checks, the routed block and the spec rows: the layout stage's 95.6 s and the signoff stage's 481.5 s on two busy cores, less the upset benches' 282.2, the faults' 246.0 and the models checks' 117.3 core-seconds). ig_xor2_1 comes to 341, ig_maj3_1 to 416 and ig_fa_1 to 1,527 core-seconds.
+From the first run above (make test on a clean clone of main at d6fbcd8, HOME empty, pinned to two cores with taskset while other ngspice runs used the other six cores, 30.6 minutes on 2 cores), each row adds its core-seconds divided by 2 cores. ig_cmp42_1's device width (85.56 um at its chosen size) is 2.00 times ig_fa_1's (42.78 um) and 1.09 times the three drawn cells' together (78.30 um). A cell's measured total below is its characterisation and upset bench at both corners in that run, its models checks measured apart, and a third of the rest of the layout and signoff stages (442 core-seconds for the drawn checks, the routed block and the spec rows: the layout stage's 70.4 s and the signoff stage's 488.0 s on two busy cores, less the upset benches' 293.6, the faults' 264.0 and the models checks' 117.3 core-seconds). ig_xor2_1 comes to 319, ig_maj3_1 to 432 and ig_fa_1 to 1,567 core-seconds.
 
 | Added | Core-seconds | Minutes on 2 cores | Source |
 | --- | ---: | ---: | --- |
-| ig_cmp42_1's characterisation, both corners | 15861 | 132.2 | its schematic at the chosen size (f1_n0.74_sum2) took 4,765.1 + 4,032.2 core-seconds for 4,433 + 4,404 transients, the screen keeping all 80 side states (python -m ignis_carry.characterise with the characteriser of f876a43, 2 workers pinned to two cores); ig_fa_1 took 1.80 times as much on its extracted netlist as on its schematic with the same code and conditions (613.7 + 517.4 against 317.3 + 310.1 core-seconds) |
-| ig_cmp42_1's upset bench on its extracted netlist, both corners | 2624 | 21.9 | its schematic at the chosen size took 685.3 + 640.0 core-seconds with the bench of bb685a0 (make upset-window at ec9e439, 2 workers); ig_fa_1 took 1.98 times as much on its extracted netlist in the run above (89.6 + 105.8) as on its schematic with the same bench (54.4 + 44.3, 2 workers) |
+| ig_cmp42_1's characterisation, both corners | 15756 | 131.3 | its schematic at the chosen size (f1_n0.74_sum2) took 5,200.2 + 4,991.0 core-seconds for 8,866 + 8,738 transients of one input edge each, the screen keeping all 80 side states (python -m ignis_carry.characterise with the characteriser of 65e9181, each corner on 2 workers pinned to two cores of its own); ig_fa_1 took 1.55 times as much on its extracted netlist as on its schematic with the same code, 2 workers pinned to two other cores beside those runs (516.2 + 549.0 against 367.3 + 321.7 core-seconds) |
+| ig_cmp42_1's upset bench on its extracted netlist, both corners | 2820 | 23.5 | its schematic at the chosen size took 685.3 + 640.0 core-seconds with the bench of bb685a0 (make upset-window at ec9e439, 2 workers); ig_fa_1 took 2.13 times as much on its extracted netlist in the run above (97.1 + 112.9) as on its schematic with the same bench (54.4 + 44.3, 2 workers) |
 | ig_cmp42_1's models checks, both corners | 402 | 3.4 | ig_fa_1's 86.2 core-seconds, times 2.33 for its 42 timing groups against ig_fa_1's 18 and 2.00 for its device width |
-| ig_cmp42_1's layout, extraction and drawn checks | 555 | 4.6 | 1.09 times the three drawn cells' 509 core-seconds of layout, drawn and routed checks in the run above |
-| fault cmp42_cin_x1_swap | 98 | 0.8 | twice the mean of the five faults in the run above (123.0 s on two cores), because its build redraws and its logic check simulates a cell twice ig_fa_1's width |
-| total added | 19540 | 162.8 | |
+| ig_cmp42_1's layout, extraction and drawn checks | 482 | 4.0 | 1.09 times the three drawn cells' 442 core-seconds of layout, drawn and routed checks in the run above |
+| fault cmp42_cin_x1_swap | 106 | 0.9 | twice the mean of the five faults in the run above (132 s on two cores), because its build redraws and its logic check simulates a cell twice ig_fa_1's width |
+| total added | 19566 | 163.1 | |
 
-The projected whole run for the four central cells is 190.8 minutes on 2 cores, over the budget of 60 minutes.
+The projected whole run for the four central cells is 193.6 minutes on 2 cores, over the budget of 60 minutes.
 
 ## Projection for the ten first-release cells
 
-From the first run above (make test on a clean clone of main at ec9e439, HOME empty, pinned to two cores with taskset while other runs used up to four of the other six cores for its first 15 minutes, 28.0 minutes on 2 cores), each row adds its core-seconds divided by 2 cores.
+From the first run above (make test on a clean clone of main at d6fbcd8, HOME empty, pinned to two cores with taskset while other ngspice runs used the other six cores, 30.6 minutes on 2 cores), each row adds its core-seconds divided by 2 cores.
 
 | Added | Core-seconds | Minutes on 2 cores | Source |
 | --- | ---: | ---: | --- |
-| ig_cmp42_1's characterisation, both corners | 15861 | 132.2 | its schematic at the chosen size (f1_n0.74_sum2) took 4,765.1 + 4,032.2 core-seconds for 4,433 + 4,404 transients, the screen keeping all 80 side states (python -m ignis_carry.characterise with the characteriser of f876a43, 2 workers pinned to two cores); ig_fa_1 took 1.80 times as much on its extracted netlist as on its schematic with the same code and conditions (613.7 + 517.4 against 317.3 + 310.1 core-seconds) |
-| ig_cmp42_1's upset bench on its extracted netlist, both corners | 2624 | 21.9 | its schematic at the chosen size took 685.3 + 640.0 core-seconds with the bench of bb685a0 (make upset-window at ec9e439, 2 workers); ig_fa_1 took 1.98 times as much on its extracted netlist in the run above (89.6 + 105.8) as on its schematic with the same bench (54.4 + 44.3, 2 workers) |
+| ig_cmp42_1's characterisation, both corners | 15756 | 131.3 | its schematic at the chosen size (f1_n0.74_sum2) took 5,200.2 + 4,991.0 core-seconds for 8,866 + 8,738 transients of one input edge each, the screen keeping all 80 side states (python -m ignis_carry.characterise with the characteriser of 65e9181, each corner on 2 workers pinned to two cores of its own); ig_fa_1 took 1.55 times as much on its extracted netlist as on its schematic with the same code, 2 workers pinned to two other cores beside those runs (516.2 + 549.0 against 367.3 + 321.7 core-seconds) |
+| ig_cmp42_1's upset bench on its extracted netlist, both corners | 2820 | 23.5 | its schematic at the chosen size took 685.3 + 640.0 core-seconds with the bench of bb685a0 (make upset-window at ec9e439, 2 workers); ig_fa_1 took 2.13 times as much on its extracted netlist in the run above (97.1 + 112.9) as on its schematic with the same bench (54.4 + 44.3, 2 workers) |
 | ig_cmp42_1's models checks, both corners | 402 | 3.4 | ig_fa_1's 86.2 core-seconds, times 2.33 for its 42 timing groups against ig_fa_1's 18 and 2.00 for its device width |
-| ig_cmp42_1's layout, extraction and drawn checks | 555 | 4.6 | 1.09 times the three drawn cells' 509 core-seconds of layout, drawn and routed checks in the run above |
-| fault cmp42_cin_x1_swap | 98 | 0.8 | twice the mean of the five faults in the run above (123.0 s on two cores), because its build redraws and its logic check simulates a cell twice ig_fa_1's width |
-| ig_xor2_2 | 512 | 4.3 | ig_xor2_1's measured total of 341 core-seconds, times 1.5 for its wider output stage |
-| ig_xnor2_1 | 341 | 2.8 | ig_xor2_1's measured total, for the same arcs and devices |
-| ig_xor3_1 | 1527 | 12.7 | ig_fa_1's measured total, for the same 12 arcs of three inputs |
-| ig_ha_1 | 444 | 3.7 | ig_xor2_1's measured total, times 1.3 for its AND gate beside the same four arcs |
-| ig_fa_2 | 2290 | 19.1 | ig_fa_1's measured total, times 1.5 for its wider output stages |
-| ig_pg_1 | 1297 | 10.8 | ig_maj3_1's measured total of 416 core-seconds, times 17/6 for its 17 moving side states against ig_maj3_1's 6 arcs, and 1.1 for the screen of a cell of four inputs |
-| total added | 25951 | 216.3 | |
+| ig_cmp42_1's layout, extraction and drawn checks | 482 | 4.0 | 1.09 times the three drawn cells' 442 core-seconds of layout, drawn and routed checks in the run above |
+| fault cmp42_cin_x1_swap | 106 | 0.9 | twice the mean of the five faults in the run above (132 s on two cores), because its build redraws and its logic check simulates a cell twice ig_fa_1's width |
+| ig_xor2_2 | 479 | 4.0 | ig_xor2_1's measured total of 319 core-seconds, times 1.5 for its wider output stage |
+| ig_xnor2_1 | 319 | 2.7 | ig_xor2_1's measured total, for the same arcs and devices |
+| ig_xor3_1 | 1567 | 13.1 | ig_fa_1's measured total, for the same 12 arcs of three inputs |
+| ig_ha_1 | 415 | 3.5 | ig_xor2_1's measured total, times 1.3 for its AND gate beside the same four arcs |
+| ig_fa_2 | 2351 | 19.6 | ig_fa_1's measured total, times 1.5 for its wider output stages |
+| ig_pg_1 | 1346 | 11.2 | ig_maj3_1's measured total of 432 core-seconds, times 17/6 for its 17 moving side states against ig_maj3_1's 6 arcs, and 1.1 for the screen of a cell of four inputs |
+| total added | 26043 | 217.0 | |
 
-The projected whole run for the ten first-release cells is 244.3 minutes on 2 cores, over the budget of 60 minutes.
+The projected whole run for the ten first-release cells is 247.6 minutes on 2 cores, over the budget of 60 minutes.
