@@ -100,7 +100,7 @@ def test_point_matches_a_single_edge_from_the_settled_state(tmp_path, name, arc_
 
 
 def test_single_edge_without_its_netlist_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(__import__(__name__), "EXTRACTED", tmp_path)
+    monkeypatch.setitem(globals(), "EXTRACTED", tmp_path)
     cell = cells.load("ig_xor2_1")
     arc, = [arc for arc in decks.arcs(cell) if arc.name == "B_A1"]
     with pytest.raises(Exception, match="no netlist"):

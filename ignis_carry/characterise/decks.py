@@ -425,8 +425,9 @@ def arc_deck(cell, arc, corner, netlist, points=None, slews=SLEWS_NS, loads=LOAD
         "let m_slewnow = 1",
         "let m_reachnow = 0",
     ]
-    lines += _edge(cell, corner, arc, 1, "rise", profile)
-    lines += ["if m_again = 0"] + _edge(cell, corner, arc, 2, "fall", profile) + ["end"]
+    (first, rising), (second, falling) = EDGES
+    lines += _edge(cell, corner, arc, first, rising, profile)
+    lines += ["if m_again = 0"] + _edge(cell, corner, arc, second, falling, profile) + ["end"]
     lines += [
         "let m_runs = m_runs + 1",
         "if m_again > 0",

@@ -201,7 +201,7 @@ def _point(waves, arc, vdd, pin_column, input_current, powers, step, start, stop
     slews = []
     for output, sense in arc.outputs:
         figures = {}
-        for number, direction in enumerate(direction for _, direction in decks.EDGES):
+        for number, (_, direction) in enumerate(decks.EDGES):
             wave = waves[direction]
             times, out = wave["time"], wave[f"v({output.lower()})"]
             end = min(stop, times[-1])
