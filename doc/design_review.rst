@@ -406,3 +406,10 @@ Findings of the project's own runs
      - serious
      - Each input edge runs from its vector's DC operating point.
      - tests/test_settled_start.py, at both corners.
+   * - P2
+     - The documents called ig_cmp42_1's schematic sized, but it is the sizing
+       study's base.
+     - minor
+     - The Schematics section, the README's Cells table and the cell's pending
+       row say so.
+     - No test; a change to the documents alone.

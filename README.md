@@ -9,7 +9,7 @@ ignis-carry is a library of arithmetic standard cells for IHP SG13G2, built to b
 | ig_xor2_1 | X = A ^ B | 13 sites | 13 sites | 1.74 / 1.70 times | drawn at its chosen size, characterised, routed in the block |
 | ig_maj3_1 | X = maj(A, B, C) | 14 sites | 15 sites | 1.92 / 1.84 times | drawn at its chosen size, characterised, routed in the block |
 | ig_fa_1 | S = A ^ B ^ CI, CO = maj(A, B, CI) | 42 sites | 28 sites | 1.96 / 2.15 times | drawn at its chosen size, characterised, routed in the block |
-| ig_cmp42_1 | 4:2 compressor | not drawn | 54 sites | 1.72 / 1.82 times, predicted | schematic, sized |
+| ig_cmp42_1 | 4:2 compressor | not drawn | 54 sites | 1.72 / 1.82 times, predicted at its chosen size | schematic at the study's base size |
 
 The width target of a cell is its gate columns times 0.55 um plus 0.48 um, rounded up to whole sites (doc/spec.rst, Layout). The measured critical charges come from the signoff run that doc/reports/upset.md names, and the predicted ones from the sizing study on the schematics (doc/reports/sizing_study.md). The target is 1.5 times. signoff/pending lists every figure that is not met yet.
 
