@@ -2,7 +2,7 @@
 
 # Transient profile
 
-Each row is one grid point of ig_fa_1's arc A_B0CI0 (the first of its arcs), run over the whole grid as the characteriser runs it, at commit 65e9181. Each input edge of a point is a transient of its own from the DC operating point of the vector before it, so a run of a point is two transients. The counts are ngspice's accepted and rejected time points, summed over the point's transients. The shares count the part of both edge windows that lies after every output the arc moves has come within 0.02 of the supply of its final level, and the supply energy drawn there.
+Each row is one grid point of ig_fa_1's arc A_B0CI0 (the first of its arcs), run over the whole grid as the characteriser runs it, at commit 3c69c69. Each input edge of a point is a transient of its own from the DC operating point of the vector before it, so a run of a point is two transients, or one when its rising edge leaves an output unsettled and the point runs again. The counts are ngspice's accepted and rejected time points, summed over the point's transients. The shares count the part of both edge windows that lies after every output the arc moves has come within 0.02 of the supply of its final level, and the supply energy drawn there.
 
 | Corner | Slew (ns) | Load (pF) | Runs | Step (ps) | Edge window (ns) | Transient (ns) | Accepted | Rejected | Time after settling | Time points after settling | Supply energy after settling |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
